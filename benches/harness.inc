@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* harness.inc  -  pin drivers, loads and start-up kick
+* ----------------------------------------------------------------------------
+* The including deck sets these before .include (alterparam between runs):
+*   vsup     supply, V (normally {vdd} of the corner)
+*   code     bank code, 0 to 15
+*   vt       vtune, V
+*   ten      en rising edge, s
+*   tmode    tm level, 0 or 1
+*   tselect  tsel level, 0 or 1
+*   iscale   iref as a share of 50 uA
+.include ../cells/sullcvco.spice
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+vsupply vdd 0 {vsup}
+xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
+
+* ----------------------------------------------------------------------------
+* Reference current, drawn out of the pin
+* ----------------------------------------------------------------------------
+iiref  iref 0 {50u*iscale}
+riref  iref 0 1meg
+ciref  iref 0 1p
+
+* ----------------------------------------------------------------------------
+* Control pins, 1 kOhm drivers with 100 ps edges
+* ----------------------------------------------------------------------------
+ven    en_s    0 pulse(0 {vsup} {ten} 100p 100p 1 2)
+vcode0 code0_s 0 {vsup*(code-2*floor(code/2))}
+vcode1 code1_s 0 {vsup*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_s 0 {vsup*(floor(code/4)-2*floor(code/8))}
+vcode3 code3_s 0 {vsup*floor(code/8)}
+vtm    tm_s    0 {vsup*tmode}
+vtsel  tsel_s  0 {vsup*tselect}
+ren    en_s    en    1k
+rcode0 code0_s code0 1k
+rcode1 code1_s code1 1k
+rcode2 code2_s code2 1k
+rcode3 code3_s code3 1k
+rtm    tm_s    tm    1k
+rtsel  tsel_s  tsel  1k
+
+* loop filter output, 10 kOhm source
+vvt    vt_s    0 {vt}
+rvt    vt_s    vtune 10k
+
+* ----------------------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------------------
+cclk   clk   0 20f
+cdiv16 div16 0 20f
+ctclk  tclk  0 1p
+cana   ana   0 10p
+rana   ana   0 1meg
+
+* ----------------------------------------------------------------------------
+* Start-up kick
+* ----------------------------------------------------------------------------
+* Devices are silent in transient, so the tank's own noise is injected as a
+* seeded Gaussian current across it. Sized from .noise of the core at its bias
+* (see inoise below); a 10 ps sample gives a 50 GHz one-sided bandwidth.
+.param inoise_density = 1.7e-22
+ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p 0 {sqrt(inoise_density*50e9)} 0)
