@@ -61,5 +61,6 @@ rana   ana   0 1meg
 * Devices are silent in transient, so the tank's own noise is injected as a
 * seeded Gaussian current across it. Sized from .noise of the core at its bias
 * (see inoise below); a 10 ps sample gives a 50 GHz one-sided bandwidth.
-.param inoise_density = 1.7e-22
+* core_noise.sp, code 8 at tt: 2.75e-22 A^2/Hz across the tank at 2.4 GHz
+.param inoise_density = 2.75e-22
 ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p 0 {sqrt(inoise_density*50e9)} 0)

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# Makefile  -  build, main bench and tests of sullcvco
+# ----------------------------------------------------------------------------
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv coil run test pytest signoff clean
+
+all: coil
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+# ----------------------------------------------------------------------------
+# Coil network, written by its generator and checked against ngspice
+# ----------------------------------------------------------------------------
+coil: $(PYTHON)
+	$(PYTHON) -m coil --output cells/sullcvco_coil.spice
+
+# ----------------------------------------------------------------------------
+# Main job: whole IP at typical, code 8, test mode on
+# ----------------------------------------------------------------------------
+run: coil
+	signoff sim signoff/sullcvco.toml top --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests: unit tests, then sign-off of every configuration
+# ----------------------------------------------------------------------------
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: coil
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

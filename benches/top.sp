@@ -1,0 +1,52 @@
+sullcvco top level in test mode
+* ----------------------------------------------------------------------------
+* top.sp  -  whole IP, centre band and top of range
+* ----------------------------------------------------------------------------
+.param vsup={vdd} code=8 vt=0.7 ten=5n tmode=1 tselect=0 iscale=1
+.include harness.inc
+
+.options method=gear maxord=2
+.save v(xdut.tankp) v(xdut.tankn) v(tclk) v(ana) v(xdut.det) v(xdut.ref) i(vsupply)
+.tran 5p 300n 0 5p
+
+.control
+set num_threads=1
+
+* centre band, code 8 at mid-range
+run
+let vd = v(xdut.tankp) - v(xdut.tankn)
+meas tran ta when v(tclk)=0.9 rise=4 td=120n
+meas tran tb when v(tclk)=0.9 rise=20 td=120n
+meas tran t0 when vd=0 rise=1 td=ta
+meas tran tn when vd=0 rise=250 td=ta
+meas tran vpp pp vd from=ta to=tb
+meas tran iavg avg i(vsupply) from=ta to=tb
+meas tran det avg v(xdut.det) from=ta to=tb
+meas tran ref avg v(xdut.ref) from=ta to=tb
+meas tran ana avg v(ana) from=ta to=tb
+let f0_ghz = 249/(tn - t0)/1e9
+let ftclk_mhz = 16/(tb - ta)/1e6
+let div_ratio = f0_ghz*1e3/ftclk_mhz
+let amp_v = vpp/2
+let idd_test_ma = -iavg*1e3
+let det_v = det
+let ref_v = ref
+let ana_v = ana
+print f0_ghz ftclk_mhz div_ratio amp_v idd_test_ma det_v ref_v ana_v
+
+* top of range, code 0 at the varactor's low end, where the divider is fastest
+alterparam code=0
+alterparam vt=0.2
+reset
+run
+let vd = v(xdut.tankp) - v(xdut.tankn)
+meas tran ta when v(tclk)=0.9 rise=4 td=120n
+meas tran tb when v(tclk)=0.9 rise=20 td=120n
+meas tran t0 when vd=0 rise=1 td=ta
+meas tran tn when vd=0 rise=250 td=ta
+let f0_high_ghz = 249/(tn - t0)/1e9
+let ftclk_high_mhz = 16/(tb - ta)/1e6
+let div_ratio = f0_high_ghz*1e3/ftclk_high_mhz
+print f0_high_ghz ftclk_high_mhz div_ratio
+.endc
+.end

@@ -1,0 +1,95 @@
+sullcvco tuning range and fine-tuning gain
+* ----------------------------------------------------------------------------
+* tuning.sp  -  band edges and fine-tuning gain
+* ----------------------------------------------------------------------------
+.param vsup={vdd} code=0 vt=0.2 ten=1n tmode=0 tselect=0 iscale=1
+.include harness.inc
+
+.options method=gear maxord=2
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Range ends
+* ----------------------------------------------------------------------------
+* Higher vtune inverts the varactor, so 1.2 V is its high-capacitance end.
+* Each run counts 40 cycles from 30 ns, after the amplitude and the
+* varactor gate bias (13 ns) settle. A reset drops the save list, so it is
+* given again each run.
+set failed = 0
+
+alterparam code=0
+alterparam vt=0.2
+reset
+save v(xdut.tankp) v(xdut.tankn)
+tran 5p 55n 0 5p
+let vd = v(xdut.tankp) - v(xdut.tankn)
+let t1 = -1
+let t2 = -1
+meas tran t1 when vd=0 rise=1 td=30n
+meas tran t2 when vd=0 rise=41 td=30n
+meas tran vpp pp vd from=30n to=55n
+if t2 > t1 and t1 > 0 and vpp > 0.2
+  let f_high_ghz = 40/(t2 - t1)/1e9
+  print f_high_ghz
+else
+  echo tuning: code 0 did not oscillate
+end
+destroy all
+
+alterparam code=15
+alterparam vt=1.2
+reset
+save v(xdut.tankp) v(xdut.tankn)
+tran 5p 55n 0 5p
+let vd = v(xdut.tankp) - v(xdut.tankn)
+let t1 = -1
+let t2 = -1
+meas tran t1 when vd=0 rise=1 td=30n
+meas tran t2 when vd=0 rise=41 td=30n
+meas tran vpp pp vd from=30n to=55n
+if t2 > t1 and t1 > 0 and vpp > 0.2
+  let f_low_ghz = 40/(t2 - t1)/1e9
+  print f_low_ghz
+else
+  echo tuning: code 15 did not oscillate
+end
+destroy all
+
+* ----------------------------------------------------------------------------
+* Fine-tuning gain at code 8
+* ----------------------------------------------------------------------------
+* 0.1 V steps, one-sided at the ends of vtune and centred at 0.7 V
+alterparam code=8
+set freqs = ( )
+foreach volts 0.2 0.3 0.65 0.75 1.1 1.2
+  alterparam vt=$volts
+  reset
+  save v(xdut.tankp) v(xdut.tankn)
+  tran 5p 55n 0 5p
+  let vd = v(xdut.tankp) - v(xdut.tankn)
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when vd=0 rise=1 td=30n
+  meas tran t2 when vd=0 rise=41 td=30n
+  meas tran vpp pp vd from=30n to=55n
+  if t2 > t1 and t1 > 0 and vpp > 0.2
+    let fmhz = 40/(t2 - t1)/1e6
+  else
+    echo tuning: code 8 did not oscillate at vtune $volts
+    let fmhz = 0
+    set failed = 1
+  end
+  set freqs = ( $freqs "$&fmhz" )
+  destroy all
+end
+
+if $failed = 0
+  let kvco_0v2_mhz_per_v = ($freqs[2] - $freqs[1])/0.1
+  let kvco_0v7_mhz_per_v = ($freqs[4] - $freqs[3])/0.1
+  let kvco_1v2_mhz_per_v = ($freqs[6] - $freqs[5])/0.1
+  print kvco_0v2_mhz_per_v kvco_0v7_mhz_per_v kvco_1v2_mhz_per_v
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+* ----------------------------------------------------------------------------
+* sullcvco_bank.spice  -  switched-MIM bank and varactor
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* One differential unit, about 26 fF on over off
+* ----------------------------------------------------------------------------
+.subckt sullcvco_bank_unit tankp tankn gate bias vss
+xcp   tankp sidep                 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
+xcn   tankn siden                 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
+
+* about 40 Ohm on at ss and 1.62 V, so the on unit keeps a Q above 25
+xsw   sidep gate  siden vss       sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* bias to vss when on, to vbh when off (junctions reverse biased)
+xrp   sidep bias  vss             sky130_fd_pr__res_high_po w=0.35 l=99.4
+xrn   siden bias  vss             sky130_fd_pr__res_high_po w=0.35 l=99.4
+.ends sullcvco_bank_unit
+
+* ----------------------------------------------------------------------------
+* Bank, varactor and centring capacitors
+* ----------------------------------------------------------------------------
+.subckt sullcvco_bank tankp tankn code0 code1 code2 code3 vtune vbh vss
+
+* bias inverters on vbh
+xi0p  bias0 code0 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi0n  bias0 code0 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p  bias1 code1 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1n  bias1 code1 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2p  bias2 code2 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2n  bias2 code2 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3p  bias3 code3 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi3n  bias3 code3 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 0
+xu0   tankp tankn code0 bias0 vss sullcvco_bank_unit
+
+* bit 1
+xu1a  tankp tankn code1 bias1 vss sullcvco_bank_unit
+xu1b  tankp tankn code1 bias1 vss sullcvco_bank_unit
+
+* bit 2
+xu2a  tankp tankn code2 bias2 vss sullcvco_bank_unit
+xu2b  tankp tankn code2 bias2 vss sullcvco_bank_unit
+xu2c  tankp tankn code2 bias2 vss sullcvco_bank_unit
+xu2d  tankp tankn code2 bias2 vss sullcvco_bank_unit
+
+* bit 3
+xu3a  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3b  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3c  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3d  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3e  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3f  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3g  tankp tankn code3 bias3 vss sullcvco_bank_unit
+xu3h  tankp tankn code3 bias3 vss sullcvco_bank_unit
+
+* ----------------------------------------------------------------------------
+* Varactor
+* ----------------------------------------------------------------------------
+* Gates are AC-coupled and held at vss, so the inversion step falls near
+* vtune 0.8 V instead of above 1.1 V. The coupling MIM is five times the
+* varactor maximum.
+xcvp  tankp gatep                 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcvn  tankn gaten                 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xrvp  gatep vss   vss             sky130_fd_pr__res_high_po w=0.35 l=9.07
+xrvn  gaten vss   vss             sky130_fd_pr__res_high_po w=0.35 l=9.07
+xvarp vtune gatep vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
+xvarn vtune gaten vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
+
+* ----------------------------------------------------------------------------
+* Centring capacitors, 0.1 pF differential
+* ----------------------------------------------------------------------------
+xcfp  tankp vss                   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfn  tankn vss                   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+.ends sullcvco_bank

@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------------
+* sullcvco_buffer.spice  -  CML-to-CMOS clock buffer
+* ----------------------------------------------------------------------------
+.subckt sullcvco_buffer tankp tankn clk vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* Input coupling and gate bias
+* ----------------------------------------------------------------------------
+* 34 fF MIM into the pair gate loads the tank with about 5 fF differential
+xcp   tankp gp   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcn   tankn gn   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* Gates sit at 0.74 vdd, so the tail keeps 0.25 V at 1.62 V and ss.
+xrb1  vdd   vcm  vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrb2  vcm   vss  vss sky130_fd_pr__res_high_po w=0.35 l=148
+xcb   vcm   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrgp  vcm   gp   vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrgn  vcm   gn   vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* ----------------------------------------------------------------------------
+* CML stage
+* ----------------------------------------------------------------------------
+* pair and 400 uA tail (16 units of the 5/1 reference)
+xm1   outn  gp   tail vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4  ad=1.16 as=1.74  pd=9.16  ps=13.74
+xm2   outp  gn   tail vss sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=4  ad=1.16 as=1.74  pd=9.16  ps=13.74
+xmt   tail  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=80 l=1    nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* loads, about 2.6 kOhm for 1 V peak-to-peak
+xrlp  vdd   outp vss sky130_fd_pr__res_high_po w=1 l=6
+xrln  vdd   outn vss sky130_fd_pr__res_high_po w=1 l=6
+cwop  outp  vss  3f   $ wire estimate
+cwon  outn  vss  3f   $ wire estimate
+
+* ----------------------------------------------------------------------------
+* CMOS stages
+* ----------------------------------------------------------------------------
+xcip  outp  ip   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcin  outn  in   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrfp  ip    sp   vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrfn  in    sn   vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* The first two inverters use lvt nfets. With standard nfets the two
+* thresholds add up to nearly 1.62 V at ss_cold, and the self-biased stage
+* has too little gain at 3 GHz.
+xp1p  sp    ip   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xn1p  sp    ip   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1n  sn    in   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xn1n  sn    in   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* second inverters, the n side only balances the pair's loads
+xp2p  tp    sp   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xn2p  tp    sp   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2n  tn    sn   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xn2n  tn    sn   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* clk driver, 20 fF pin and the divider's first stage
+xp3   clk   tp   vdd vdd sky130_fd_pr__pfet_01v8     w=12  l=0.15 nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
+xn3   clk   tp   vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
+cwclk clk   vss  5f   $ wire estimate
+
+.ends sullcvco_buffer
