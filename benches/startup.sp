@@ -14,13 +14,12 @@ set num_threads=1
 * Enable at 5 ns
 * ----------------------------------------------------------------------------
 * Code 15 at the varactor's high-capacitance end has the lowest Rp and the
-* most switches on, so it gives the lowest amplitude. The tail current is the
-* four tail instances' drain current.
-save v(xdut.tankp) v(xdut.tankn)
+* most switches on, so it gives the lowest amplitude.
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xtail.gate) v(iref)
 save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm]
 tran 5p 205n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
-let itail = 4*abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])
 let ta = -1
 let tb = -1
 meas tran ta when vd=0 rise=1 td=190n
@@ -28,13 +27,11 @@ meas tran tb when vd=0 rise=2 td=190n
 if tb > ta and ta > 0
   let window = 200e-9 - 2*(tb - ta)
   meas tran vpp pp vd from=$&window to=200n
-  meas tran itail_enable avg itail from=$&window to=200n
   let amp_200ns_v = vpp/2
   print amp_200ns_v
-  set itail_enable = "$&itail_enable"
 else
   echo startup: no oscillation before 200 ns
-  set itail_enable = -1
+  let window = 190e-9
 end
 
 let tup = -1
@@ -45,26 +42,32 @@ if tup > 0
 else
   echo startup: amplitude never reached 0.6 V
 end
-destroy all
 
 * ----------------------------------------------------------------------------
-* Settled tail current
+* Tail current against its settled value
 * ----------------------------------------------------------------------------
-* Reference run with en high from the operating point: the filtered mirror
-* gate then sees no enable edge. The tail current is averaged over 40 to
-* 60 ns, once the amplitude has settled.
-alterparam ten=-1n
-reset
-save v(xdut.tankp) v(xdut.tankn)
-save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
-tran 5p 60n 0 5p
+* The settled tail current is the one with the filtered gate back at the
+* unfiltered reference node iref, microseconds later. Its distance is taken
+* from the gate's offset times the tail gm, both averaged over the same two
+* cycles. A second run with en high from the operating point is no fair
+* reference here: at ss_cold the core's balance point needs more than
+* 1.62 V, so that run starts with the tail in triode and kicks the gate
+* itself.
 let itail = 4*abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])
-let itail_settled = -1
-meas tran itail_settled avg itail from=40n to=60n
-if itail_settled > 0 and $itail_enable > 0
-  let tail_error_pct = abs($itail_enable - itail_settled)/itail_settled*100
-  let tail_ma = itail_settled*1e3
-  print tail_error_pct tail_ma
+let gmtail = 4*abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm])
+let offset = v(iref) - v(xdut.xtail.gate)
+let itail_avg = -1
+let gm_avg = -1
+let offset_avg = 0
+meas tran itail_avg avg itail from=$&window to=200n
+meas tran gm_avg avg gmtail from=$&window to=200n
+meas tran offset_avg avg offset from=$&window to=200n
+if itail_avg > 0 and gm_avg > 0
+  let itail_settled = itail_avg - gm_avg*offset_avg
+  let tail_error_pct = abs(gm_avg*offset_avg)/itail_settled*100
+  let tail_ma = itail_avg*1e3
+  let gate_offset_mv = offset_avg*1e3
+  print tail_error_pct tail_ma gate_offset_mv
 else
   echo startup: tail current not measured
 end

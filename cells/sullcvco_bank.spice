@@ -3,16 +3,17 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* One differential unit, about 26 fF on over off
+* Unit, about 27 fF differential on over off
 * ----------------------------------------------------------------------------
 .subckt sullcvco_bank_unit tankp tankn gate bias vss
 xcp   tankp sidep                 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
 xcn   tankn siden                 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
 
-* about 40 Ohm on at ss and 1.62 V, so the on unit keeps a Q above 25
+* about 40 Ohm on, unit Q near 50
 xsw   sidep gate  siden vss       sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* bias to vss when on, to vbh when off (junctions reverse biased)
+* Source and drain go to vss when on and to vbh when off. With both held
+* at vbh, the switch would not turn on at ss and 1.62 V.
 xrp   sidep bias  vss             sky130_fd_pr__res_high_po w=0.35 l=99.4
 xrn   siden bias  vss             sky130_fd_pr__res_high_po w=0.35 l=99.4
 .ends sullcvco_bank_unit
@@ -58,9 +59,11 @@ xu3h  tankp tankn code3 bias3 vss sullcvco_bank_unit
 * ----------------------------------------------------------------------------
 * Varactor
 * ----------------------------------------------------------------------------
-* Gates are AC-coupled and held at vss, so the inversion step falls near
-* vtune 0.8 V instead of above 1.1 V. The coupling MIM is five times the
-* varactor maximum.
+* Gates are AC-coupled and held at vss so that the inversion step falls
+* inside the vtune range. L = 0.15 um because the longer pfet_01v8 has a
+* threshold near 1 V. The coupling MIM is five times the varactor maximum.
+* The 10 kOhm bias settles the gate in 13 ns after the tank common mode
+* steps at enable and costs under 2 % of the tank's Rp.
 xcvp  tankp gatep                 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 xcvn  tankn gaten                 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 xrvp  gatep vss   vss             sky130_fd_pr__res_high_po w=0.35 l=9.07

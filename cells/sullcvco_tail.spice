@@ -4,57 +4,57 @@
 .subckt sullcvco_tail vdd vss iref en tail vbh vbn
 
 * ----------------------------------------------------------------------------
-* Reference and filtered mirror gate
+* Reference and mirror filter
 * ----------------------------------------------------------------------------
-* The reference unit is cascoded like the tail, so both see the same
-* drain voltage and the 1:32 ratio holds.
+* The reference unit is cascoded like the tail so that both drains sit at the
+* same voltage. Uncascoded, the 1:32 ratio came out about 20 % low.
 xref   refd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
 xrefc  iref  casc  refd refd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 
-* 1 MOhm and 20 pF, corner near 8 kHz; the cap returns to vdd so the
-* filtered gate follows the supply
+* 1 MOhm and 20 pF, corner near 8 kHz. The cap returns to vdd so that the
+* filtered gate follows the supply.
 xrfilt iref  gate  vss       sky130_fd_pr__res_high_po w=0.35 l=1003
 xcfilt gate  vdd             sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ----------------------------------------------------------------------------
 * Tail device and cascode
 * ----------------------------------------------------------------------------
-* Split because one pfet_01v8 instance has no model above 1000 um.
-* Vdsat about 0.11 V at 2.5 mA at ss_hot.
+* 32 reference units, Vdsat 0.11 V at 2.5 mA at ss_hot. Split in four
+* because pfet_01v8 has no model bin above W = 1000 um.
 xtail1 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 xtail2 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 xtail3 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 xtail4 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 
-* The cascode holds the tail drain still when the core starts or the
-* current is steered, so no charge reaches the filtered gate through Cgd.
+* The cascode holds the tail drain still while the core starts or the
+* current is steered, so Cgd puts no charge on the filtered gate.
 xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 
-* cascode gate, one replica Vsg below vdd; sets the tail Vsd near
-* Vdsat + 0.1 V
+* Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
+* 0.2 V at any supply. The small replica runs at a high current density.
 xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1  ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* The cascode sink has its own uncascoded mirror. Taking it from vbn would
-* close a loop through the vbn cascode with a zero-current state.
+* The cascode sink has its own uncascoded mirror. Taken from vbn, it would
+* close a loop through the vbn cascode that has a zero-current state.
 xcbp   cbias iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8   as=8.7   pd=41.16 ps=61.74
 xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
-xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ----------------------------------------------------------------------------
 * Enable steering
 * ----------------------------------------------------------------------------
 * The tail current is never switched off. With en low it goes to a dump
 * load near the core's tail voltage, so the mirror stays saturated and the
-* filter keeps its charge. The core switch closes one inverter delay
-* before the dump switch opens.
+* filter keeps its charge. The core switch closes one inverter delay before
+* the dump switch opens.
 xinv1p enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 xinv1n enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
 xinv2p enbuf enb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 xinv2n enbuf enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-* switches in their own n-well; about 15 mV at 2.5 mA
+* switches in their own n-well, about 15 mV at 2.5 mA
 xswon  tail  enb   steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 xswoff dump  enbuf steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 
@@ -66,17 +66,17 @@ xdump2 dmid  dmid  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=5
 xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
-* vbn, 25 uA into an nfet_01v8 diode 5/1
+* vbn, 25 uA into nfet_01v8 5/1
 * ----------------------------------------------------------------------------
 xvbnp  vbnd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 xvbnc  vbn   casc  vbnd vbnd sky130_fd_pr__pfet_01v8 w=20  l=0.15 nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
 xvbnn  vbn   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
-* vbh, shunt line near 1.2 V
+* vbh line
 * ----------------------------------------------------------------------------
-* 50 uA in; the shunt gate sits 25 uA x 23 kOhm below the line, so vbh is
-* one Vgs plus 0.58 V and the line can source about 25 uA.
+* About 50 uA in. The shunt gate sits 25 uA x 23 kOhm below the line, so vbh
+* is one Vgs plus 0.58 V (1.26 V at tt) and the users may draw about 25 uA.
 xvbhp  vbh   iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
 xvbhr  vbh   shunt vss       sky130_fd_pr__res_high_po w=0.35 l=22.12
 xvbhs  vbh   shunt vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16

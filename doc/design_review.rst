@@ -1,0 +1,148 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  -  review findings and the tests that hold them
+.. ---------------------------------------------------------------------------
+
+=============================
+sullcvco design review record
+=============================
+
+1 Findings
+==========
+
+The plan was taken apart before design by working concrete cases through it at
+the worst corner, with real loads and parasitics. A second pass over the plan
+and the specification added the cases R2-1 to R2-5. The table below gives each
+case that held, its severity, the fix, and the bench figure that now covers it.
+A figure named as ``bench.figure`` is printed by that bench at every corner
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With 1 mA a side in 24/0.15 and 48/0.15 pairs the core needs about
+       1.55 V at ss and -20 C, so at 1.62 V the tail falls into triode and
+       the core current follows the supply (50 to 120 MHz/V of pushing).
+     - serious
+     - Wider pairs, a 1.6 mA tail with a Vdsat of at most 0.12 V, no
+       resistive switch in series with the tail.
+     - ``pushing.tail_margin_mv`` at 1.62 V (own row ``tail_headroom``, at
+       least 50 mV) and ``pushing.mhz_per_v``
+   * - DR-2
+     - The MIM corners move both the area density and the edge term, so a
+       unit moves -14.5 % and +16 %; at ff_cold code 15 lands above
+       2.28 GHz.
+     - serious
+     - LSB near 26 fF, varactor range of at least 1.5 LSB, fixed MIM near
+       0.1 pF, code 8 centred at 2.40 GHz.
+     - ``tuning.f_low_ghz`` and ``tuning.f_high_ghz`` at every corner,
+       ``bands.overlap_min_mhz`` and every band's edges at tt
+   * - DR-3
+     - With the switch's source and drain on vbh an on switch has
+       Vgs = 0.42 V at ss_cold, below threshold, so the bank adds almost no
+       capacitance or loads the tank with a unit Q near 2.
+     - serious
+     - Each bit's bias resistors are driven from an inverter on vbh: vss
+       when the bit is on, vbh when it is off.
+     - ``bank.unit_q_on`` (own row ``bank_unit_q``, at least 25) and
+       ``bank.cdiff_cNN_ff`` per code
+   * - DR-4
+     - Followers biased from the tank's common mode sit below threshold,
+       so ref rests on the floor and det does not move below about 0.7 V.
+     - serious
+     - Follower and replica gates AC-coupled through 100 fF and biased from
+       one node near 1.0 V through equal resistors.
+     - ``detector_levels.delta_N_mv`` and ``detector_levels.ana_delta_N_mv``
+       at four amplitudes (own row ``detector_rise``)
+   * - DR-5
+     - A varactor gate on the tank's common mode inverts only above
+       vtune = 1.13 V at tt, so most of the vtune range does nothing and
+       the bands do not overlap.
+     - serious
+     - Varactor gates AC-coupled and biased so that the C-V step falls
+       mid-range; sized from a transient at the planned amplitude.
+     - ``tuning.kvco_0v2_mhz_per_v``, ``tuning.kvco_0v7_mhz_per_v`` and
+       ``tuning.kvco_1v2_mhz_per_v``; ``bands.overlap_min_mhz``
+   * - DR-6
+     - With a 256-cycle window no single step limit passes a good bank
+       and catches a gap near code 15.
+     - serious
+     - 4096-cycle window, a fall judged against a ratio of the previous
+       fall, fail_order on a count that does not fall.
+     - Not built yet: band-check logic (pending ``counter``)
+   * - DR-7
+     - A handshake through the div16 domain never completes when div16 is
+       absent, so busy stays high and nothing is flagged.
+     - serious
+     - Free-running Gray counter with asynchronous reset, sampled in the
+       ref_clk domain; a dead div16 reads 0.
+     - Not built yet: band-check logic (pending ``counter``)
+   * - DR-8
+     - Stepping iref inside one transient waits out the tail filter at
+       every step, some 46 us of 2.4 GHz transient a sweep.
+     - serious
+     - One short transient for each tail current, each from its own
+       operating point.
+     - ``detector_levels`` (one run a point); CPU time in the datasheet
+   * - DR-9
+     - A series switch that opens the tail leaves the device at Vds = 0;
+       on enable its channel charge kicks the filtered gate and the tail
+       current is 13 to 19 % high for microseconds.
+     - moderate
+     - en steers the tail current between the core and a dump branch near
+       the core's tail voltage, so the mirror never leaves saturation.
+     - ``startup.tail_error_pct`` (own row ``tail_settling``, at most 2 %)
+   * - DR-10
+     - The filter resistor's noise alone reaches about -113 dBc/Hz through
+       the tail's current-to-frequency gain, and F at the balanced point is
+       4 to 6, not 3.
+     - moderate
+     - 1 MOhm and 20 pF filter; the phase-noise estimate adds the tail term.
+     - Not built yet: phase-noise estimate (pending ``phase_noise``)
+   * - R2-1
+     - The top bench ran only code 8, so a divider that drops pulses at the
+       top of the range (2.52 GHz and above at ss_hot) passed every row.
+     - serious
+     - The top bench also runs code 0 at the varactor's low end, and both
+       division ratios feed the function rows; the clock_path bench divides
+       up to 3.1 GHz at 0.5 V peak.
+     - ``top.div_ratio`` (two values a run), ``clock_path.ratio_3g1`` (own
+       row ``divider_top_range``)
+   * - R2-2
+     - A detector map taken from the same mismatch sample as the transient
+       subtracts the sample's own offset, which is a trim for each die.
+     - serious
+     - The model's detector parameters come once per corner from the
+       nominal, unpatched detector without mismatch, and are used unchanged
+       for every sample and fault.
+     - Not built yet: model (pending ``model``, ``detector``)
+   * - R2-3
+     - Start-up was to run at code 8, while the lowest amplitude is at
+       code 15 with the varactor at its high end.
+     - serious
+     - Start-up runs at code 15, vtune 1.2 V, and the tail is sized for it.
+     - ``startup.amp_200ns_v``
+   * - R2-4
+     - The band check and the PLL share code and vtune with no hand-over;
+       with the loop closed two adjacent codes lock to the same frequency
+       and a good part fails fail_order.
+     - serious
+     - The band check gets code_in, passed to code_out while busy is low,
+       and vtune is held at a fixed voltage while busy is high.
+     - Not built yet: band-check logic (pending ``counter``); the rule is in
+       the port table of the README
+   * - R2-5
+     - The tester reads ana through 10 pF and 1 MOhm, which a filter of
+       hundreds of kOhm divides by 1.2 and settles in microseconds, while
+       the figure was to be taken at internal nodes.
+     - serious
+     - Filter resistance of a few kOhm; the detector bench reads ana with
+       both tsel settings after settling.
+     - ``detector_levels.ana_delta_N_mv``; the detector row itself is not
+       built yet (pending ``detector``)
