@@ -7,7 +7,7 @@ sullcvco top level in test mode
 
 .options method=gear maxord=2
 .save v(xdut.tankp) v(xdut.tankn) v(tclk) v(ana) v(xdut.det) v(xdut.ref) i(vsupply)
-.tran 5p 300n 0 5p
+.tran 5p 210n 0 5p
 
 .control
 set num_threads=1
@@ -15,8 +15,8 @@ set num_threads=1
 * centre band, code 8 at mid-range
 run
 let vd = v(xdut.tankp) - v(xdut.tankn)
-meas tran ta when v(tclk)=0.9 rise=4 td=120n
-meas tran tb when v(tclk)=0.9 rise=20 td=120n
+meas tran ta when v(tclk)=0.9 rise=4 td=60n
+meas tran tb when v(tclk)=0.9 rise=20 td=60n
 meas tran t0 when vd=0 rise=1 td=ta
 meas tran tn when vd=0 rise=250 td=ta
 meas tran vpp pp vd from=ta to=tb
@@ -40,8 +40,8 @@ alterparam vt=0.2
 reset
 run
 let vd = v(xdut.tankp) - v(xdut.tankn)
-meas tran ta when v(tclk)=0.9 rise=4 td=120n
-meas tran tb when v(tclk)=0.9 rise=20 td=120n
+meas tran ta when v(tclk)=0.9 rise=4 td=60n
+meas tran tb when v(tclk)=0.9 rise=20 td=60n
 meas tran t0 when vd=0 rise=1 td=ta
 meas tran tn when vd=0 rise=250 td=ta
 let f0_high_ghz = 249/(tn - t0)/1e9

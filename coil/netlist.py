@@ -67,16 +67,16 @@ def spiral():
     rs_half = 4.25
     tc1 = 3e-3
     elements = (
-        Element("rsp", "tankp", "sp", rs_half, tc1),
-        Element("ls", "sp", "sn", 5.0e-9),
-        Element("rsn", "sn", "tankn", rs_half, tc1),
-        Element("cp", "tankp", "tankn", 100e-15),
-        Element("coxp", "tankp", "subp", 200e-15),
-        Element("rsip", "subp", "vss", 50.0),
-        Element("csip", "subp", "vss", 20e-15),
-        Element("coxn", "tankn", "subn", 200e-15),
-        Element("rsin", "subn", "vss", 50.0),
-        Element("csin", "subn", "vss", 20e-15),
+        Element("rsp",  "tankp", "sp",    rs_half, tc1),
+        Element("ls",   "sp",    "sn",    5.0e-9),
+        Element("rsn",  "sn",    "tankn", rs_half, tc1),
+        Element("cp",   "tankp", "tankn", 100e-15),
+        Element("coxp", "tankp", "subp",  200e-15),
+        Element("rsip", "subp",  "vss",   50.0),
+        Element("csip", "subp",  "vss",   20e-15),
+        Element("coxn", "tankn", "subn",  200e-15),
+        Element("rsin", "subn",  "vss",   50.0),
+        Element("csin", "subn",  "vss",   20e-15),
     )
     return Subcircuit("sullcvco_coil", ("tankp", "tankn", "vss"), elements)
 
