@@ -50,7 +50,7 @@ unless the row says otherwise.
      - serious
      - Each bit's bias resistors are driven from an inverter on vbh: vss
        when the bit is on, vbh when it is off.
-     - ``bank.unit_q_on`` (own row ``bank_unit_q``, at least 25) and
+     - ``bank.q_unit_on`` (own row ``bank_unit_q``, at least 25) and
        ``bank.cdiff_cNN_ff`` per code
    * - DR-4
      - Followers biased from the tank's common mode sit below threshold,
@@ -87,9 +87,11 @@ unless the row says otherwise.
      - Stepping iref inside one transient waits out the tail filter at
        every step, some 46 us of 2.4 GHz transient a sweep.
      - serious
-     - One short transient for each tail current, each from its own
-       operating point.
-     - ``detector_levels`` (one run a point); CPU time in the datasheet
+     - One short transient for each amplitude, each from its own
+       operating point. The detector bench drives the tank nodes at the
+       four amplitudes, so no tail filter is waited out.
+     - ``detector_levels`` (two 200 ns runs a point); CPU time of every
+       bench in the README
    * - DR-9
      - A series switch that opens the tail leaves the device at Vds = 0;
        on enable its channel charge kicks the filtered gate and the tail
