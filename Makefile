@@ -5,7 +5,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv coil run test pytest signoff clean
+.PHONY: all venv coil run plots test pytest signoff clean
 
 all: coil
 
@@ -31,6 +31,14 @@ coil: $(PYTHON)
 # ----------------------------------------------------------------------------
 run: coil
 	signoff sim signoff/sullcvco.toml top --corner tt
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, from the top bench of the last sign-off run
+# ----------------------------------------------------------------------------
+TOP_RUN ?= build/signoff/sullcvco/spec/top/tt
+
+plots: $(PYTHON)
+	$(PYTHON) doc/plots.py $(TOP_RUN)
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# plots.py  -  datasheet plots of the coil and the top bench
+# ----------------------------------------------------------------------------
+"""Writes doc/coil_q.png from the coil network and doc/top_tt.png from the
+top bench's deck of a sign-off run, rerun in a scratch folder.
+
+    build/venv/bin/python doc/plots.py build/signoff/sullcvco/spec/top/tt
+"""
+
+import argparse
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from coil import admittance, differential, quality, spiral  # noqa: E402
+
+TEMPERATURES = (-20.0, 27.0, 105.0)
+WAVES = "v(xdut.tankp)-v(xdut.tankn) v(tclk) i(vsupply)"
+
+
+# ----------------------------------------------------------------------------
+# Coil Q against frequency
+# ----------------------------------------------------------------------------
+def coil_plot(output):
+    frequency = np.linspace(0.2e9, 5.0e9, 500)
+    subcircuit = spiral()
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for temperature in TEMPERATURES:
+        q = quality(differential(admittance(subcircuit, frequency, temperature)))
+        axis.plot(frequency / 1e9, q, label=f"{temperature:g} C")
+    axis.axvline(2.4, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("differential Q = -Im(Yd)/Re(Yd)")
+    axis.set_ylim(0, 8)
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower center")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Top bench waveforms, first run of the deck
+# ----------------------------------------------------------------------------
+def top_waves(run_folder):
+    """Reruns the sign-off deck up to its first run and returns its waves."""
+    deck = run_folder / "run.sp"
+    if not deck.is_file():
+        raise SystemExit(f"error: {deck} not found; run the top bench first")
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        for item in run_folder.iterdir():
+            if item.suffix in (".sp", ".spice"):
+                shutil.copy(item, scratch / item.name)
+        lines = (scratch / "run.sp").read_text().splitlines()
+        try:
+            first = next(i for i, line in enumerate(lines) if line.strip() == "run")
+        except StopIteration:
+            raise SystemExit(f"error: {deck} has no run line") from None
+        lines[first + 1:first + 1] = [f"wrdata waves.txt {WAVES}", "quit 0"]
+        (scratch / "run.sp").write_text("\n".join(lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch,
+                                capture_output=True, text=True)
+        data_file = scratch / "waves.txt"
+        if result.returncode != 0 or not data_file.is_file():
+            raise SystemExit(f"error: ngspice failed on {deck}\n{result.stderr[-2000:]}")
+        data = np.loadtxt(data_file)
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise SystemExit("error: waves.txt does not hold three waves")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def top_plot(run_folder, output):
+    time, tank, tclk, supply = top_waves(run_folder)
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
+    axes[0].plot(time * 1e9, tank, linewidth=0.4)
+    axes[0].set_ylabel("tankp - tankn (V)")
+    axes[1].plot(time * 1e9, tclk, linewidth=0.8)
+    axes[1].set_ylabel("tclk (V)")
+    axes[2].plot(time * 1e9, -supply * 1e3, linewidth=0.4)
+    axes[2].set_ylabel("supply (mA)")
+    axes[2].set_xlabel("time (ns)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("top_run", type=Path,
+                        help="corner folder of the top bench in a sign-off run")
+    args = parser.parse_args()
+    coil_plot(ROOT / "doc" / "coil_q.png")
+    top_plot(args.top_run, ROOT / "doc" / "top_tt.png")
+
+
+if __name__ == "__main__":
+    main()
