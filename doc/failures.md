@@ -54,4 +54,4 @@ With a 28 kOhm shunt resistor vbh sat too close to the supply at 1.62 V, and the
 ## 3 Detector
 
 ### 3.1 Detector bench too long for sign-off
-The first detector bench ran the whole VCO and set the amplitude by scaling iref, eight runs of 250 ns at every corner and about 20 CPU minutes a corner. It also had to tell the corner apart by the supply and a temperature probe to pick its tail currents. The bench now drives the tank nodes with a 2.4 GHz sine through 150 Ohm a side at exactly 0.5, 0.75, 1.0 and 1.2 V, with the real tail block for vbh and vbn and the test mux and pin load after it, in about 75 CPU seconds a corner.
+The first detector bench ran the whole VCO and set the amplitude by scaling iref, eight runs of 250 ns at every corner and about 20 CPU minutes a corner. It also had to tell the corner apart by the supply and a temperature probe to pick its tail currents. The bench now drives the tank nodes with a 2.4 GHz sine through 150 Ohm a side at exactly 0.5, 0.75, 1.0 and 1.2 V, with the real tail block for vbh and vbn and the test mux and pin load after it, in about 95 s a corner in the CI run of commit 6a61507.
