@@ -144,7 +144,7 @@ The core_noise bench, which gave the start-up kick's noise density, has no row a
 
 ## 3 Set-up
 
-The project needs `signoff`, the project's sign-off command, which judges every bench against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice (45), the sky130A PDK under `$PDK_ROOT`, Python 3.11 and GNU make. The Python packages (numpy, scipy, scikit-rf, pytest) are installed from PyPI into `build/venv` by the Makefile.
+The project needs `signoff`, the project's sign-off command, which judges every bench against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice (45), the sky130A PDK under `$PDK_ROOT`, Python 3.11 and GNU make. The Python packages (numpy, scipy, scikit-rf, pytest and matplotlib for the plots) are installed from PyPI into `build/venv` by the Makefile.
 
 The main job runs the whole IP at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, and prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
 
