@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coil import (NetlistError, SimulationError, admittance, check_ports,
-                  differential, figures, network, quality, read_subcircuit,
-                  simulate, spiral)
+from coil import (NetlistError, SimulationError, Subcircuit, admittance,
+                  check_ports, differential, figures, network, quality,
+                  read_subcircuit, simulate, spiral)
 from coil.figures import inductance, own_capacitance, peak, self_resonance
 from coil.netlist import format_subcircuit, parse_value
 from coil.ngspice import read_wrdata
@@ -251,7 +251,7 @@ def test_missing_ngspice_output_is_refused(tmp_path):
 
 def test_ngspice_run_that_writes_nothing_is_refused(tmp_path):
     # the subcircuit asked for is not in the file, so ngspice stops early
-    wrong = spiral().__class__("not_in_file", ("a", "b", "gnd"), hand_rlc().elements)
+    wrong = Subcircuit("not_in_file", ("a", "b", "gnd"), hand_rlc().elements)
     with pytest.raises(SimulationError, match="ngspice"):
         simulate(CASES / "rlc_hand.spice", wrong, FREQUENCY, [27.0], workdir=tmp_path)
 
