@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix. Figures come from the schematic at the corner named.
+Each failure met while designing, with its cause and its fix. Figures come from the schematic at the corner named. Those in sections 1 and 2 come from `signoff sim` runs of single benches made while the first cuts were designed (commits abd3c8a to 2d06c3f), whose logs were not kept. Section 3 names its run.
 
 ## 1 Clock path
 
