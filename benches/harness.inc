@@ -9,12 +9,17 @@
 *   tmode    tm level, 0 or 1
 *   tselect  tsel level, 0 or 1
 *   iscale   iref as a share of 50 uA
+* A deck that steps the supply sets dvsup, tstep and tlevel after the
+* .include, because the last .param of a name wins.
 .include ../cells/sullcvco.spice
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-vsupply vdd 0 {vsup}
+* steady unless a deck sets dvsup: from tstep the supply alternates between
+* vsup and vsup + dvsup every tlevel, with 200 ps edges
+.param dvsup=0 tstep=1 tlevel=1
+vsupply vdd 0 pulse({vsup} {vsup+dvsup} {tstep} 200p 200p {tlevel-200p} {2*tlevel})
 xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
 
 * ----------------------------------------------------------------------------

@@ -33,13 +33,18 @@ xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=92.
 
 * Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
 * 0.2 V at any supply. The small replica runs at a high current density.
+* Its 5 pF to vdd holds the gate on the supply through an edge.
 xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1  ad=0.348 as=0.348 pd=2.98 ps=2.98
 xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
-xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * The cascode sink has its own uncascoded mirror. Taken from vbn, it would
-* close a loop through the vbn cascode that has a zero-current state.
-xcbp   cbias iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8   as=8.7   pd=41.16 ps=61.74
+* close a loop through the vbn cascode that has a zero-current state. It
+* hangs on the filtered gate, like vbn and vbh below, so that cbias does
+* not collapse while the iref node lags a supply edge. At power-up the
+* reference cascode then conducts once the filter has pulled the gate a
+* threshold below vdd, about 12 us.
+xcbp   cbias gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8   as=8.7   pd=41.16 ps=61.74
 xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
@@ -62,13 +67,26 @@ xswoff dump  enbuf steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116
 xdump1 dump  dump  dmid vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xdump2 dmid  dmid  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
-* tail node decoupling
-xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* One reference unit keeps 50 uA in the core while en is low, so the tank
+* already sits near its running common mode and the AC-coupled varactor
+* and detector gates see no step at enable. At 25 uA a side the pairs have
+* under half the gm that oscillation needs.
+xtrk   trkd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xtrkc  tail  casc  trkd trkd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+
+* Tail node decoupling, 8 pF. A supply edge moves the cascode and dump
+* switch gates, whose overlap charge lands here and shifts the tank's
+* common mode, and so the AC-coupled varactor, until the core restores it.
+xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * ----------------------------------------------------------------------------
 * vbn, 25 uA into nfet_01v8 5/1
 * ----------------------------------------------------------------------------
-xvbnp  vbnd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+* vbn and vbh hang on the filtered gate, which follows a supply edge
+* through its 20 pF. The iref node follows only through the reference
+* gm into the pin's 1 pF, nanoseconds late, and would kick both lines at
+* every edge.
+xvbnp  vbnd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
 xvbnc  vbn   casc  vbnd vbnd sky130_fd_pr__pfet_01v8 w=20  l=0.15 nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
 xvbnn  vbn   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -77,7 +95,7 @@ xvbnn  vbn   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 
 * ----------------------------------------------------------------------------
 * About 50 uA in. The shunt gate sits 25 uA x 23 kOhm below the line, so vbh
 * is one Vgs plus 0.58 V (1.26 V at tt) and the users may draw about 25 uA.
-xvbhp  vbh   iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xvbhp  vbh   gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
 xvbhr  vbh   shunt vss       sky130_fd_pr__res_high_po w=0.35 l=22.12
 xvbhs  vbh   shunt vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
 xvbhk  shunt vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58

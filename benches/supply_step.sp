@@ -1,0 +1,25 @@
+sullcvco frequency under supply steps
+* ----------------------------------------------------------------------------
+* supply_step.sp  -  frequency deviation after fast supply steps
+* ----------------------------------------------------------------------------
+.param vsup={vdd} code=8 vt=0.7 ten=5n tmode=1 tselect=0 iscale=1
+.include harness.inc
+
+* 100 mV steps toward 1.8 V (down at 1.8 V), 200 ps edges, every 10 ns
+* from 70 ns: four steps each way after the frequency has settled
+.param dvsup={vdd < 1.79 ? 0.1 : -0.1} tstep=70n tlevel=10n
+
+.options method=gear maxord=2
+.save v(xdut.tankp) v(xdut.tankn) v(vdd)
+.tran 5p 150n 0 5p
+
+.control
+set num_threads=1
+run
+let vd = v(xdut.tankp) - v(xdut.tankn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata supply_step.txt vd v(vdd)
+.endc
+.end
