@@ -40,13 +40,16 @@ let omega = 2*pi*2.4e9
 * Capacitance per code at vtune 0.7 V
 * ----------------------------------------------------------------------------
 * The port current is (i(vn) - i(vp))/2 for 1 V differential.
+set caps = ( )
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code=$code
   reset
   ac lin 1 2.4g 2.4g
   let ydiff = (i(vn) - i(vp))/2
-  let cdiff_c{$code}_ff = imag(ydiff)/const.omega*1e15
+  let cdiff = imag(ydiff)/const.omega*1e15
+  let cdiff_c{$code}_ff = cdiff
   print cdiff_c{$code}_ff
+  set caps = ( $caps "$&cdiff" )
   if $code = 00
     let q_unit_on = imag((i(vun) - i(vup))/2)/real((i(vun) - i(vup))/2)
     let q_bank_c00 = imag(ydiff)/real(ydiff)
@@ -58,5 +61,29 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   end
   destroy all
 end
+
+* ----------------------------------------------------------------------------
+* Steps between codes against the varactor's range
+* ----------------------------------------------------------------------------
+* Every step must be positive, so the bands stay in order, and smaller than
+* the varactor's range at code 8, so that neighbouring bands overlap.
+set ends = ( )
+alterparam code=8
+foreach volts 0.2 1.2
+  alterparam vt=$volts
+  reset
+  ac lin 1 2.4g 2.4g
+  let cvar = imag((i(vn) - i(vp))/2)/const.omega*1e15
+  set ends = ( $ends "$&cvar" )
+  destroy all
+end
+compose cap values $caps
+compose varactor values $ends
+let step = cap[1,15] - cap[0,14]
+let step_min_ff = vecmin(step)
+let step_max_ff = vecmax(step)
+let var_range_c08_ff = varactor[1] - varactor[0]
+let step_margin_ff = var_range_c08_ff - step_max_ff
+print step_min_ff step_max_ff var_range_c08_ff step_margin_ff
 .endc
 .end

@@ -9,17 +9,18 @@
 *   tmode    tm level, 0 or 1
 *   tselect  tsel level, 0 or 1
 *   iscale   iref as a share of 50 uA
-* A deck that steps the supply sets dvsup, tstep and tlevel after the
-* .include, because the last .param of a name wins.
+* A deck that steps or ramps the supply sets vfrom, vto, tstep, tedge and
+* tlevel after the .include, because the last .param of a name wins, and
+* one that enables late sets tkick.
 .include ../cells/sullcvco.spice
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-* steady unless a deck sets dvsup: from tstep the supply alternates between
-* vsup and vsup + dvsup every tlevel, with 200 ps edges
-.param dvsup=0 tstep=1 tlevel=1
-vsupply vdd 0 pulse({vsup} {vsup+dvsup} {tstep} 200p 200p {tlevel-200p} {2*tlevel})
+* steady at vsup unless a deck says otherwise: from tstep the supply
+* alternates between vfrom and vto every tlevel, with edges of tedge
+.param vfrom={vsup} vto={vsup} tstep=1 tedge=200p tlevel=1 tkick=0
+vsupply vdd 0 pulse({vfrom} {vto} {tstep} {tedge} {tedge} {tlevel-tedge} {2*tlevel})
 xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
 
 * ----------------------------------------------------------------------------
@@ -68,4 +69,4 @@ rana   ana   0 1meg
 * (see inoise below); a 10 ps sample gives a 50 GHz one-sided bandwidth.
 * core_noise.sp, code 8 at tt: 2.75e-22 A^2/Hz across the tank at 2.4 GHz
 .param inoise_density = 2.75e-22
-ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p 0 {sqrt(inoise_density*50e9)} 0)
+ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p {tkick} {sqrt(inoise_density*50e9)} 0)

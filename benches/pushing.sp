@@ -13,7 +13,8 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Three supplies, whatever the corner's vdd
 * ----------------------------------------------------------------------------
-* Frequency is counted over 40 cycles from 30 ns. The tail margin is taken
+* Frequency is counted over 40 cycles from 30 ns, with the drift across
+* them (first ten cycles against the last ten). The tail margin is taken
 * in the same window at 1.62 V: time-averaged Vsd of the tail device minus
 * its |Vdsat|. A reset drops the save list, so it is given again each run.
 set failed = 0
@@ -27,10 +28,16 @@ foreach supply 1.62 1.80 1.98
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1
+  let t11 = -1
+  let t31 = -1
   meas tran t1 when vd=0 rise=1 td=30n
+  meas tran t11 when vd=0 rise=11 td=30n
+  meas tran t31 when vd=0 rise=31 td=30n
   meas tran t2 when vd=0 rise=41 td=30n
   meas tran vpp pp vd from=30n to=55n
-  if t2 > t1 and t1 > 0 and vpp > 0.2
+  if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
+    let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
+    print drift_mhz
     let fmhz = 40/(t2 - t1)/1e6
   else
     echo pushing: no oscillation at $supply V

@@ -7,7 +7,7 @@ sullcvco frequency under supply steps
 
 * 100 mV steps toward 1.8 V (down at 1.8 V), 200 ps edges, every 10 ns
 * from 70 ns: four steps each way after the frequency has settled
-.param dvsup={vdd < 1.79 ? 0.1 : -0.1} tstep=70n tlevel=10n
+.param vfrom={vdd} vto={vdd < 1.79 ? vdd + 0.1 : vdd - 0.1} tstep=70n tlevel=10n
 
 .options method=gear maxord=2
 .save v(xdut.tankp) v(xdut.tankn) v(vdd)

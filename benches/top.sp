@@ -18,7 +18,10 @@ let vd = v(xdut.tankp) - v(xdut.tankn)
 meas tran ta when v(tclk)=0.9 rise=4 td=60n
 meas tran tb when v(tclk)=0.9 rise=20 td=60n
 meas tran t0 when vd=0 rise=1 td=ta
+meas tran t10 when vd=0 rise=11 td=ta
+meas tran t240 when vd=0 rise=240 td=ta
 meas tran tn when vd=0 rise=250 td=ta
+let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t240))/1e6
 meas tran vpp pp vd from=ta to=tb
 meas tran iavg avg i(vsupply) from=ta to=tb
 meas tran det avg v(xdut.det) from=ta to=tb
@@ -32,7 +35,7 @@ let idd_test_ma = -iavg*1e3
 let det_v = det
 let ref_v = ref
 let ana_v = ana
-print f0_ghz ftclk_mhz div_ratio amp_v idd_test_ma det_v ref_v ana_v
+print f0_ghz ftclk_mhz div_ratio amp_v idd_test_ma det_v ref_v ana_v drift_mhz
 
 * top of range, code 0 at the varactor's low end, where the divider is fastest
 alterparam code=0
@@ -43,10 +46,13 @@ let vd = v(xdut.tankp) - v(xdut.tankn)
 meas tran ta when v(tclk)=0.9 rise=4 td=60n
 meas tran tb when v(tclk)=0.9 rise=20 td=60n
 meas tran t0 when vd=0 rise=1 td=ta
+meas tran t10 when vd=0 rise=11 td=ta
+meas tran t240 when vd=0 rise=240 td=ta
 meas tran tn when vd=0 rise=250 td=ta
+let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t240))/1e6
 let f0_high_ghz = 249/(tn - t0)/1e9
 let ftclk_high_mhz = 16/(tb - ta)/1e6
 let div_ratio = f0_high_ghz*1e3/ftclk_high_mhz
-print f0_high_ghz ftclk_high_mhz div_ratio
+print f0_high_ghz ftclk_high_mhz div_ratio drift_mhz
 .endc
 .end

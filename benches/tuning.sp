@@ -14,8 +14,8 @@ set num_threads=1
 * Range ends
 * ----------------------------------------------------------------------------
 * Higher vtune inverts the varactor, so 1.2 V is its high-capacitance end.
-* Each run counts 40 cycles from 30 ns, after the amplitude and the
-* varactor gate bias (13 ns) settle. A reset drops the save list, so it is
+* Each run counts 40 cycles from 30 ns and prints the drift across them,
+* the first ten cycles against the last ten. A reset drops the save list, so it is
 * given again each run.
 set failed = 0
 
@@ -27,10 +27,16 @@ tran 5p 55n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let t1 = -1
 let t2 = -1
+let t11 = -1
+let t31 = -1
 meas tran t1 when vd=0 rise=1 td=30n
+meas tran t11 when vd=0 rise=11 td=30n
+meas tran t31 when vd=0 rise=31 td=30n
 meas tran t2 when vd=0 rise=41 td=30n
 meas tran vpp pp vd from=30n to=55n
-if t2 > t1 and t1 > 0 and vpp > 0.2
+if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
+  let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
+  print drift_mhz
   let f_high_ghz = 40/(t2 - t1)/1e9
   print f_high_ghz
 else
@@ -46,10 +52,16 @@ tran 5p 55n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let t1 = -1
 let t2 = -1
+let t11 = -1
+let t31 = -1
 meas tran t1 when vd=0 rise=1 td=30n
+meas tran t11 when vd=0 rise=11 td=30n
+meas tran t31 when vd=0 rise=31 td=30n
 meas tran t2 when vd=0 rise=41 td=30n
 meas tran vpp pp vd from=30n to=55n
-if t2 > t1 and t1 > 0 and vpp > 0.2
+if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
+  let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
+  print drift_mhz
   let f_low_ghz = 40/(t2 - t1)/1e9
   print f_low_ghz
 else
@@ -71,10 +83,16 @@ foreach volts 0.2 0.3 0.65 0.75 1.1 1.2
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1
+  let t11 = -1
+  let t31 = -1
   meas tran t1 when vd=0 rise=1 td=30n
+  meas tran t11 when vd=0 rise=11 td=30n
+  meas tran t31 when vd=0 rise=31 td=30n
   meas tran t2 when vd=0 rise=41 td=30n
   meas tran vpp pp vd from=30n to=55n
-  if t2 > t1 and t1 > 0 and vpp > 0.2
+  if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
+    let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
+    print drift_mhz
     let fmhz = 40/(t2 - t1)/1e6
   else
     echo tuning: code 8 did not oscillate at vtune $volts
