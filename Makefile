@@ -5,7 +5,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv coil run plots test pytest signoff clean
+.PHONY: all venv coil layout layout_plots run plots test pytest signoff clean
 
 all: coil
 
@@ -27,6 +27,17 @@ coil: $(PYTHON)
 	$(PYTHON) -m coil --output cells/sullcvco_coil.spice
 
 # ----------------------------------------------------------------------------
+# Layout of the drawn blocks, GDS under build/gds
+# ----------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+layout_plots: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc
+
+# ----------------------------------------------------------------------------
 # Main job: whole IP at typical, code 8, test mode on
 # ----------------------------------------------------------------------------
 run: coil
@@ -46,7 +57,7 @@ plots: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: coil
+signoff: coil layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -26,7 +26,9 @@ xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sull
 * ----------------------------------------------------------------------------
 * Reference current, drawn out of the pin
 * ----------------------------------------------------------------------------
-iiref  iref 0 {50u*iscale}
+* The bench reference loses its current below about 0.1 V, as a real sink
+* does, so that the pin cannot be pulled below ground while the supply ramps.
+biref  iref 0 i={50u*iscale*(1 - exp(-max(v(iref), 0)/0.02))}
 riref  iref 0 1meg
 ciref  iref 0 1p
 

@@ -10,7 +10,7 @@ xcp   tankp sidep                 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
 xcn   tankn siden                 sky130_fd_pr__cap_mim_m3_1 w=5.51 l=5.51
 
 * about 40 Ohm on, unit Q near 50
-xsw   sidep gate  siden vss       sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xsw   sidep gate  siden vss       sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.4 as=5.1 pd=21.36 ps=32.04
 
 * Source and drain go to vss when on and to vbh when off. With both held
 * at vbh, the switch would not turn on at ss and 1.62 V.
@@ -24,14 +24,14 @@ xrn   siden bias  vss             sky130_fd_pr__res_high_po w=0.35 l=99.4
 .subckt sullcvco_bank tankp tankn code0 code1 code2 code3 vtune vbh vss
 
 * bias inverters on vbh
-xi0p  bias0 code0 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi0n  bias0 code0 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p  bias1 code1 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1n  bias1 code1 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2p  bias2 code2 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2n  bias2 code2 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3p  bias3 code3 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi3n  bias3 code3 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0p  bias0 code0 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.68 as=0.68 pd=4.68 ps=4.68
+xi0n  bias0 code0 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.34 as=0.34 pd=2.68 ps=2.68
+xi1p  bias1 code1 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.68 as=0.68 pd=4.68 ps=4.68
+xi1n  bias1 code1 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.34 as=0.34 pd=2.68 ps=2.68
+xi2p  bias2 code2 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.68 as=0.68 pd=4.68 ps=4.68
+xi2n  bias2 code2 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.34 as=0.34 pd=2.68 ps=2.68
+xi3p  bias3 code3 vbh   vbh       sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.68 as=0.68 pd=4.68 ps=4.68
+xi3n  bias3 code3 vss   vss       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.34 as=0.34 pd=2.68 ps=2.68
 
 * bit 0
 xu0   tankp tankn code0 bias0 vss sullcvco_bank_unit
@@ -68,8 +68,8 @@ xcvp  tankp gatep                 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 xcvn  tankn gaten                 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 xrvp  gatep vss   vss             sky130_fd_pr__res_high_po w=0.35 l=9.07
 xrvn  gaten vss   vss             sky130_fd_pr__res_high_po w=0.35 l=9.07
-xvarp vtune gatep vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
-xvarn vtune gaten vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
+xvarp vtune gatep vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
+xvarn vtune gaten vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
 
 * ----------------------------------------------------------------------------
 * Centring capacitors, 0.1 pF differential

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * sullcvco_buffer.spice  -  CML-to-CMOS clock buffer
 * ----------------------------------------------------------------------------
-.subckt sullcvco_buffer tankp tankn clk vbn vdd vss
+.subckt sullcvco_buffer tankp tankn en clk vbn vdd vss
 
 * ----------------------------------------------------------------------------
 * Input coupling and gate bias
@@ -53,9 +53,14 @@ xn2p  tp    sp   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 
 xp2n  tn    sn   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
 xn2n  tn    sn   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* clk driver, 20 fF pin and the divider's first stage
+* clk driver, 20 fF pin and the divider's first stage. It is a NAND with
+* en, so clk rests high while the core is off: with no tank signal the
+* self-biased inverters sit at mid-rail, where the TSPC stages free-run.
+* The NMOS stack is twice the inverter's width, en at its foot.
 xp3   clk   tp   vdd vdd sky130_fd_pr__pfet_01v8     w=12  l=0.15 nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
-xn3   clk   tp   vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
+xp3e  clk   en   vdd vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xn3   clk   tp   n3  vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=9.16  ps=18.32
+xn3e  n3    en   vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=9.16  ps=18.32
 cwclk clk   vss  5f   $ wire estimate
 
 .ends sullcvco_buffer

@@ -11,7 +11,8 @@ sullcvco design review record
 
 The plan was taken apart before design by working concrete cases through it at
 the worst corner, with real loads and parasitics. A second pass over the plan
-and the specification added the cases R2-1 to R2-5. The table below gives each
+and the specification added the cases R2-1 to R2-5, and a review of the first
+circuit's netlists and waveforms added F-1 to F-4. The table below gives each
 case that held, its severity, the fix, and the bench figure that now covers it.
 A figure named as ``bench.figure`` is printed by that bench at every corner
 unless the row says otherwise.
@@ -148,3 +149,37 @@ unless the row says otherwise.
        both tsel settings after settling.
      - ``detector_levels.ana_delta_N_mv``; the detector row itself is not
        built yet (pending ``detector``)
+   * - F-1
+     - Whole IP at code 8 with the supply stepping 100 mV every 10 ns with
+       200 ps edges: the 1 ns mean frequency jumped by 5 MHz at each edge
+       (50 MHz/V against 8 MHz/V static), because vbn, vbh and the cascode
+       bias hung on the iref node, which lags a supply edge by nanoseconds.
+     - serious
+     - vbn, vbh and the cascode sink mirror from the filtered gate, the
+       cascode gate has 5 pF to vdd and the tail node 8 pF to vss.
+     - ``supply_step.mhz_per_v`` (own row ``supply_step``, at most
+       40 MHz/V); ``pushing.mhz_per_v`` still holds the static row
+   * - F-2
+     - At code 8 the frequency fell 6 MHz between 30 and 58 ns after
+       enable while the frequency benches counted from 30 ns, because the
+       tank's common mode stepped at enable and the AC-coupled gates
+       recovered over about 12 ns.
+     - moderate
+     - A 50 uA trickle keeps the core biased near its running common mode
+       while en is low, so there is almost no step at enable.
+     - ``tuning.drift_mhz``, ``bands.drift_mhz``, ``pushing.drift_mhz`` and
+       ``top.drift_mhz`` (own rows ``*_drift``, at most 0.5 MHz)
+   * - F-3
+     - range_low was 2.268 GHz at ss, -20 C, 1.62 V with low res and cap,
+       a crossing that the four locked corners do not cover.
+     - moderate
+     - The short benches run at six crossings of the ranges.
+     - ``make crossings``, results in the README
+   * - F-4
+     - Nothing showed that the bias lines leave a zero-current state from
+       a supply ramp.
+     - moderate
+     - A ramp bench with en low, then enable from the settled state.
+     - ``bias_startup.bias_error_pct`` (own row ``bias_ramp``, at most
+       1 %), ``bias_startup.tail_op_ma``, ``bias_startup.amp_after_en_v``
+       and ``bias_startup.standby_rp_ohm``

@@ -1,0 +1,664 @@
+# ----------------------------------------------------------------------------
+# draw.py  -  drawn core and bank of sullcvco
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype) and rules used
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20),  "tap": (65, 44),   "psdm": (94, 20),
+    "nsdm":  (93, 44), "lvtn": (125, 44), "poly": (66, 20),  "npc": (95, 20),
+    "licon": (66, 44), "li": (67, 20),    "mcon": (67, 44),  "m1": (68, 20),
+    "via1":  (68, 44), "m2": (69, 20),    "via2": (69, 44),  "m3": (70, 20),
+    "via3":  (70, 44), "m4": (71, 20),    "via4": (71, 44),  "m5": (72, 20),
+    "capm":  (89, 44), "rpm": (86, 20),   "polyres": (66, 13),
+}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+
+# cut between METALS[i] and METALS[i + 1]: name, size, space, lower and upper enclosure
+CUTS = [
+    ("mcon", 0.17, 0.19, 0.00,  0.06),
+    ("via1", 0.15, 0.17, 0.085, 0.085),
+    ("via2", 0.20, 0.20, 0.085, 0.085),
+    ("via3", 0.20, 0.20, 0.09,  0.09),
+    ("via4", 0.80, 0.80, 0.19,  0.31),
+]
+
+GRID   = 0.005
+LICON  = 0.17
+SD     = 0.34      # source/drain stripe between gates
+ENDCAP = 0.15      # poly past the diffusion where no contact is made
+TAP    = 0.41      # tap stripe with one licon column
+IMPLANT = 0.125    # select implant around diffusion and tap
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ----------------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------------
+class Sheet:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layer(name)).insert(db.DBox(x1, y1, x2, y2))
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        """Centred array of square cuts that fits inside the box."""
+        pitch = size + space
+        columns = max(int((x2 - x1 + space) / pitch + 1e-6), 0)
+        rows = max(int((y2 - y1 + space) / pitch + 1e-6), 0)
+        left = snap((x1 + x2 - columns * pitch + space) / 2)
+        bottom = snap((y1 + y2 - rows * pitch + space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(name, x, y, x + size, y + size)
+        return columns * rows
+
+    def stack(self, x1, y1, x2, y2, lower, upper, cut_box=None):
+        """Metal on every level from lower to upper, cuts between them."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last + 1):
+            self.box(METALS[level], x1, y1, x2, y2)
+        bx1, by1, bx2, by2 = cut_box or (x1, y1, x2, y2)
+        for level in range(first, last):
+            name, size, space, below, above = CUTS[level]
+            margin = max(below, above)
+            self.cuts(name, bx1 + margin, by1 + margin, bx2 - margin, by2 - margin, size, space)
+
+    def label(self, metal, text, x, y):
+        number, _ = LAYERS[metal]
+        self.cell.shapes(self.layout.layer(number, 5)).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+def tap_bar(sheet, x1, y1, x2, y2, kind):
+    """Tap stripe with licons, li and m1; kind "n" in an n-well, "p" on the substrate."""
+    sheet.box("tap", x1, y1, x2, y2)
+    sheet.box("nsdm" if kind == "n" else "psdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    sheet.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, LICON, 0.17)
+    sheet.box("li", x1, y1, x2, y2)
+    sheet.cuts("mcon", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.17, 0.19)
+    sheet.box("m1", x1, y1, x2, y2)
+
+
+def tap_ring(sheet, x1, y1, x2, y2, kind, width=TAP):
+    """Closed ring whose outer edge is the box."""
+    tap_bar(sheet, x1, y1, x2, y1 + width, kind)
+    tap_bar(sheet, x1, y2 - width, x2, y2, kind)
+    tap_bar(sheet, x1, y1 + width, x1 + width, y2 - width, kind)
+    tap_bar(sheet, x2 - width, y1 + width, x2, y2 - width, kind)
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger MOS row
+# ----------------------------------------------------------------------------
+# Two fingers per letter of the pattern around a drain of their own, sources
+# shared between neighbouring pairs, and a dummy at each end if asked. Upper
+# case letters take their gate contact above the diffusion, lower case below.
+class Row:
+    def __init__(self, sheet, x0, y0, width, length, pattern, kind, lvt=False, dummies=True):
+        self.sheet, self.x0, self.y0, self.width, self.length = sheet, x0, y0, width, length
+        self.pattern, self.kind, self.dummies = pattern, kind, dummies
+        self.pitch = length + SD
+        self.first = 1 if dummies else 0
+        self.fingers = 2 * len(pattern) + 2 * self.first
+        self.x1 = x0 + self.fingers * self.pitch + SD
+        self.y1 = y0 + width
+        self.draw_devices(lvt)
+
+    def gate_left(self, finger):
+        return self.x0 + SD + finger * self.pitch
+
+    def sd_centre(self, index):
+        return self.x0 + index * self.pitch + SD / 2
+
+    def drain(self, pair):
+        return self.first + 2 * pair + 1
+
+    def sd_net(self, index):
+        """'s' for a source, else the letter of the pair whose drain it is."""
+        pair, odd = divmod(index - self.first - 1, 2)
+        return self.pattern[pair] if not odd and 0 <= pair < len(self.pattern) else "s"
+
+    def contacts(self, upper):
+        return [self.sd_centre(self.drain(pair)) for pair, letter in enumerate(self.pattern) if letter.isupper() == upper]
+
+    def draw_devices(self, lvt):
+        s, x0, y0, x1, y1 = self.sheet, self.x0, self.y0, self.x1, self.y1
+        s.box("diff", x0, y0, x1, y1)
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        s.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        if lvt:
+            s.box("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+        # source and drain stripes
+        for index in range(self.fingers + 1):
+            centre = self.sd_centre(index)
+            s.cuts("licon", centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1, LICON, 0.17)
+            s.box("li", centre - 0.085, y0 + 0.02, centre + 0.085, y1 - 0.02)
+            s.cuts("mcon", centre - 0.085, y0 + 0.1, centre + 0.085, y1 - 0.1, 0.17, 0.19)
+            s.box("m1", centre - 0.145, y0 + 0.04, centre + 0.145, y1 - 0.04)
+
+        # gate fingers, joined in pairs over or under the diffusion
+        top = [True] + [letter.isupper() for letter in self.pattern for _ in "ab"] + [False]
+        top = top if self.dummies else top[1:-1]
+        for finger in range(self.fingers):
+            left = self.gate_left(finger)
+            upper = y1 + (0.58 if top[finger] else ENDCAP)
+            lower = y0 - (ENDCAP if top[finger] else 0.58)
+            s.box("poly", left, lower, left + self.length, upper)
+        for pair, letter in enumerate(self.pattern):
+            first = self.gate_left(self.drain(pair) - 1)
+            self.gate_contact(first, first + 2 * self.pitch - SD, self.sd_centre(self.drain(pair)), letter.isupper())
+
+        # dummies: gate pad over the outer stripe, joined to it on li
+        if self.dummies:
+            left = self.gate_left(0)
+            self.gate_contact(left - 0.33, left + self.length, left - 0.165, True, metal=False)
+            s.box("li", self.sd_centre(0) - 0.085, y1 - 0.1, self.sd_centre(0) + 0.085, y1 + 0.58)
+            right = self.gate_left(self.fingers - 1)
+            self.gate_contact(right, right + self.length + 0.33, right + self.length + 0.165, False, metal=False)
+            s.box("li", self.sd_centre(self.fingers) - 0.085, y0 - 0.58, self.sd_centre(self.fingers) + 0.085, y0 + 0.1)
+
+        # gate strips on m1 and the nitride cut over the poly contacts
+        for upper in (True, False):
+            centres = self.contacts(upper)
+            if centres:
+                s.box("m1", centres[0] - 0.145, self.strip(upper)[0], centres[-1] + 0.145, self.strip(upper)[1])
+            if centres or self.dummies:
+                edge = y1 + 0.23 if upper else y0 - 0.6
+                s.box("npc", x0, edge, x1, edge + 0.37)
+
+    def strip(self, upper):
+        """Extent in y of the m1 gate strip."""
+        return (self.y1 + 0.27, self.y1 + 0.77) if upper else (self.y0 - 0.77, self.y0 - 0.27)
+
+    def gate_contact(self, x1, x2, centre, upper, metal=True):
+        s = self.sheet
+        y1, y2 = (self.y1 + 0.25, self.y1 + 0.58) if upper else (self.y0 - 0.58, self.y0 - 0.25)
+        s.box("poly", x1, y1, x2, y2)
+        s.box("licon", centre - 0.085, y1 + 0.08, centre + 0.085, y2 - 0.08)
+        s.box("li", centre - 0.165, y1, centre + 0.165, y2)
+        if metal:
+            s.box("mcon", centre - 0.085, y1 + 0.08, centre + 0.085, y2 - 0.08)
+
+    def via_column(self, index, y1, y2):
+        centre = self.sd_centre(index)
+        low = max(y1, self.y0 + 0.04)
+        high = min(y2, self.y1 - 0.04)
+        self.sheet.cuts("via1", centre - 0.075, low + 0.085, centre + 0.075, high - 0.085, 0.15, 0.17)
+
+
+def bus_rows(row, top, middle, bottom, reach, drains, gates_only=False):
+    """m2 buses across a row: the upper gates' net on top, sources in the
+    middle, the lower gates' net below. reach gives each bus's x extent, and
+    drains maps a pattern letter to the bus that its drains join. With
+    gates_only the gate buses stay over their strips, off the fingers."""
+    s, third = row.sheet, row.width / 3
+    buses = {
+        top:    (row.y0 + 2 * third + 0.15, row.strip(True)[1]),
+        middle: (row.y0 + third + 0.15, row.y0 + 2 * third - 0.15),
+        bottom: (row.strip(False)[0], row.y0 + third - 0.15),
+    }
+    if gates_only:
+        buses[top], buses[bottom] = row.strip(True), row.strip(False)
+    for net, (low, high) in buses.items():
+        s.box("m2", *reach[net][:1], low, *reach[net][1:], high)
+
+    # drains and sources
+    for index in range(row.fingers + 1):
+        letter = row.sd_net(index)
+        row.via_column(index, *buses[middle if letter == "s" else drains[letter]])
+
+    # gate strips
+    for upper in (True, False):
+        low, high = row.strip(upper)
+        centres = row.contacts(upper)
+        s.cuts("via1", centres[0] - 0.06, low + 0.085, centres[-1] + 0.06, high - 0.085, 0.15, 0.17)
+    return buses
+
+
+# ----------------------------------------------------------------------------
+# Core: NMOS pair under PMOS pair, tank rails either side
+# ----------------------------------------------------------------------------
+# Both pairs use one pattern of 16 two-finger groups, A for the device whose
+# drain is tankp and b for the one whose drain is tankn. The pattern reads the
+# same turned through 180 degrees with A and b exchanged, so each row is
+# common-centroid and tankp on the left is the image of tankn on the right.
+CORE_PATTERN = "AbbAbAAbAbbAbAAb"
+CORE_GAP     = 1.0     # row diffusion to the inner edge of its tap ring, in x
+CORE_HEAD    = 1.3     # the same in y, past the gate strips
+RAIL         = 2.0     # tank rail width on m3
+
+
+def core(layout):
+    sheet = Sheet(layout, "sullcvco_core")
+
+    # NMOS pair, 16 fingers of 3 um each
+    nmos = Row(sheet, 0, 0, 3.0, 0.15, CORE_PATTERN, "n", lvt=True)
+    ring_n = (-CORE_GAP - TAP, -CORE_HEAD - TAP, nmos.x1 + CORE_GAP + TAP, nmos.y1 + CORE_HEAD + TAP)
+    tap_ring(sheet, *ring_n, "p")
+
+    # PMOS pair, 16 fingers of 7.5 um each, in an n-well on tail
+    well_bottom = ring_n[3] + 0.5
+    pmos_y0 = well_bottom + 0.18 + TAP + CORE_HEAD
+    pmos = Row(sheet, 0, pmos_y0, 7.5, 0.15, CORE_PATTERN, "p")
+    ring_p = (ring_n[0], well_bottom + 0.18, ring_n[2], pmos.y1 + CORE_HEAD + TAP)
+    tap_ring(sheet, *ring_p, "n")
+    sheet.box("nwell", ring_p[0] - 0.18, ring_p[1] - 0.18, ring_p[2] + 0.18, ring_p[3] + 0.18)
+
+    # tank rails, mirror images about the core's centre line
+    left_rail = (ring_n[0] - 0.6 - RAIL, ring_n[0] - 0.6)
+    right_rail = (ring_n[2] + 0.6, ring_n[2] + 0.6 + RAIL)
+    reach = {"tankp": (left_rail[0], nmos.x1), "tankn": (nmos.x0, right_rail[1]),
+             "vss": (ring_n[0], ring_n[2]), "tail": (ring_p[0], ring_p[2])}
+    lows, highs = [], []
+    for row, source in ((nmos, "vss"), (pmos, "tail")):
+        buses = bus_rows(row, "tankn", source, "tankp", reach, {"A": "tankp", "b": "tankn"})
+        for net, (x1, x2) in (("tankp", left_rail), ("tankn", right_rail)):
+            low, high = buses[net]
+            sheet.stack(x1, low, x2, high, "m2", "m3")
+            lows.append(low)
+            highs.append(high)
+
+        # sources into the ring's sides
+        low, high = buses[source]
+        for x1 in (reach[source][0], reach[source][1] - TAP):
+            sheet.cuts("via1", x1 + 0.06, low + 0.085, x1 + TAP - 0.06, high - 0.085, 0.15, 0.17)
+    for x1, x2 in (left_rail, right_rail):
+        sheet.box("m3", x1, min(lows), x2, max(highs))
+
+    # ports
+    sheet.label("m3", "tankp", sum(left_rail) / 2, (min(lows) + max(highs)) / 2)
+    sheet.label("m3", "tankn", sum(right_rail) / 2, (min(lows) + max(highs)) / 2)
+    sheet.label("m1", "tail", (ring_p[0] + ring_p[2]) / 2, ring_p[3] - TAP / 2)
+    sheet.label("m1", "vss", (ring_n[0] + ring_n[2]) / 2, ring_n[1] + TAP / 2)
+    return sheet
+
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+def mim(sheet, x, y, width, height, tabs=()):
+    """cap_mim_m3_1 with its capm corner at (x, y): m3 bottom plate, with extra
+    m3 boxes in tabs, and an m4 top plate on a via3 array."""
+    sheet.box("capm", x, y, x + width, y + height)
+    sheet.box("m3", x - 0.14, y - 0.14, x + width + 0.14, y + height + 0.14)
+    for tab in tabs:
+        sheet.box("m3", *tab)
+    sheet.box("m4", x + 0.2, y + 0.2, x + width - 0.2, y + height - 0.2)
+    sheet.cuts("via3", x + 0.3, y + 0.3, x + width - 0.3, y + height - 0.3, 0.2, 0.2)
+    return x + 0.2, y + 0.2, x + width - 0.2, y + height - 0.2
+
+
+def mim_via4(sheet, plate):
+    """One column of via4 down the middle of a MIM's top plate, under a
+    narrow m5 strip. Magic merges a via4 array into one contact, and where
+    that covers all of the via3 under it the top plate is lost, so the column
+    stops 0.8 um short of the plate's ends."""
+    x1, y1, x2, y2 = plate
+    centre = (x1 + x2) / 2
+    sheet.cuts("via4", centre - 0.4, y1 + 0.8, centre + 0.4, y2 - 0.8, 0.8, 0.8)
+
+
+RES_WIDTH = 0.35
+RES_HEAD  = 2.08   # poly past the body for the 0.19 x 2.0 licon
+
+
+def res_head(sheet, x, y, upward):
+    """Contact end of a res_high_po leg at x, starting at the body's end y."""
+    y2 = y + RES_HEAD if upward else y - RES_HEAD
+    inner = y + 2.0 if upward else y - 2.0
+    half = RES_WIDTH / 2
+    sheet.box("poly", x - half, y, x + half, y2)
+    sheet.box("licon", x - 0.095, y, x + 0.095, inner)
+    sheet.box("li", x - half, y, x + half, y2)
+    sheet.cuts("mcon", x - 0.085, min(y, inner) + 0.06, x + 0.085, max(y, inner) - 0.06, 0.17, 0.19)
+    sheet.box("m1", x - 0.145, y, x + 0.145, inner)
+
+
+def resistor(sheet, x, bottom, leg, legs=1, pitch=0.7):
+    """res_high_po, 0.35 um wide, of legs vertical legs from x rightwards.
+    Magic takes its length as legs times leg. Both heads point up for an even
+    number of legs; a single leg has one at each end. Returns the heads' x."""
+    half, top = RES_WIDTH / 2, bottom + leg
+    centres = [x + pitch * index for index in range(legs)]
+    for index, centre in enumerate(centres):
+        body = [(centre - half, bottom, centre + half, top)]
+        if index + 1 < legs:
+            y = bottom if index % 2 == 0 else top - RES_WIDTH
+            body.append((centre - half, y, centres[index + 1] + half, y + RES_WIDTH))
+        for box in body:
+            sheet.box("poly", *box)
+            sheet.box("polyres", *box)
+    res_head(sheet, centres[0], top, True)
+    if legs == 1:
+        res_head(sheet, x, bottom, False)
+        low, high = bottom - RES_HEAD, top + RES_HEAD
+    else:
+        res_head(sheet, centres[-1], top, True)
+        low, high = bottom, top + RES_HEAD
+    for name, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
+        side = max(margin, (1.27 - RES_WIDTH) / 2) if name == "rpm" else margin
+        sheet.box(name, centres[0] - half - side, low - margin, centres[-1] + half + side, high + margin)
+    return centres[0], centres[-1]
+
+
+# ----------------------------------------------------------------------------
+# Bank unit
+# ----------------------------------------------------------------------------
+# Bottom to top: a substrate tap rail on vss, a band where the array's code and
+# bias lines cross on m2, the switch between the two bias resistors, and the
+# MIM pair. Every unit, dummy or not, is this cell in the same orientation.
+UNIT_W   = 16.0
+UNIT_H   = 16.2
+LINES    = ["code0", "bias0", "code1", "bias1", "code2", "bias2", "code3", "bias3"]
+LINE_Y   = 0.75      # lowest line's lower edge
+LINE_PITCH = 0.6
+UNIT_LEG = 12.425    # eight legs of it make 99.4 um
+UNIT_MIM = 5.51
+UNIT_CAPM_Y = 9.85
+UNIT_CAPM_X = (1.0, UNIT_W - 1.0 - UNIT_MIM)
+STUB_Y   = 0.6       # lower end of the m1 stubs that reach down to the lines
+GATE_X   = UNIT_W / 2
+BIAS_X   = (1.1, UNIT_W - 1.1)
+SIDE_X   = (1.1 + 7 * 0.7, UNIT_W - 1.1 - 7 * 0.7)
+
+
+def line_y(name):
+    return LINE_Y + LINE_PITCH * LINES.index(name)
+
+
+def unit_cell(layout):
+    sheet = Sheet(layout, "sullcvco_bank_unit")
+    tap_bar(sheet, 0, 0, UNIT_W, TAP, "p")
+
+    # bias resistors, 8 legs each, mirror images; their implant runs into the
+    # tap rails' so that no narrow gap is left between the two
+    resistor(sheet, BIAS_X[0], 1.0, UNIT_LEG, 8)
+    resistor(sheet, SIDE_X[1], 1.0, UNIT_LEG, 8)
+    for left in (BIAS_X[0], SIDE_X[1]):
+        sheet.box("psdm", left - 0.375, 0, left + 7 * 0.7 + 0.375, UNIT_H)
+    head = 1.0 + UNIT_LEG
+
+    # switch: sidep drains, siden sources, gates contacted below
+    switch = Row(sheet, GATE_X - 1.15, 6.6, 5.0, 0.15, "bb", "n", dummies=False)
+    sheet.box("m1", GATE_X - 0.15, STUB_Y, GATE_X + 0.15, switch.strip(False)[1])
+    for x in BIAS_X:
+        sheet.box("m1", x - 0.145, STUB_Y, x + 0.145, head + 2.0)
+
+    # sidep: left inner head, switch drains, left bottom plate
+    sheet.box("m1", SIDE_X[0] - 0.145, 8.5, SIDE_X[0] + 0.145, head + 2.0)
+    sheet.box("m2", 4.6, 8.5, switch.x1 - 0.15, 9.5)
+    sheet.cuts("via1", SIDE_X[0] - 0.075, 8.585, SIDE_X[0] + 0.075, 9.415, 0.15, 0.17)
+    for index in (1, 3):
+        switch.via_column(index, 8.5, 9.5)
+    sheet.stack(4.6, 8.3, 5.8, 9.5, "m2", "m3", cut_box=(4.6, 8.5, 5.8, 9.5))
+
+    # siden: right inner head, switch sources, right bottom plate
+    sheet.box("m1", SIDE_X[1] - 0.145, 6.9, SIDE_X[1] + 0.145, head + 2.0)
+    sheet.box("m2", switch.x0 + 0.03, 6.9, 11.4, 8.0)
+    sheet.box("m2", 10.2, 6.9, 11.4, 9.5)
+    sheet.cuts("via1", SIDE_X[1] - 0.075, 6.985, SIDE_X[1] + 0.075, 7.915, 0.15, 0.17)
+    for index in (0, 2, 4):
+        switch.via_column(index, 6.9, 8.0)
+    sheet.stack(10.2, 8.3, 11.4, 9.5, "m2", "m3", cut_box=(10.2, 8.5, 11.4, 9.5))
+
+    # MIM pair; the tabs below carry the bottom plates' via2
+    tabs = [(4.6, 8.3, 6.65, 9.71)], [(9.35, 8.3, 11.4, 9.71)]
+    for x, tab in zip(UNIT_CAPM_X, tabs):
+        mim(sheet, x, UNIT_CAPM_Y, UNIT_MIM, UNIT_MIM, tab)
+    return sheet
+
+
+def dummy_cell(layout, unit):
+    """A unit with every node on vss, so that LVS drops all its devices."""
+    sheet = Sheet(layout, "sullcvco_bank_dummy")
+    sheet.place(unit, 0, 0)
+    for x in (GATE_X, *BIAS_X):
+        sheet.box("m1", x - 0.145, TAP, x + 0.145, STUB_Y + 0.1)
+    sheet.box("m1", SIDE_X[0] - 0.145, TAP, SIDE_X[0] + 0.145, 8.6)
+    sheet.box("m1", SIDE_X[1] - 0.145, TAP, SIDE_X[1] + 0.145, 7.0)
+
+    # top plates onto the bottom plates' tabs
+    for x1, x2 in ((5.9, 6.45), (9.55, 10.1)):
+        sheet.box("m4", x1, 8.35, x2, UNIT_CAPM_Y + 0.3)
+        sheet.cuts("via3", x1, 8.4, x2, 9.6, 0.2, 0.2)
+    return sheet
+
+
+# ----------------------------------------------------------------------------
+# Bias inverter on vbh
+# ----------------------------------------------------------------------------
+# NMOS 1/0.15 over a substrate tap on vss, PMOS 2/0.15 under an n-well tap on
+# vbh, one gate with its contact on the left between them. Drains join on m1.
+def inverter(sheet, x, y):
+    """Returns (x, y) of the input pad and of the output on the drains."""
+    gate = x + SD
+    for bottom, width, kind in ((y + 0.75, 1.0, "n"), (y + 2.7, 2.0, "p")):
+        sheet.box("diff", x, bottom, x + 2 * SD + 0.15, bottom + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        sheet.box(implant, x - IMPLANT, bottom - IMPLANT, x + 2 * SD + 0.15 + IMPLANT, bottom + width + IMPLANT)
+        for centre in (x + SD / 2, x + 1.5 * SD + 0.15):
+            sheet.cuts("licon", centre - 0.085, bottom + 0.1, centre + 0.085, bottom + width - 0.1, LICON, 0.17)
+            sheet.box("li", centre - 0.085, bottom, centre + 0.085, bottom + width)
+            sheet.cuts("mcon", centre - 0.085, bottom + 0.1, centre + 0.085, bottom + width - 0.1, 0.17, 0.19)
+    sheet.box("poly", gate, y + 0.6, gate + 0.15, y + 4.85)
+
+    # gate contact
+    sheet.box("poly", x, y + 2.05, gate + 0.15, y + 2.38)
+    sheet.box("licon", x + 0.1, y + 2.13, x + 0.27, y + 2.30)
+    sheet.box("npc", x, y + 2.03, gate + 0.15, y + 2.40)
+    sheet.box("li", x + 0.02, y + 2.05, x + 0.35, y + 2.38)
+    sheet.box("mcon", x + 0.1, y + 2.13, x + 0.27, y + 2.30)
+    sheet.box("m1", x, y + 2.03, x + 0.37, y + 2.40)
+
+    # sources to the taps, drains joined
+    source, drain = x + SD / 2, x + 1.5 * SD + 0.15
+    sheet.box("m1", source - 0.145, y, source + 0.145, y + 1.71)
+    sheet.box("m1", source - 0.145, y + 2.74, source + 0.145, y + 5.41)
+    sheet.box("m1", drain - 0.145, y + 0.79, drain + 0.145, y + 4.66)
+    tap_bar(sheet, x - 0.4, y + 5.0, x + 2.6, y + 5.41, "n")
+    sheet.box("nwell", x - 0.6, y + 2.45, x + 2.8, y + 5.6)
+    return (x + 0.185, y + 2.215), (drain, y + 3.7)
+
+
+# ----------------------------------------------------------------------------
+# Bank: unit array, lines, inverters, varactor and fixed MIMs
+# ----------------------------------------------------------------------------
+# The fifteen units sit in three rows of five with the LSB in the centre and
+# each binary group placed symmetrically about it, inside a ring of dummies.
+# tankp leaves every unit's left MIM upwards on m5, tankn the right MIM
+# downwards. To the right are the line buses, the inverters and a column that
+# is its own image turned through 180 degrees with tankp and tankn exchanged.
+ARRAY_BITS = ["33233", "21012", "33233"]
+COLUMNS, ROWS = 7, 5
+BUS_X      = UNIT_W * COLUMNS + 1.0
+BUS_PITCH  = 0.8
+TANK_STRIP = 2.0
+INVERTER_X = BUS_X + BUS_PITCH * len(LINES) + 1.6
+INVERTER_Y = [21.8, 27.8, 38.0, 44.0]
+COLUMN_X   = 127.0
+COLUMN_W   = 30.0
+VARACTOR_PATTERN = "AbbAbAAbAbbAbAAb"
+COUPLING   = 23.3
+CENTRING   = 9.85
+
+
+def bank(layout):
+    sheet = Sheet(layout, "sullcvco_bank")
+    unit = unit_cell(layout)
+    dummy = dummy_cell(layout, unit)
+    width, height = UNIT_W * COLUMNS, UNIT_H * ROWS
+    centre_y = height / 2
+
+    # units
+    bits = {}
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if 0 < row < ROWS - 1 and 0 < column < COLUMNS - 1:
+                bits[column, row] = int(ARRAY_BITS[row - 1][column - 1])
+            sheet.place(unit if (column, row) in bits else dummy, UNIT_W * column, UNIT_H * row)
+
+    # code and bias lines through every row, onto their buses on m3
+    for row in range(ROWS):
+        for index, name in enumerate(LINES):
+            y = UNIT_H * row + line_y(name)
+            bus = BUS_X + BUS_PITCH * index
+            sheet.box("m2", 0.3, y, bus + 0.4, y + 0.3)
+            sheet.box("m2", bus, y - 0.035, bus + 0.4, y + 0.335)
+            sheet.box("via2", bus + 0.1, y + 0.05, bus + 0.3, y + 0.25)
+    for index, name in enumerate(LINES):
+        bus = BUS_X + BUS_PITCH * index
+        sheet.box("m3", bus, line_y(name) - 0.035, bus + 0.4, UNIT_H * (ROWS - 1) + line_y(name) + 0.335)
+
+    # each unit onto its bit's lines and tank strips
+    for (column, row), bit in bits.items():
+        x, y = UNIT_W * column, UNIT_H * row
+        for stub, name in ((GATE_X, f"code{bit}"), (BIAS_X[0], f"bias{bit}"), (BIAS_X[1], f"bias{bit}")):
+            low = y + line_y(name)
+            sheet.box("via1", x + stub - 0.075, low + 0.075, x + stub + 0.075, low + 0.225)
+        for left in UNIT_CAPM_X:
+            mim_via4(sheet, (x + left + 0.2, y + UNIT_CAPM_Y + 0.2, x + left + UNIT_MIM - 0.2, y + UNIT_CAPM_Y + UNIT_MIM - 0.2))
+
+    # Each tank bus lies over the rail and lines of a unit row, tankp's in the
+    # top dummy row and tankn's in the first active row, so the teeth of the
+    # two combs stay short and never cross.
+    strip = TANK_STRIP
+    tankp_y = UNIT_H * (ROWS - 1) + 0.3
+    tankn_y = UNIT_H + 0.3
+    for column in range(1, COLUMNS - 1):
+        x = UNIT_W * column
+        left = x + UNIT_CAPM_X[0] + UNIT_MIM / 2 - strip / 2
+        right = x + UNIT_CAPM_X[1] + UNIT_MIM / 2 - strip / 2
+        sheet.box("m5", left, UNIT_H + UNIT_CAPM_Y + 0.5, left + strip, tankp_y + strip)
+        sheet.box("m5", right, tankn_y, right + strip, UNIT_H * (ROWS - 2) + UNIT_CAPM_Y + UNIT_MIM - 0.5)
+
+    # vss: ring round the bank, and a tap strip down the array's right side
+    span = COUPLING + 11.5 + CENTRING + 1.5
+    ring = (-TAP, centre_y - span - TAP, COLUMN_X + COLUMN_W, centre_y + span + TAP)
+    tap_ring(sheet, *ring, "p")
+    tap_bar(sheet, width, 0, width + TAP, height, "p")
+
+    # inverters, one per bit, between the line buses and the varactor column
+    vbh_x = INVERTER_X + 2.0
+    for bit, y in enumerate(INVERTER_Y):
+        (x_in, y_in), (x_out, y_out) = inverter(sheet, INVERTER_X, y)
+        tap_bar(sheet, width + TAP, y, INVERTER_X + 1.5, y + TAP, "p")
+        for (x, y_stub), name in (((x_in, y_in), f"code{bit}"), ((x_out, y_out), f"bias{bit}")):
+            bus = BUS_X + BUS_PITCH * LINES.index(name)
+            sheet.box("m2", bus, y_stub - 0.2, x + 0.145, y_stub + 0.2)
+            sheet.box("via1", x - 0.075, y_stub - 0.075, x + 0.075, y_stub + 0.075)
+            sheet.box("via2", bus + 0.1, y_stub - 0.1, bus + 0.3, y_stub + 0.1)
+        sheet.label("m2", f"code{bit}", x_in - 1.0, y_in)
+        sheet.box("m1", INVERTER_X + 2.6, y + 5.0, vbh_x + 0.6, y + 5.41)
+        sheet.cuts("via1", vbh_x, y + 5.0, vbh_x + 0.6, y + 5.41, 0.15, 0.17)
+    sheet.box("m2", vbh_x, INVERTER_Y[0] + 5.0, vbh_x + 0.6, INVERTER_Y[-1] + 5.41)
+
+    # varactor, two rows of the core's pattern in an n-well on vbh
+    x0 = COLUMN_X + 4.01
+    y0 = centre_y - 6.27
+    rows = [Row(sheet, x0, y0 + 7.54 * index, 5.0, 0.15, VARACTOR_PATTERN, "p") for index in range(2)]
+    x1 = rows[0].x1
+    well = (x0 - 1.0 - TAP, y0 - 1.3 - TAP, x1 + 1.0 + TAP, rows[1].y1 + 1.3 + TAP)
+    tap_ring(sheet, *well, "n")
+    sheet.box("nwell", well[0] - 0.18, well[1] - 0.18, well[2] + 0.18, well[3] + 0.18)
+    gatep_rail = (COLUMN_X, COLUMN_X + 2.0)
+    gaten_rail = (x1 + 2.01, x1 + 4.01)
+    centre_x = (x0 + x1) / 2
+    reach = {"gatep": (gatep_rail[0], x1), "vtune": (x0, x1), "gaten": (x0, gaten_rail[1])}
+    vtune = (centre_x - 1.0, centre_x + 1.0)
+    for row in rows:
+        buses = bus_rows(row, "gatep", "vtune", "gaten", reach, {"A": "vtune", "b": "vtune"}, gates_only=True)
+        for net, (x_a, x_b) in (("gatep", gatep_rail), ("gaten", gaten_rail), ("vtune", vtune)):
+            sheet.stack(x_a, buses[net][0], x_b, buses[net][1], "m2", "m3")
+    sheet.box("m3", *vtune[:1], rows[0].y0, *vtune[1:], rows[1].y1)
+    sheet.label("m3", "vtune", centre_x, centre_y)
+    sheet.box("m2", vbh_x, centre_y + 1.1, well[0] + TAP, centre_y + 1.9)
+    sheet.cuts("via1", well[0] + 0.085, centre_y + 1.185, well[0] + TAP - 0.085, centre_y + 1.815, 0.15, 0.17)
+    sheet.label("m2", "vbh", vbh_x + 0.3, INVERTER_Y[0] + 5.2)
+
+    # coupling MIMs, their bottom plates continuing the gate rails
+    mim_x = centre_x - COUPLING / 2
+    upper = mim(sheet, mim_x, centre_y + 10.0, COUPLING, COUPLING)
+    lower = mim(sheet, mim_x, centre_y - 10.0 - COUPLING, COUPLING, COUPLING)
+    sheet.box("m3", gatep_rail[0], rows[0].strip(True)[0], gatep_rail[1], centre_y + 10.0)
+    sheet.box("m3", gaten_rail[0], centre_y - 10.0, gaten_rail[1], rows[1].strip(False)[1])
+
+    # gate bias resistors, 10 kOhm to vss, images of each other
+    resistor_x = (COLUMN_X - 2.0, 2 * centre_x - COLUMN_X + 2.0)
+    resistor(sheet, resistor_x[0], centre_y + 4.5 - 9.07, 9.07)
+    resistor(sheet, resistor_x[1], centre_y - 4.5, 9.07)
+    sheet.box("m2", resistor_x[0] - 0.2, centre_y + 4.5, gatep_rail[1], centre_y + 5.5)
+    sheet.stack(resistor_x[0] - 0.2, centre_y + 4.5, resistor_x[0] + 0.2, centre_y + 5.5, "m1", "m2")
+    sheet.stack(gatep_rail[0], centre_y + 4.5, gatep_rail[1], centre_y + 5.5, "m2", "m3")
+    sheet.box("m2", gaten_rail[0], centre_y - 5.5, resistor_x[1] + 0.2, centre_y - 4.5)
+    sheet.stack(resistor_x[1] - 0.2, centre_y - 5.5, resistor_x[1] + 0.2, centre_y - 4.5, "m1", "m2")
+    sheet.stack(gaten_rail[0], centre_y - 5.5, gaten_rail[1], centre_y - 4.5, "m2", "m3")
+    sheet.box("m1", width + TAP, centre_y - 5.0, resistor_x[0] + 0.145, centre_y - 4.5)
+    sheet.box("m1", resistor_x[1] - 0.145, centre_y + 4.5, ring[2], centre_y + 5.0)
+
+    # centring MIMs, bottom plates up or down onto the ring
+    centring = []
+    for sign, y in ((1, centre_y + 10.0 + COUPLING + 1.5), (-1, centre_y - 10.0 - COUPLING - 1.5 - CENTRING)):
+        centring.append(mim(sheet, centre_x - CENTRING / 2, y, CENTRING, CENTRING))
+        edge = ring[3] - TAP if sign > 0 else ring[1]
+        plate = y + CENTRING if sign > 0 else y
+        sheet.box("m3", centre_x - 2.0, min(plate, edge), centre_x + 2.0, max(plate, edge + TAP))
+        sheet.stack(centre_x - 2.0, edge, centre_x + 2.0, edge + TAP, "m1", "m3")
+
+    # tank buses on m5, down the middle of the fixed MIMs' top plates
+    first = UNIT_W + UNIT_CAPM_X[0] + UNIT_MIM / 2 - strip / 2
+    tankp = (first, tankp_y, centre_x + strip / 2, tankp_y + strip)
+    tankn = (first + UNIT_CAPM_X[1] - UNIT_CAPM_X[0], tankn_y, centre_x + strip / 2, tankn_y + strip)
+    sheet.box("m5", *tankp)
+    sheet.box("m5", *tankn)
+    sheet.box("m5", centre_x - strip / 2, upper[1], centre_x + strip / 2, centring[0][3])
+    sheet.box("m5", centre_x - strip / 2, centring[1][1], centre_x + strip / 2, lower[3])
+    for plate in (upper, lower, *centring):
+        mim_via4(sheet, plate)
+
+    # ports
+    sheet.label("m5", "tankp", (tankp[0] + tankp[2]) / 2, (tankp[1] + tankp[3]) / 2)
+    sheet.label("m5", "tankn", (tankn[0] + tankn[2]) / 2, (tankn[1] + tankn[3]) / 2)
+    sheet.label("m1", "vss", ring[0] + TAP / 2, centre_y)
+    return sheet
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def write(block, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = block(layout)
+    path = Path(folder) / f"{top.cell.name}.gds"
+    layout.write(str(path))
+    return path
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for block in (core, bank):
+        print(write(block, folder))

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# plot.py  -  pictures of the drawn blocks for the datasheet
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+PICTURES = {"sullcvco_core": "layout_core.png", "sullcvco_bank": "layout_bank.png"}
+PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+WIDTH = 800
+
+
+def picture(gds, png):
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(PROPERTIES))
+    view.max_hier()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
+    height = round(WIDTH * box.height() / box.width())
+    view.zoom_box(box)
+    view.save_image(str(png), WIDTH, height)
+
+
+if __name__ == "__main__":
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    for cell, name in PICTURES.items():
+        picture(source / f"{cell}.gds", target / name)
+        print(target / name)

@@ -55,3 +55,59 @@ With a 28 kOhm shunt resistor vbh sat too close to the supply at 1.62 V, and the
 
 ### 3.1 Detector bench too long for sign-off
 The first detector bench ran the whole VCO and set the amplitude by scaling iref, eight runs of 250 ns at every corner and about 20 CPU minutes a corner. It also had to tell the corner apart by the supply and a temperature probe to pick its tail currents. The bench now drives the tank nodes with a 2.4 GHz sine through 150 Ohm a side at exactly 0.5, 0.75, 1.0 and 1.2 V, with the real tail block for vbh and vbn and the test mux and pin load after it, in about 95 s a corner in the CI run of commit 6a61507.
+
+## 4 Supply steps, settling and standby
+
+The figures in this section come from `signoff sim` runs of the supply_step deck, and from copies of their run folders with more nodes saved, made while the tail was repaired (working tree of commits b5873c9 to de94fbe, schematic without the core's wire estimates). Their logs were not kept.
+
+### 4.1 Bias lines followed supply edges nanoseconds late
+After a 100 mV supply step with a 200 ps edge the 1 ns mean frequency jumped by 4.2 MHz at tt (42 MHz/V) and decayed over about 5 ns. vbn, vbh and the cascode sink were mirrored from the iref node, which follows the supply only through the reference gm into the pin's 1 pF, so their currents jumped with every edge. They now hang on the filtered mirror gate, which follows the supply through its 20 pF. That alone gave 17.9 MHz/V at tt.
+
+### 4.2 Cascode sink left on the iref node
+A variant kept the cascode sink on the iref node, for a faster start-up, and gave the cascode gate 5 pF to vdd. At ff_cold cbias still collapsed by 93 mV for a nanosecond at each edge (35 MHz/V), and a longer sink mirror (L = 1 um) loaded the iref node further and gave 113 MHz/V. The sink now hangs on the filtered gate too. Its start-up waits until the filter pulls the gate a threshold below vdd, which the bias_startup bench covers.
+
+### 4.3 Overlap charge kicked the tail node
+The cascode gate and the dump switch gate follow the supply, and their overlap charge moved the tail node, and with it the tank's common mode, by 11 mV at each edge at ff_cold. The AC-coupled varactor gates carried that step for about 10 ns. The tail node's MIM was raised from 2 pF to 8 pF, which brought ff_cold from 34 to 23 MHz/V.
+
+### 4.4 Longer tail and cascode devices did not help
+With the edges handled, the remaining deviation is quasi-static: the tail current changes by 1.3 to 3.4 % for 100 mV, because the cascode's low intrinsic gain lets the tail's drain move with the supply near the tail's saturation knee. A tail of L = 0.5 um at the same W/L changed nothing at ff_cold. A cascode of L = 0.5 um needed a larger Vsg and pushed the tail into triode (48 MHz/V). Both were dropped, and the stretch row of pushing stays open.
+
+### 4.5 Frequency counted before the tank settled
+At enable the tank's common mode stepped from 0 V to about 0.56 V, and the AC-coupled varactor gates recovered with a time constant near 14 ns, so the frequency at 30 ns was still 2 to 4 MHz above its settled value. Halving the varactor's bias resistors settled it twice as fast but loads the tank by a further 2 %. A 50 uA trickle from one reference unit now keeps the core biased while en is low, so the tank sits at 0.52 V and from 30 ns on the frequency stays within 0.31 MHz of its value at 150 ns at tt. The frequency benches print the drift across each counting window.
+
+### 4.6 Divider free-ran with the core off
+With en low and no tank signal, the buffer's self-biased inverters held clk at mid-rail, where the first TSPC stage oscillated by itself and div16 toggled near 1 MHz. That would have given the band check a count from a dead VCO, and it held ngspice to 1 ns steps through the bias ramp. The clk driver is now a NAND with en, so clk rests high while the core is off.
+
+## 5 Drawn core and bank
+
+The figures in this section come from `signoff run` and `signoff extract` on signoff/sullcvco_core.toml and signoff/sullcvco_bank.toml while the blocks were drawn (working tree of commit de94fbe). Their logs were not kept.
+
+### 5.1 Centring MIM top plate lost in Magic
+
+LVS found the top plate of both 9.85 um centring MIMs on a net of its own. Magic merges a via4 array into one contact, and where that contact covers the whole via3 contact under it, Magic drops the via3 and with it the link from capm to m4. It happened on the 9.85 um MIM only, where the via4 array reached past the via3 array. Each top plate now has a single via4 column that stops 0.8 um short of the plate's ends, so some via3 is always left uncovered.
+
+### 5.2 rpm.1a on the varactor bias resistors
+
+KLayout reported rpm.1a on the two single-leg 9.07 um res_high_po. Their RPM was the poly grown by 0.2 um, so it was 0.75 um wide against a 1.27 um minimum. The RPM is now at least 1.27 um wide across the leg.
+
+### 5.3 psdm.1 in every bank unit
+
+KLayout reported a 0.265 um psdm gap between a unit's substrate tap rail and its resistors, against 0.38 um. The resistors' psdm now runs the full unit height, so it overlaps the tap rail of the unit's own row and of the row above.
+
+### 5.4 Small enclosure errors in the bank
+
+The first bank run failed on li.5 (inverter source and drain li), m1 over mcon at the resistor heads, via.5a at the inverter input pad, m2.4 at the vbh via, and via2 spacing where a resistor's via2 stack overlapped the varactor gate bus's own stack. The margins were widened and the resistor connections were moved clear of the buses' stacks.
+
+### 5.5 Extracted bank capacitance at code 0
+
+The first extracted bank showed 336 fF differential at code 0 and vtune 0.2 V at tt, 114 fF above its schematic. With the drawn core and bank, range_high at ss_hot fell from 2.782 to 2.543 GHz against 2.52 GHz. Netlists with groups of wiring capacitors removed showed three causes:
+
+- the unit switches' interleaved source and drain stripes (4.5 fF from sidep to siden in every unit, worth about 58 fF),
+- the tank's m5 combs (50 fF from each tank node to vss),
+- the varactor gate buses over the fingers (20 fF from gatep and gaten to vtune).
+
+The m5 combs were narrowed to 2 um and their buses moved into the top dummy row and the first active row, which brought tank to vss down to 33 fF. The varactor gate buses now stay over their gate strips, which brought gate to vtune down to 8.6 fF. The switch stripes were left as drawn. Thinner m1 (0.23 um) saved only 6 %, and m1 over part of each stripe only would raise R_on by about 60 %, which the capacitance-only extraction would hide. The result is 329 fF at tt and range_high 2.548 GHz at ss_hot.
+
+### 5.6 Core row without a supply
+
+The first `signoff run` of the core config ended ERROR on core_gm because the deck never uses {vdd}. The core has no supply pin, so the row now gives that as its reason.
