@@ -5,7 +5,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv coil layout layout_plots run plots test pytest signoff clean
+.PHONY: all venv coil layout layout_plots extract crossings run plots test pytest signoff clean
 
 all: coil
 
@@ -37,6 +37,16 @@ layout:
 layout_plots: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
 
+# Magic's netlist has one device a finger, which triples the simulation
+# time, so the fingers are merged before the top configuration uses it.
+DRAWN := sullcvco_core sullcvco_bank
+
+extract: layout
+	signoff extract signoff/sullcvco.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    python3 layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # ----------------------------------------------------------------------------
 # Main job: whole IP at typical, code 8, test mode on
 # ----------------------------------------------------------------------------
@@ -57,7 +67,7 @@ plots: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: coil layout
+signoff: coil extract
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -65,6 +75,16 @@ signoff: coil layout
 	done
 
 test: pytest signoff
+
+# ----------------------------------------------------------------------------
+# Short benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS := xc_ss_cold,xc_ff_hot,xc_ss_cold_low_rc,xc_ss_hot_low_rc,xc_ff_cold_high_rc,xc_ff_hot_low_rc
+
+crossings: coil extract
+	signoff sim benches/crossings.toml tuning startup pushing supply_step bank \
+	    detector_levels clock_path bias_startup --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

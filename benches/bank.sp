@@ -26,12 +26,6 @@ vp     tankp   cm dc 0 ac 0.5
 vn     tankn   cm dc 0 ac 0.5 180
 xbank  tankp tankn code0 code1 code2 code3 vtune vbh 0 sullcvco_bank
 
-* one unit alone, switch on
-vup    unitp   cm dc 0 ac 0.5
-vun    unitn   cm dc 0 ac 0.5 180
-vgate  ugate   0 {vsup}
-xunit  unitp unitn ugate 0 0 sullcvco_bank_unit
-
 .control
 set num_threads=1
 let omega = 2*pi*2.4e9
@@ -41,19 +35,21 @@ let omega = 2*pi*2.4e9
 * ----------------------------------------------------------------------------
 * The port current is (i(vn) - i(vp))/2 for 1 V differential.
 set caps = ( )
+set real_parts = ( )
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code=$code
   reset
   ac lin 1 2.4g 2.4g
   let ydiff = (i(vn) - i(vp))/2
   let cdiff = imag(ydiff)/const.omega*1e15
+  let yreal = real(ydiff)
   let cdiff_c{$code}_ff = cdiff
   print cdiff_c{$code}_ff
   set caps = ( $caps "$&cdiff" )
+  set real_parts = ( $real_parts "$&yreal" )
   if $code = 00
-    let q_unit_on = imag((i(vun) - i(vup))/2)/real((i(vun) - i(vup))/2)
     let q_bank_c00 = imag(ydiff)/real(ydiff)
-    print q_unit_on q_bank_c00
+    print q_bank_c00
   end
   if $code = 15
     let q_bank_c15 = imag(ydiff)/real(ydiff)
@@ -78,7 +74,13 @@ foreach volts 0.2 1.2
   destroy all
 end
 compose cap values $caps
+compose conductance values $real_parts
 compose varactor values $ends
+
+* The eight units that code 8 switches on, as the bank adds them to the
+* tank: Q of the admittance added between codes 0 and 8.
+let q_unit_on = (cap[8] - cap[0])*1e-15*const.omega/(conductance[8] - conductance[0])
+print q_unit_on
 let step = cap[1,15] - cap[0,14]
 let step_min_ff = vecmin(step)
 let step_max_ff = vecmax(step)
