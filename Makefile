@@ -39,11 +39,11 @@ layout_plots: layout
 
 # Magic's netlist has one device a finger, which triples the simulation
 # time, so the fingers are merged before the top configuration uses it.
-DRAWN := sullcvco_core sullcvco_bank
+DRAWN := sullcvco_core sullcvco_bank sullcvco_tail
 
 extract: layout
-	signoff extract signoff/sullcvco.toml $(DRAWN)
 	for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	    python3 layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 

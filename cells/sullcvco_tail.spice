@@ -8,8 +8,8 @@
 * ----------------------------------------------------------------------------
 * The reference unit is cascoded like the tail so that both drains sit at the
 * same voltage. Uncascoded, the 1:32 ratio came out about 20 % low.
-xref   refd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
-xrefc  iref  casc  refd refd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+xref   refd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
+xrefc  iref  casc  refd refd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=6.8    as=10.2   pd=41.36   ps=62.04
 
 * 1 MOhm and 20 pF, corner near 8 kHz. The cap returns to vdd so that the
 * filtered gate follows the supply.
@@ -21,21 +21,21 @@ xcfilt gate  vdd             sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * ----------------------------------------------------------------------------
 * 32 reference units, Vdsat 0.11 V at 2.5 mA at ss_hot. Split in four
 * because pfet_01v8 has no model bin above W = 1000 um.
-xtail1 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
-xtail2 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
-xtail3 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
-xtail4 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
+xtail1 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=108.8  pd=661.76  ps=661.76
+xtail2 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=108.8  pd=661.76  ps=661.76
+xtail3 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=108.8  pd=661.76  ps=661.76
+xtail4 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=108.8  pd=661.76  ps=661.76
 
 * The cascode holds the tail drain still while the core starts or the
 * current is steered, so Cgd puts no charge on the filtered gate.
-xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
-xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
+xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
+xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
 
 * Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
 * 0.2 V at any supply. The small replica runs at a high current density.
 * Its 5 pF to vdd holds the gate on the supply through an edge.
-xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1  ad=0.348 as=0.348 pd=2.98 ps=2.98
-xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1  ad=0.408  as=0.408  pd=3.08    ps=3.08
+xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * The cascode sink has its own uncascoded mirror. Taken from vbn, it would
@@ -44,8 +44,8 @@ xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * not collapse while the iref node lags a supply edge. At power-up the
 * reference cascode then conducts once the filter has pulled the gate a
 * threshold below vdd, about 12 us.
-xcbp   cbias gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8   as=8.7   pd=41.16 ps=61.74
-xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xcbp   cbias gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=6.8    as=6.8    pd=41.36   ps=41.36
+xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 
 * ----------------------------------------------------------------------------
 * Enable steering
@@ -54,25 +54,25 @@ xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 
 * load near the core's tail voltage, so the mirror stays saturated and the
 * filter keeps its charge. The core switch closes one inverter delay before
 * the dump switch opens.
-xinv1p enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
-xinv1n enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
-xinv2p enbuf enb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
-xinv2n enbuf enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv1p enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.68   as=0.68   pd=4.68    ps=4.68
+xinv1n enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.34   as=0.34   pd=2.68    ps=2.68
+xinv2p enbuf enb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.68   as=0.68   pd=4.68    ps=4.68
+xinv2n enbuf enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.34   as=0.34   pd=2.68    ps=2.68
 
 * switches in their own n-well, about 15 mV at 2.5 mA
-xswon  tail  enb   steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
-xswoff dump  enbuf steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xswon  tail  enb   steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=136    as=137.7  pd=827.2   ps=837.54
+xswoff dump  enbuf steer steer sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=136    as=137.7  pd=827.2   ps=837.54
 
 * dump load, two lvt diodes
-xdump1 dump  dump  dmid vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdump2 dmid  dmid  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xdump1 dump  dump  dmid vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=68     as=71.4   pd=413.6   ps=434.28
+xdump2 dmid  dmid  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=68     as=71.4   pd=413.6   ps=434.28
 
 * One reference unit keeps 50 uA in the core while en is low, so the tank
 * already sits near its running common mode and the AC-coupled varactor
 * and detector gates see no step at enable. At 25 uA a side the pairs have
 * under half the gm that oscillation needs.
-xtrk   trkd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
-xtrkc  tail  casc  trkd trkd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
+xtrk   trkd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
+xtrkc  tail  casc  trkd trkd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=6.8    as=10.2   pd=41.36   ps=62.04
 
 * Tail node decoupling, 8 pF. A supply edge moves the cascode and dump
 * switch gates, whose overlap charge lands here and shifts the tank's
@@ -86,19 +86,19 @@ xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * through its 20 pF. The iref node follows only through the reference
 * gm into the pin's 1 pF, nanoseconds late, and would kick both lines at
 * every edge.
-xvbnp  vbnd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=5.8  as=8.7  pd=41.16 ps=61.74
-xvbnc  vbn   casc  vbnd vbnd sky130_fd_pr__pfet_01v8 w=20  l=0.15 nf=2  ad=2.9  as=5.8  pd=20.58 ps=41.16
-xvbnn  vbn   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvbnp  vbnd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=6.8    as=6.8    pd=41.36   ps=41.36
+xvbnc  vbn   casc  vbnd vbnd sky130_fd_pr__pfet_01v8 w=20  l=0.15 nf=2  ad=3.4    as=6.8    pd=20.68   ps=41.36
+xvbnn  vbn   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 
 * ----------------------------------------------------------------------------
 * vbh line
 * ----------------------------------------------------------------------------
 * About 50 uA in. The shunt gate sits 25 uA x 23 kOhm below the line, so vbh
 * is one Vgs plus 0.58 V (1.26 V at tt) and the users may draw about 25 uA.
-xvbhp  vbh   gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xvbhp  vbh   gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
 xvbhr  vbh   shunt vss       sky130_fd_pr__res_high_po w=0.35 l=22.12
-xvbhs  vbh   shunt vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5  nf=2  ad=1.45 as=2.9  pd=10.58 ps=21.16
-xvbhk  shunt vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvbhs  vbh   shunt vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5  nf=2  ad=1.7    as=3.4    pd=10.68   ps=21.36
+xvbhk  shunt vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 xcvbh  vbh   vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends sullcvco_tail

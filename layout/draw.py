@@ -502,7 +502,7 @@ COLUMN_X   = 127.0
 COLUMN_W   = 30.0
 VARACTOR_PATTERN = "AbbAbAAbAbbAbAAb"
 COUPLING   = 23.3
-CENTRING   = 9.85
+CENTRING   = 4.0
 
 
 def bank(layout):
@@ -555,7 +555,7 @@ def bank(layout):
         sheet.box("m5", right, tankn_y, right + strip, UNIT_H * (ROWS - 2) + UNIT_CAPM_Y + UNIT_MIM - 0.5)
 
     # vss: ring round the bank, and a tap strip down the array's right side
-    span = COUPLING + 11.5 + CENTRING + 1.5
+    span = max(COUPLING + 11.5 + CENTRING + 1.5, height / 2)
     ring = (-TAP, centre_y - span - TAP, COLUMN_X + COLUMN_W, centre_y + span + TAP)
     tap_ring(sheet, *ring, "p")
     tap_bar(sheet, width, 0, width + TAP, height, "p")
@@ -646,6 +646,403 @@ def bank(layout):
 
 
 # ----------------------------------------------------------------------------
+# Tail: single devices, buses and straps
+# ----------------------------------------------------------------------------
+def single(sheet, x, y, width, length, kind, flip=False, diode=False):
+    """One-finger MOS with its diffusion corner at (x, y) and its gate contact
+    above. The source is on the left, or on the right if flipped; a diode
+    joins its drain to the gate pad on m1. Returns the x of source, drain and
+    gate."""
+    x1, y1 = x + 2 * SD + length, y + width
+    sheet.box("diff", x, y, x1, y1)
+    sheet.box("nsdm" if kind == "n" else "psdm", x - IMPLANT, y - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    left, right = x + SD / 2, x1 - SD / 2
+    for centre in (left, right):
+        sheet.cuts("licon", centre - 0.085, y + 0.1, centre + 0.085, y1 - 0.1, LICON, 0.17)
+        sheet.box("li", centre - 0.085, y + 0.02, centre + 0.085, y1 - 0.02)
+        sheet.cuts("mcon", centre - 0.085, y + 0.1, centre + 0.085, y1 - 0.1, 0.17, 0.19)
+        sheet.box("m1", centre - 0.145, y + 0.04, centre + 0.145, y1 - 0.04)
+
+    # gate and its contact
+    gate = x + SD + length / 2
+    half = max(length, 0.33) / 2
+    sheet.box("poly", x + SD, y - ENDCAP, x + SD + length, y1 + 0.58)
+    sheet.box("poly", gate - half, y1 + 0.25, gate + half, y1 + 0.58)
+    sheet.box("licon", gate - 0.085, y1 + 0.33, gate + 0.085, y1 + 0.5)
+    sheet.box("npc", gate - 0.185, y1 + 0.23, gate + 0.185, y1 + 0.6)
+    sheet.box("li", gate - 0.165, y1 + 0.25, gate + 0.165, y1 + 0.58)
+    sheet.box("mcon", gate - 0.085, y1 + 0.33, gate + 0.085, y1 + 0.5)
+    sheet.box("m1", gate - 0.145, y1 + 0.27, gate + 0.145, y1 + 0.77)
+
+    source, drain = (right, left) if flip else (left, right)
+    if diode:
+        sheet.box("m1", drain - 0.145, y1 - 0.3, drain + 0.145, y1 + 0.77)
+        sheet.box("m1", min(gate, drain) - 0.145, y1 + 0.27, max(gate, drain) + 0.145, y1 + 0.77)
+    return source, drain, gate
+
+
+def level_buses(row, levels, nets, reach=None):
+    """m2 buses over a row. levels gives each net's (low, high) above the
+    row's bottom, nets the net of the sources ("s") and of each letter's
+    drains, and reach the x extent of any bus that leaves the row."""
+    reach = reach or {}
+    boxes = {}
+    for net, (low, high) in levels.items():
+        x1, x2 = reach.get(net, (row.x0, row.x1))
+        boxes[net] = (x1, row.y0 + low, x2, row.y0 + high)
+        row.sheet.box("m2", *boxes[net])
+    for index in range(row.fingers + 1):
+        _, low, _, high = boxes[nets[row.sd_net(index)]]
+        row.via_column(index, low, high)
+    return boxes
+
+
+def gate_bus(row, upper, x1, x2):
+    """m2 over a row's gate strip, joined to it along its length."""
+    low, high = row.strip(upper)
+    centres = row.contacts(upper)
+    row.sheet.box("m2", x1, low, x2, high)
+    row.sheet.cuts("via1", centres[0] - 0.075, low + 0.085, centres[-1] + 0.075, high - 0.085, 0.15, 0.17)
+    return low, high
+
+
+def strap(sheet, x1, x2, y1, y2, joins):
+    """m3 from y1 to y2, joined by via2 to the m2 at each (low, high)."""
+    sheet.box("m3", x1, y1, x2, y2)
+    for low, high in joins:
+        sheet.cuts("via2", x1 + 0.085, low + 0.085, x2 - 0.085, high - 0.085, 0.2, 0.2)
+
+
+def span(box):
+    return box[1], box[3]
+
+
+def well(sheet, row_box, kind="n"):
+    """Tap ring CORE_GAP and CORE_HEAD off a device's diffusion, and the
+    n-well round it for kind n. Returns the ring's outer box."""
+    x0, y0, x1, y1 = row_box
+    ring = (x0 - CORE_GAP - TAP, y0 - CORE_HEAD - TAP, x1 + CORE_GAP + TAP, y1 + CORE_HEAD + TAP)
+    tap_ring(sheet, *ring, kind)
+    if kind == "n":
+        sheet.box("nwell", ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
+    return ring
+
+
+def tap_join(sheet, x1, y1, x2, y2, kind="p"):
+    """Tap, li and m1 with no contacts, to join two tap stripes whose own
+    contacts would clash."""
+    sheet.box("tap", x1, y1, x2, y2)
+    sheet.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    sheet.box("li", x1, y1, x2, y2)
+    sheet.box("m1", x1, y1, x2, y2)
+
+
+def into_ring(sheet, ring, low, high):
+    """via1 from an m2 bus at (low, high) into both sides of a tap ring."""
+    for x1 in (ring[0], ring[2] - TAP):
+        sheet.cuts("via1", x1 + 0.06, low + 0.085, x1 + TAP - 0.06, high - 0.085, 0.15, 0.17)
+
+
+# ----------------------------------------------------------------------------
+# Tail: floorplan
+# ----------------------------------------------------------------------------
+# The 20 pF filter MIM sits on the left. To its right, bottom to top: the
+# bias devices, the two mirror rows, the cascode row, the steering switches,
+# and the dump load with the enable inverters. The other three MIMs and the
+# 1 MOhm serpentine lie in a row below, all inside one substrate ring on vss.
+# Every MIM is drawn by mim() in the same orientation, top plate on m4.
+MIRROR_UNITS = {"H": (8, 63), "r": (17, 54), "K": (26, 45), "N": (35,), "C": (36,)}
+MIRROR_LEVELS = {"vdd": (0.1, 2.5), "drain": (2.8, 5.2), "refd": (5.5, 6.0), "trkd": (6.3, 6.8),
+                 "vbh": (7.1, 7.6), "vbnd": (7.9, 8.4), "cbias": (8.7, 9.2)}
+MIRROR_NETS = {"s": "vdd", "T": "drain", "r": "refd", "K": "trkd", "H": "vbh", "N": "vbnd", "C": "cbias"}
+PAIR_LEVELS = {"source": (0.2, 4.6), "drain": (5.4, 9.8)}
+SWITCH_LEVELS = {"steer": (0.2, 3.0), "tail": (3.4, 6.4), "dump": (6.8, 9.8)}
+
+FILTER        = 100.0
+MIRROR_X      = 103.0     # left edge of the mirror's tap ring
+MIRROR_Y      = 16.2
+MIRROR_PITCH  = 12.5
+WELL_GAP      = 1.7       # between tap rings of n-wells on different nets
+BIAS_Y        = 2.81      # bottom of the bias devices' diffusion
+CASC_LINE     = (14.85, 15.35)
+TOP_BAR       = 73.1
+DUMP_Y        = 74.9
+RING          = (-1.41, -68.61, 193.71, 101.61)
+MIM_TOP       = -4.0      # upper capm edge of the lower MIM row
+FILTER_LEG    = 50.15     # twenty legs of it make 1003 um
+SHUNT_LEG     = 11.06     # two legs of it make 22.12 um
+STRAPS_X      = [120.0, 126.5, 132.0, 139.5, 145.0, 150.5, 156.0, 161.5, 167.0, 172.5, 178.0]
+DUMP_STRAPS_X = [118.0, 124.0, 130.0]
+TAIL_X        = (189.0, 190.5)
+IREF_X        = (102.4, 102.9)
+CASC_X        = (111.5, 112.1)
+
+
+def mirror_pattern():
+    """72 two-finger groups: tail units (T) with the reference (r), trickle
+    (K), vbh (H), vbn (N) and cbias (C) units placed symmetrically. The
+    second row is the first reversed, so each device's centroid is the
+    array's centre. The reference's gate is iref, so its contacts are below
+    the row and every other gate's above."""
+    row = ["T"] * 72
+    for letter, places in MIRROR_UNITS.items():
+        for place in places:
+            row[place] = letter
+    return "".join(row)
+
+
+def tail(layout):
+    sheet = Sheet(layout, "sullcvco_tail")
+    tap_ring(sheet, *RING, "p")
+
+    # mirror, two rows in an n-well on vdd
+    pattern = mirror_pattern()
+    x0 = MIRROR_X + CORE_GAP + TAP
+    y0 = MIRROR_Y + CORE_HEAD + TAP
+    mirror = [Row(sheet, x0, y0, 10.0, 0.25, pattern, "p"),
+              Row(sheet, x0, y0 + MIRROR_PITCH, 10.0, 0.25, pattern[::-1], "p")]
+    ring_m = well(sheet, (x0, y0, mirror[1].x1, mirror[1].y1))
+    centre = (ring_m[0] + ring_m[2]) / 2
+    mirror_buses, mirror_gates, mirror_irefs = [], [], []
+    for row in mirror:
+        buses = level_buses(row, MIRROR_LEVELS, MIRROR_NETS, {"vdd": (ring_m[0], ring_m[2])})
+        into_ring(sheet, ring_m, *span(buses["vdd"]))
+        mirror_buses.append(buses)
+        mirror_gates.append(gate_bus(row, True, FILTER + 1.5, row.x1))
+        mirror_irefs.append(gate_bus(row, False, IREF_X[0], row.contacts(False)[-1] + 0.3))
+
+    def mirror_joins(net):
+        return [span(buses[net]) for buses in mirror_buses]
+
+    # cascode, 128 fingers in an n-well on drain, gates below
+    fingers = 130
+    width = fingers * 0.49 + SD
+    x0 = centre - width / 2
+    y0 = ring_m[3] + WELL_GAP + CORE_HEAD + TAP
+    cascode = Row(sheet, x0, y0, 10.0, 0.15, "a" * 64, "p")
+    ring_c = well(sheet, (cascode.x0, cascode.y0, cascode.x1, cascode.y1))
+    cascode_buses = level_buses(cascode, PAIR_LEVELS, {"s": "source", "a": "drain"},
+                                {"source": (ring_c[0], ring_c[2])})
+    into_ring(sheet, ring_c, *span(cascode_buses["source"]))
+    cascode_gate = gate_bus(cascode, False, CASC_X[0], cascode.x1)
+
+    # steering switches in an n-well on steer, xswon gates above
+    fingers = 162
+    width = fingers * 0.49 + SD
+    x0 = centre - width / 2
+    y0 = ring_c[3] + WELL_GAP + CORE_HEAD + TAP
+    switch = Row(sheet, x0, y0, 10.0, 0.15, "AbbA" * 20, "p")
+    ring_s = well(sheet, (switch.x0, switch.y0, switch.x1, switch.y1))
+    switch_buses = level_buses(switch, SWITCH_LEVELS, {"s": "steer", "A": "tail", "b": "dump"},
+                               {"steer": (ring_s[0], ring_s[2]), "tail": (switch.x0, TAIL_X[1])})
+    into_ring(sheet, ring_s, *span(switch_buses["steer"]))
+    enb_x, enbuf_x = (104.0, 104.5), (105.0, 105.5)
+    enb_gate = gate_bus(switch, True, enb_x[0], switch.x1)
+    enbuf_gate = gate_bus(switch, False, enbuf_x[0], switch.x1)
+
+    # drain to the cascode sources, steer to the switch sources
+    for x in STRAPS_X:
+        low = mirror_buses[0]["drain"][1]
+        high = cascode_buses["source"][3]
+        strap(sheet, x, x + 1.0, low, high, mirror_joins("drain") + [span(cascode_buses["source"])])
+        low = cascode_buses["drain"][1]
+        high = switch_buses["steer"][3]
+        strap(sheet, x, x + 1.0, low, high, [span(cascode_buses["drain"]), span(switch_buses["steer"])])
+
+    # dump load and enable inverters over a substrate tap bar
+    tap_bar(sheet, MIRROR_X, TOP_BAR, RING[2] - TAP - 0.6, TOP_BAR + TAP, "p")
+    tap_join(sheet, RING[2] - TAP - 0.6, TOP_BAR, RING[2] - TAP, TOP_BAR + TAP)
+    dump = [Row(sheet, 116.0, DUMP_Y, 10.0, 0.15, "A" * 20, "n", lvt=True),
+            Row(sheet, 139.5, DUMP_Y, 10.0, 0.15, "A" * 20, "n", lvt=True)]
+    nets = {"s": "source", "A": "drain"}
+    between = dump[0].x1 + 0.8, dump[1].x0 - 0.8
+    first = level_buses(dump[0], PAIR_LEVELS, nets, {"drain": (dump[0].x0 - 1.0, dump[0].x1),
+                                                     "source": (dump[0].x0, between[1])})
+    second = level_buses(dump[1], PAIR_LEVELS, nets, {"drain": (between[0], dump[1].x1 + 1.5),
+                                                      "source": (dump[1].x0, dump[1].x1 + 1.5)})
+
+    # xdump1 gate tie, and its source to xdump2
+    _, high = gate_bus(dump[0], True, dump[0].x0 - 1.0, dump[0].x1)
+    sheet.box("m2", dump[0].x0 - 1.0, first["drain"][1], dump[0].x0 - 0.5, high)
+    strap(sheet, *between, first["source"][1], second["drain"][3],
+          [span(first["source"]), span(second["drain"])])
+
+    # xdump2 gate tie, and its source to the tap bar
+    _, high = gate_bus(dump[1], True, dump[1].x0, dump[1].x1 + 1.5)
+    right = dump[1].x1 + 0.9, dump[1].x1 + 1.5
+    sheet.box("m2", right[0], second["drain"][1], right[1], high)
+    sheet.box("m2", right[0], TOP_BAR, right[1], second["source"][3])
+    sheet.cuts("via1", right[0], TOP_BAR + 0.085, right[1], TOP_BAR + TAP - 0.085, 0.15, 0.17)
+
+    # dump straps down to the switches
+    for x in DUMP_STRAPS_X:
+        strap(sheet, x, x + 1.0, switch_buses["dump"][1], first["drain"][3],
+              [span(switch_buses["dump"]), span(first["drain"])])
+
+    # enable inverters
+    inverters = [inverter(sheet, x, TOP_BAR) for x in (107.0, 110.4)]
+    (en_x, en_y), (enb_out, _) = inverters[0]
+    (enb_in, _), (enbuf_out, _) = inverters[1]
+    sheet.box("m1", enb_out - 0.145, TOP_BAR + 2.03, enb_in + 0.185, TOP_BAR + 2.40)
+    tap_join(sheet, 109.6, TOP_BAR + 5.0, 110.0, TOP_BAR + 5.41, "n")
+    for (x1, x2), out, y in ((enb_x, enb_out, 3.2), (enbuf_x, enbuf_out, 4.0)):
+        sheet.box("m2", x1, TOP_BAR + y, out + 0.145, TOP_BAR + y + 0.4)
+        sheet.box("via1", out - 0.075, TOP_BAR + y + 0.125, out + 0.075, TOP_BAR + y + 0.275)
+    strap(sheet, *enb_x, enb_gate[0], TOP_BAR + 3.6, [enb_gate, (TOP_BAR + 3.2, TOP_BAR + 3.6)])
+    strap(sheet, *enbuf_x, enbuf_gate[0], TOP_BAR + 4.4, [enbuf_gate, (TOP_BAR + 4.0, TOP_BAR + 4.4)])
+    sheet.label("m1", "en", en_x, en_y)
+
+    # bias devices over a substrate tap bar on vss
+    tap_bar(sheet, MIRROR_X, 0.0, RING[2] - TAP - 0.6, TAP, "p")
+    tap_join(sheet, RING[2] - TAP - 0.6, 0.0, RING[2] - TAP, TAP)
+    top = BIAS_Y + 10.0
+
+    # small cascodes, each in an n-well on its own source
+    small = {}
+    for name, x0, pattern in (("refc", 104.91, "AA"), ("vbnc", 135.61, "A"), ("trkc", 184.41, "AA")):
+        row = Row(sheet, x0, BIAS_Y, 10.0, 0.15, pattern, "p", dummies=False)
+        ring = well(sheet, (row.x0, row.y0, row.x1, row.y1))
+        reach = {"source": (ring[0], ring[2])}
+        if name == "refc":
+            reach["drain"] = (IREF_X[0], row.x1)
+        elif name == "trkc":
+            reach["drain"] = (row.x0, TAIL_X[1])
+        buses = level_buses(row, PAIR_LEVELS, {"s": "source", "A": "drain"}, reach)
+        into_ring(sheet, ring, *span(buses["source"]))
+        low, high = gate_bus(row, True, row.x0 + 0.3, row.x1 - 0.3)
+        sheet.box("m2", row.x0 + 0.3, low, row.x1 - 0.3, CASC_LINE[1])
+        small[name] = buses
+
+    # casc replica, a diode in an n-well on vdd
+    source, drain, gate = single(sheet, 111.66, top - 1.2, 1.2, 0.15, "p", diode=True)
+    ring = well(sheet, (111.66, top - 1.2, 111.66 + 2 * SD + 0.15, top))
+    sheet.box("m1", source - 0.145, ring[1] + TAP - 0.1, source + 0.145, top - 1.1)
+    sheet.box("m1", ring[0], ring[3] - TAP, ring[0] + 0.5, ring_m[1] + TAP)
+    sheet.box("m2", gate - 0.2, top + 0.27, gate + 0.2, CASC_LINE[1])
+    sheet.box("via1", gate - 0.075, top + 0.445, gate + 0.075, top + 0.595)
+    sheet.box("m2", 105.0, CASC_LINE[0], 186.0, CASC_LINE[1])
+
+    # cbias mirror
+    cbn = single(sheet, 115.6, BIAS_Y, 5.0, 1.0, "n", diode=True)
+    casck = single(sheet, 118.9, BIAS_Y, 5.0, 1.0, "n")
+    strip = (BIAS_Y + 5.27, BIAS_Y + 5.77)
+    sheet.box("m1", cbn[2] - 0.145, strip[0], casck[2] + 0.145, strip[1])
+    sheet.box("m1", casck[1] - 0.145, BIAS_Y + 4.9, casck[1] + 0.145, CASC_LINE[1])
+    sheet.box("via1", casck[1] - 0.075, CASC_LINE[0] + 0.175, casck[1] + 0.075, CASC_LINE[0] + 0.325)
+
+    # vbh shunt, its 23 kOhm and the vbn pair
+    shunt = Row(sheet, 122.5, BIAS_Y, 5.0, 0.5, "A", "n", dummies=False)
+    legs = resistor(sheet, 126.0, 1.41, SHUNT_LEG, 2)
+    vbhk = single(sheet, 128.6, BIAS_Y, 5.0, 1.0, "n", flip=True)
+    vbnn = single(sheet, 131.6, BIAS_Y, 5.0, 1.0, "n", diode=True)
+    sheet.box("m1", vbhk[2] - 0.145, strip[0], vbnn[1] + 0.145, strip[1])
+    for x in (cbn[0], casck[0], vbhk[0], vbnn[0], shunt.sd_centre(0), shunt.sd_centre(2)):
+        sheet.box("m1", x - 0.145, 0.0, x + 0.145, BIAS_Y + 0.1)
+
+    # shunt node
+    head = 1.41 + SHUNT_LEG
+    sheet.box("m2", vbhk[1] - 0.2, BIAS_Y + 4.0, vbhk[1] + 0.2, strip[1])
+    sheet.box("via1", vbhk[1] - 0.075, BIAS_Y + 4.2, vbhk[1] + 0.075, BIAS_Y + 4.35)
+    sheet.box("m2", shunt.sd_centre(1) - 0.2, strip[0], vbhk[1] + 0.2, strip[1])
+    sheet.box("via1", shunt.sd_centre(1) - 0.075, strip[0] + 0.175, shunt.sd_centre(1) + 0.075, strip[0] + 0.325)
+    sheet.box("m2", legs[1] - 0.2, strip[0], legs[1] + 0.2, head + 0.6)
+    sheet.box("via1", legs[1] - 0.075, head + 0.3, legs[1] + 0.075, head + 0.45)
+
+    # vbh pads for one strap
+    vbh_x = shunt.sd_centre(1) - 0.3, shunt.sd_centre(1) + 0.3
+    drain_pad = (BIAS_Y + 0.6, BIAS_Y + 1.2)
+    sheet.box("m2", vbh_x[0], drain_pad[0], vbh_x[1], drain_pad[1])
+    sheet.box("via1", shunt.sd_centre(1) - 0.075, drain_pad[0] + 0.225, shunt.sd_centre(1) + 0.075, drain_pad[0] + 0.375)
+    head_pad = (head + 0.2, head + 0.7)
+    sheet.box("m2", vbh_x[0], head_pad[0], legs[0] + 0.2, head_pad[1])
+    sheet.box("via1", legs[0] - 0.075, head_pad[0] + 0.175, legs[0] + 0.075, head_pad[0] + 0.325)
+
+    # vbn to the vbnc drain
+    sheet.box("m2", vbnn[1] - 0.3, strip[0], small["vbnc"]["drain"][0] + 0.5, strip[1])
+    sheet.box("via1", vbnn[1] - 0.075, strip[0] + 0.175, vbnn[1] + 0.075, strip[0] + 0.325)
+    sheet.label("m2", "vbn", vbnn[1] + 1.0, sum(strip) / 2)
+
+    # straps from the mirror rows down to the bias devices
+    for net, x, land in (("refd", 105.9, span(small["refc"]["source"])),
+                         ("trkd", 185.3, span(small["trkc"]["source"])),
+                         ("vbnd", 136.0, span(small["vbnc"]["source"]))):
+        strap(sheet, x, x + 0.6, land[0], mirror_buses[1][net][3], mirror_joins(net) + [land])
+    cbias_x = (cbn[1] + casck[0]) / 2
+    sheet.box("m2", cbias_x - 0.3, strip[0], cbias_x + 0.3, strip[1])
+    sheet.box("via1", cbias_x - 0.075, strip[0] + 0.175, cbias_x + 0.075, strip[0] + 0.325)
+    strap(sheet, cbias_x - 0.3, cbias_x + 0.3, strip[0], mirror_buses[1]["cbias"][3],
+          mirror_joins("cbias") + [strip])
+
+    # filter, mirror gate and vdd on the left
+    plate = mim(sheet, 0.0, 0.0, FILTER, FILTER)
+    sheet.box("m3", FILTER, -0.14, FILTER + 1.0, FILTER + 0.14)
+    gate_x = (FILTER + 1.5, FILTER + 2.1)
+    strap(sheet, *gate_x, mirror_gates[0][0], mirror_gates[1][1], mirror_gates)
+    middle = (mirror_gates[0][1] + mirror_gates[1][0]) / 2
+    sheet.box("m4", plate[2] - 1.0, middle - 0.5, gate_x[1], middle + 0.5)
+    sheet.cuts("via3", gate_x[0] + 0.09, middle - 0.41, gate_x[1] - 0.09, middle + 0.41, 0.2, 0.2)
+
+    # vdd from the filter's bottom plate to the mirror ring and the inverters
+    for buses in mirror_buses:
+        low, high = span(buses["vdd"])
+        sheet.box("m4", FILTER + 0.3, low, ring_m[0] + 0.8, high)
+        sheet.cuts("via3", FILTER + 0.39, low + 0.09, FILTER + 0.91, high - 0.09, 0.2, 0.2)
+        sheet.stack(ring_m[0] + 0.2, low, ring_m[0] + 0.8, high, "m2", "m4")
+    tap = (TOP_BAR + 5.0, TOP_BAR + 5.41)
+    sheet.box("m2", FILTER + 0.15, tap[0], 113.0, tap[1])
+    sheet.cuts("via2", FILTER + 0.3, tap[0] + 0.085, FILTER + 0.9, tap[1] - 0.085, 0.2, 0.2)
+    for x in (107.5, 111.0):
+        sheet.cuts("via1", x, tap[0] + 0.085, x + 1.0, tap[1] - 0.085, 0.15, 0.17)
+    sheet.label("m3", "vdd", FILTER + 0.5, FILTER / 2)
+
+    # 1 MOhm serpentine
+    bottom = MIM_TOP + 1.4 - RES_HEAD - FILTER_LEG
+    legs = resistor(sheet, 1.0, bottom, FILTER_LEG, 20)
+    head = MIM_TOP + 1.4 - RES_HEAD
+    pad = (head + 0.6, head + 1.4)
+    sheet.stack(legs[0] - 0.25, pad[0], legs[0] + 0.25, pad[1], "m1", "m4")
+    sheet.box("m4", legs[0] - 0.25, pad[0], legs[0] + 0.25, plate[1] + 0.5)
+    sheet.stack(legs[1] - 0.25, pad[0], legs[1] + 0.25, pad[1], "m1", "m2")
+    iref = (-1.2, -0.7)
+    sheet.box("m2", legs[1] - 0.25, pad[0], legs[1] + 0.25, iref[1])
+    sheet.box("m2", legs[1] - 0.25, iref[0], IREF_X[1], iref[1])
+    strap(sheet, *IREF_X, iref[0], mirror_irefs[1][1], [iref, span(small["refc"]["drain"])] + mirror_irefs)
+    sheet.label("m2", "iref", FILTER / 2, sum(iref) / 2)
+
+    # casc MIM, bottom plate up onto the filter's
+    casc_line = (-2.2, -1.4)
+    top_plate = mim(sheet, 17.0, MIM_TOP - 50.0, 50.0, 50.0)
+    sheet.box("m3", 20.0, MIM_TOP, 24.0, 0.0)
+    sheet.box("m4", 40.0, top_plate[3] - 0.1, 41.0, casc_line[1])
+    sheet.box("m4", 40.0, casc_line[0], CASC_X[1], casc_line[1])
+    strap(sheet, *CASC_X, casc_line[0], cascode_gate[1], [CASC_LINE, cascode_gate])
+    sheet.cuts("via3", CASC_X[0] + 0.09, casc_line[0] + 0.09, CASC_X[1] - 0.09, casc_line[1] - 0.09, 0.2, 0.2)
+
+    # vbh MIM, bottom plate down onto the ring
+    vbh_line = (-3.6, -2.8)
+    top_plate = mim(sheet, 68.5, MIM_TOP - 31.5, 31.5, 31.5)
+    sheet.box("m3", 82.0, RING[1], 86.0, MIM_TOP - 31.5)
+    sheet.stack(82.0, RING[1], 86.0, RING[1] + TAP, "m1", "m3")
+    sheet.box("m4", 84.0, top_plate[3] - 0.1, 85.0, vbh_line[1])
+    sheet.box("m4", 84.0, vbh_line[0], vbh_x[1], vbh_line[1])
+    strap(sheet, *vbh_x, vbh_line[0], mirror_buses[1]["vbh"][3],
+          mirror_joins("vbh") + [drain_pad, head_pad])
+    sheet.cuts("via3", vbh_x[0] + 0.09, vbh_line[0] + 0.09, vbh_x[1] - 0.09, vbh_line[1] - 0.09, 0.2, 0.2)
+    sheet.label("m3", "vbh", sum(vbh_x) / 2, -1.0)
+
+    # tail MIM, top plate up to the switches
+    top_plate = mim(sheet, 129.0, MIM_TOP - 63.0, 63.0, 63.0)
+    sheet.box("m3", 150.0, RING[1], 160.0, MIM_TOP - 63.0)
+    sheet.stack(150.0, RING[1], 160.0, RING[1] + TAP, "m1", "m3")
+    sheet.box("m4", TAIL_X[0], top_plate[3] - 0.1, TAIL_X[1], switch_buses["tail"][3])
+    for bus in (switch_buses["tail"], small["trkc"]["drain"]):
+        sheet.stack(TAIL_X[0] + 0.2, bus[1], TAIL_X[1] - 0.2, bus[3], "m2", "m4")
+    sheet.label("m4", "tail", sum(TAIL_X) / 2, 30.0)
+    sheet.label("m1", "vss", RING[0] + TAP / 2, FILTER / 2)
+    return sheet
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def write(block, folder):
@@ -660,5 +1057,5 @@ def write(block, folder):
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    for block in (core, bank):
+    for block in (core, bank, tail):
         print(write(block, folder))

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-PICTURES = {"sullcvco_core": "layout_core.png", "sullcvco_bank": "layout_bank.png"}
+PICTURES = {"sullcvco_core": "layout_core.png", "sullcvco_bank": "layout_bank.png",
+            "sullcvco_tail": "layout_tail.png"}
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 800
 

@@ -111,3 +111,31 @@ The m5 combs were narrowed to 2 um and their buses moved into the top dummy row 
 ### 5.6 Core row without a supply
 
 The first `signoff run` of the core config ended ERROR on core_gm because the deck never uses {vdd}. The core has no supply pin, so the row now gives that as its reason.
+
+## 6 Drawn tail
+
+All figures below come from `signoff run signoff/sullcvco_tail.toml --only drc` and `signoff extract signoff/sullcvco_tail.toml sullcvco_tail` on the working tree of commit 829e708 (2026-12-25).
+
+### 6.1 Tap bars run into the substrate ring
+
+The first DRC run failed on licon.1, licon.2, licon.3, ct.1, ct.2 (KLayout) and mcon.1, mcon.2, licon.1, licon.2 (Magic) at x = 193.4 um. The two substrate tap bars under the bias devices and under the dump load ended inside the right side of the vss ring, so their contact arrays overlapped the ring's own. Each bar now stops 0.6 um short of the ring and is joined to it by tap, li and m1 with no contacts (tap_join).
+
+### 6.2 Doubled via1 on the mirror ring
+
+KLayout reported via.1a_b and via.2 at (103.2, 18.4). The vdd via stack on the left side of the mirror's tap ring started at m1 and cut via1 where into_ring had already placed them, so the cuts overlapped. The stack now starts at m2.
+
+### 6.3 nsdm gap between the inverter wells
+
+KLayout reported nsdm.1 at (109.8, 78.3). The n-taps of the two enable inverters were 0.4 um apart and their nsdm only 0.15 um. The gap is filled with a contact-free n-tap.
+
+### 6.4 via2 at the edge of the inverter vdd jog
+
+KLayout reported via2.4 and Magic via2.4a at (100.3, 78.3). The m2 jog from the vdd spine to the inverter taps ended flush with its via2. The m2 now starts 0.15 um further left.
+
+### 6.5 xvbnc gate floating
+
+The first LVS left one pfet gate on a net of its own at (135.95, 2.66), and casc one gate short. gate_bus cut its via1 box at 0.06 um either side of the contacts, so a strip with a single contact (xvbnc, two fingers) got a box 0.12 um wide and no via. The box is now 0.075 um either side, which fits one via1.
+
+### 6.6 Reference gate on iref, not on the filtered gate
+
+The same LVS run found iref one pfet gate short and the filtered gate one too many. In the netlist the reference xref has its gate on iref (it is diode-connected through xrefc), while the other eight mirror devices hang on the filtered gate behind the 1 MOhm. The first draft put every mirror gate on one strip. The reference units are now lower-case letters in the pattern, so their gate contacts sit below the rows on a strip of their own, joined to an iref track in the channel left of the mirror. The vdd bridges from the filter's bottom plate to the mirror ring moved to m4 to cross that track.
