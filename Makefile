@@ -44,7 +44,8 @@ DRAWN := sullcvco_core sullcvco_bank sullcvco_tail
 extract: layout
 	for cell in $(DRAWN); do \
 	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
-	    python3 layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	    python3 layout/fingers.py build/extracted/$$cell.spice cells/$$cell.spice \
+	        build/merged/$$cell.spice || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -56,10 +57,10 @@ run: coil
 # ----------------------------------------------------------------------------
 # Datasheet plots, from the top bench of the last sign-off run
 # ----------------------------------------------------------------------------
-TOP_RUN ?= build/signoff/sullcvco/spec/top/tt
+SPEC_RUN ?= build/signoff/sullcvco/spec
 
 plots: $(PYTHON)
-	$(PYTHON) doc/plots.py $(TOP_RUN)
+	$(PYTHON) doc/plots.py $(SPEC_RUN)
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration

@@ -6,12 +6,12 @@ sullcvco frequency under supply steps
 .include harness.inc
 
 * 100 mV steps toward 1.8 V (down at 1.8 V), 200 ps edges, every 10 ns
-* from 70 ns: four steps each way after the frequency has settled
-.param vfrom={vdd} vto={vdd < 1.79 ? vdd + 0.1 : vdd - 0.1} tstep=70n tlevel=10n
+* from 90 ns: four steps each way after the frequency has settled
+.param vfrom={vdd} vto={vdd < 1.79 ? vdd + 0.1 : vdd - 0.1} tstep=90n tlevel=10n
 
 .options method=gear maxord=2
 .save v(xdut.tankp) v(xdut.tankn) v(vdd)
-.tran 5p 150n 0 5p
+.tran 5p 170n 0 5p
 
 .control
 set num_threads=1

@@ -14,8 +14,10 @@ set num_threads=1
 * Range ends
 * ----------------------------------------------------------------------------
 * Higher vtune inverts the varactor, so 1.2 V is its high-capacitance end.
-* Each run counts 40 cycles from 30 ns and prints the drift across them,
-* the first ten cycles against the last ten. A reset drops the save list, so it is
+* Each run counts 40 cycles from 55 ns and prints the drift across them,
+* the first ten cycles against the last ten. At ss_cold the tail starts in
+* triode at the core's balance point, so the amplitude, and with it the
+* frequency, settles 25 ns later than at the other corners. A reset drops the save list, so it is
 * given again each run.
 set failed = 0
 
@@ -23,17 +25,17 @@ alterparam code=0
 alterparam vt=0.2
 reset
 save v(xdut.tankp) v(xdut.tankn)
-tran 5p 55n 0 5p
+tran 5p 76n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let t1 = -1
 let t2 = -1
 let t11 = -1
 let t31 = -1
-meas tran t1 when vd=0 rise=1 td=30n
-meas tran t11 when vd=0 rise=11 td=30n
-meas tran t31 when vd=0 rise=31 td=30n
-meas tran t2 when vd=0 rise=41 td=30n
-meas tran vpp pp vd from=30n to=55n
+meas tran t1 when vd=0 rise=1 td=55n
+meas tran t11 when vd=0 rise=11 td=55n
+meas tran t31 when vd=0 rise=31 td=55n
+meas tran t2 when vd=0 rise=41 td=55n
+meas tran vpp pp vd from=55n to=76n
 if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
   let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
   print drift_mhz
@@ -48,17 +50,17 @@ alterparam code=15
 alterparam vt=1.2
 reset
 save v(xdut.tankp) v(xdut.tankn)
-tran 5p 55n 0 5p
+tran 5p 76n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let t1 = -1
 let t2 = -1
 let t11 = -1
 let t31 = -1
-meas tran t1 when vd=0 rise=1 td=30n
-meas tran t11 when vd=0 rise=11 td=30n
-meas tran t31 when vd=0 rise=31 td=30n
-meas tran t2 when vd=0 rise=41 td=30n
-meas tran vpp pp vd from=30n to=55n
+meas tran t1 when vd=0 rise=1 td=55n
+meas tran t11 when vd=0 rise=11 td=55n
+meas tran t31 when vd=0 rise=31 td=55n
+meas tran t2 when vd=0 rise=41 td=55n
+meas tran vpp pp vd from=55n to=76n
 if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
   let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
   print drift_mhz
@@ -79,17 +81,17 @@ foreach volts 0.2 0.3 0.65 0.75 1.1 1.2
   alterparam vt=$volts
   reset
   save v(xdut.tankp) v(xdut.tankn)
-  tran 5p 55n 0 5p
+  tran 5p 76n 0 5p
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1
   let t11 = -1
   let t31 = -1
-  meas tran t1 when vd=0 rise=1 td=30n
-  meas tran t11 when vd=0 rise=11 td=30n
-  meas tran t31 when vd=0 rise=31 td=30n
-  meas tran t2 when vd=0 rise=41 td=30n
-  meas tran vpp pp vd from=30n to=55n
+  meas tran t1 when vd=0 rise=1 td=55n
+  meas tran t11 when vd=0 rise=11 td=55n
+  meas tran t31 when vd=0 rise=31 td=55n
+  meas tran t2 when vd=0 rise=41 td=55n
+  meas tran vpp pp vd from=55n to=76n
   if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
     let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
     print drift_mhz

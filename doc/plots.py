@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # plots.py  -  datasheet plots of the coil and the top bench
 # ----------------------------------------------------------------------------
-"""Writes doc/coil_q.png from the coil network and doc/top_tt.png from the
-top bench's deck of a sign-off run, rerun in a scratch folder.
+"""Writes doc/coil_q.png from the coil network, doc/top_tt.png from the
+top bench's deck of a sign-off run, rerun in a scratch folder, and
+doc/supply_step.png from the supply_step waveforms of the same run.
 
-    build/venv/bin/python doc/plots.py build/signoff/sullcvco/spec/top/tt
+    build/venv/bin/python doc/plots.py build/signoff/sullcvco/spec
 """
 
 import argparse
@@ -23,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from coil import admittance, differential, quality, spiral  # noqa: E402
+from measure import read_columns, rising_crossings, window_frequency  # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 105.0)
 WAVES = "v(xdut.tankp)-v(xdut.tankn) v(tclk) i(vsupply)"
@@ -97,13 +99,43 @@ def top_plot(run_folder, output):
     plt.close(figure)
 
 
+# ----------------------------------------------------------------------------
+# 1 ns mean frequency through the supply steps, every corner
+# ----------------------------------------------------------------------------
+def supply_step_plot(spec_folder, output):
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True,
+                                gridspec_kw={"height_ratios": [3, 1]})
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold"):
+        wave = spec_folder / "supply_step" / corner / "supply_step.txt"
+        if not wave.is_file():
+            raise SystemExit(f"error: {wave} not found; run the supply_step bench first")
+        columns = read_columns(wave, ["vd", "v(vdd)"])
+        crossings = rising_crossings(columns["time"], columns["vd"])
+        centres = np.arange(70e-9, crossings[-1] - 0.5e-9, 20e-12)
+        frequency = window_frequency(crossings, centres, 1e-9)
+        settled = frequency[centres < 89.5e-9][-400:].mean()
+        axes[0].plot(centres * 1e9, (frequency - settled) / 1e6, linewidth=0.8, label=corner)
+        axes[1].plot(columns["time"] * 1e9, columns["v(vdd)"], linewidth=0.8)
+    axes[0].set_ylabel("1 ns mean f - settled (MHz)")
+    axes[0].legend(loc="upper left", ncol=4, fontsize=8)
+    axes[1].set_ylabel("vdd (V)")
+    axes[1].set_xlabel("time (ns)")
+    axes[1].set_xlim(70, 170)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("top_run", type=Path,
-                        help="corner folder of the top bench in a sign-off run")
+    parser.add_argument("spec", type=Path,
+                        help="spec folder of a sign-off run (build/signoff/sullcvco/spec)")
     args = parser.parse_args()
     coil_plot(ROOT / "doc" / "coil_q.png")
-    top_plot(args.top_run, ROOT / "doc" / "top_tt.png")
+    top_plot(args.spec / "top" / "tt", ROOT / "doc" / "top_tt.png")
+    supply_step_plot(args.spec, ROOT / "doc" / "supply_step.png")
 
 
 if __name__ == "__main__":

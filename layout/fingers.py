@@ -27,10 +27,49 @@ def parse_device(line):
     return words[0], words[1:index], words[index], parameters
 
 
-def merge_subcircuit(lines):
-    """One subcircuit with parallel fingers of equal length merged, in groups
-    of at most MOST_FINGERS, and fingers shorted on drain, gate and source
-    dropped. Everything else is kept as it is."""
+def group_key(name, pins, model, length):
+    """Model, pins with drain and source in a fixed order, and length, and
+    whether drain and source were exchanged to get there."""
+    if len(pins) != 4:
+        raise NetlistError(f"{name}: a MOS needs four pins")
+    drain, gate, source, body = pins
+    try:
+        length = round(float(length), 6)
+    except ValueError:
+        raise NetlistError(f"{name}: unreadable length") from None
+    turned = drain > source
+    if turned:
+        drain, source = source, drain
+    return (model, drain, gate, source, body, length), turned
+
+
+def schematic_devices(text, cell):
+    """{group key: [(instance, fingers)]} for the kit MOS of the cell's own
+    subcircuit in a schematic, in the order written."""
+    devices = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1] in ("X", "x") and any(word.startswith(MOS) for word in words):
+            name, pins, model, parameters = parse_device(line)
+            key, _ = group_key(name, pins, model, parameters.get("l", "nan"))
+            devices.setdefault(key, []).append((name, round(float(parameters.get("nf", 1)))))
+    return devices
+
+
+def merge_subcircuit(lines, schematic=None):
+    """One subcircuit with parallel fingers of equal length merged and fingers
+    shorted on drain, gate and source dropped. Fingers that match devices of
+    the schematic on model, pins and length, finger for finger, take those
+    devices' names and finger counts, so that the schematic's probes reach
+    them. Others merge in groups of at most MOST_FINGERS. Everything else is
+    kept as it is."""
     kept = []
     groups = {}
     for line in lines:
@@ -41,33 +80,36 @@ def merge_subcircuit(lines):
         if not model.startswith(MOS):
             kept.append(line)
             continue
-        if len(pins) != 4:
-            raise NetlistError(f"{name}: a MOS needs four pins")
-        drain, gate, source, body = pins
-        if drain == gate == source:
+        key, turned = group_key(name, pins, model, parameters.get("l", "nan"))
+        if key[1] == key[2] == key[3]:
             continue
         try:
-            values = {key: float(parameters[key]) for key in (*SUMMED, "l")}
+            values = {key: float(parameters[key]) for key in SUMMED}
         except (KeyError, ValueError):
-            raise NetlistError(f"{name}: missing or unreadable w, l, ad, as, pd or ps") from None
+            raise NetlistError(f"{name}: missing or unreadable w, ad, as, pd or ps") from None
         values["nf"] = float(parameters.get("nf", 1))
-
-        # drain and source in a fixed order, with their areas
-        if drain > source:
-            drain, source = source, drain
+        if turned:
             values["ad"], values["as"] = values["as"], values["ad"]
             values["pd"], values["ps"] = values["ps"], values["pd"]
-        key = (model, drain, gate, source, body, parameters["l"])
-        groups.setdefault(key, []).append(values)
+        groups.setdefault(key, []).append((values, parameters["l"]))
 
     merged = []
-    for (model, drain, gate, source, body, length), fingers in groups.items():
-        for start in range(0, len(fingers), MOST_FINGERS):
-            chunk = fingers[start:start + MOST_FINGERS]
-            total = {key: sum(finger[key] for finger in chunk) for key in (*SUMMED, "nf")}
+    for key, fingers in groups.items():
+        model, drain, gate, source, body, _ = key
+        named = (schematic or {}).get(key, [])
+        if named and sum(count for _, count in named) == len(fingers):
+            chunks, start = [], 0
+            for name, count in named:
+                chunks.append((name, fingers[start:start + count]))
+                start += count
+        else:
+            chunks = [(f"Xf{len(merged)}_{start}", fingers[start:start + MOST_FINGERS])
+                      for start in range(0, len(fingers), MOST_FINGERS)]
+        for name, chunk in chunks:
+            total = {item: sum(values[item] for values, _ in chunk) for item in (*SUMMED, "nf")}
             merged.append(
-                f"Xf{len(merged)} {drain} {gate} {source} {body} {model} "
-                f"w={total['w']:.6g} l={length} nf={total['nf']:.0f} "
+                f"{name} {drain} {gate} {source} {body} {model} "
+                f"w={total['w']:.6g} l={chunk[0][1]} nf={total['nf']:.0f} "
                 f"ad={total['ad']:.6g} as={total['as']:.6g} "
                 f"pd={total['pd']:.6g} ps={total['ps']:.6g}")
 
@@ -76,8 +118,9 @@ def merge_subcircuit(lines):
     return kept[:-1] + merged + kept[-1:]
 
 
-def merge(text):
-    """The whole netlist with every subcircuit merged."""
+def merge(text, schematic_text=""):
+    """The whole netlist with every subcircuit merged, named after the
+    schematic where it matches."""
     lines = text.splitlines()
     result = []
     body = None
@@ -89,7 +132,8 @@ def merge(text):
         elif body is not None:
             body.append(line)
             if line.lower().startswith(".ends"):
-                result += merge_subcircuit(body)
+                cell = body[0].split()[1] if len(body[0].split()) > 1 else ""
+                result += merge_subcircuit(body, schematic_devices(schematic_text, cell))
                 body = None
         else:
             result.append(line)
@@ -100,18 +144,19 @@ def merge(text):
     return "\n".join(result) + "\n"
 
 
-def main(source, target):
-    source = Path(source)
-    if not source.is_file():
-        raise NetlistError(f"no extracted netlist {source}")
+def main(source, schematic, target):
+    source, schematic = Path(source), Path(schematic)
+    for path in (source, schematic):
+        if not path.is_file():
+            raise NetlistError(f"no netlist {path}")
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(merge(source.read_text()))
+    target.write_text(merge(source.read_text(), schematic.read_text()))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: fingers.py EXTRACTED MERGED")
+    if len(sys.argv) != 4:
+        sys.exit("usage: fingers.py EXTRACTED SCHEMATIC MERGED")
     try:
         main(*sys.argv[1:])
     except NetlistError as error:

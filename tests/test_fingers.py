@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def devices(text):
-    return [parse_device(line) for line in text.splitlines() if line.startswith("X")]
+    return [parse_device(line) for line in text.splitlines() if line[:1] in ("X", "x")]
 
 
 def test_fingers_on_the_same_nets_become_one_device():
@@ -63,9 +63,41 @@ def test_different_lengths_stay_apart():
     assert len(devices(merge(text))) == 2
 
 
+SCHEMATIC = """.subckt pair tankp tankn tail vss
+xmp1 tankn tankp tail tail sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2
+xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2
+.ends
+"""
+
+
+def test_fingers_take_the_schematic_name_where_they_match():
+    merged = devices(merge((CASES / "fingers_extracted.spice").read_text(), SCHEMATIC))
+    names = {device[0]: device for device in merged}
+    assert "xmp1" in names
+    assert names["xmp1"][3]["nf"] == "2"
+    # xmn1 has two fingers in the schematic but one was drawn, so it keeps
+    # a generated name rather than a wrong one
+    assert "xmn1" not in names
+
+
+def test_schematic_split_follows_its_finger_counts():
+    fingers = "\n".join(
+        f"X{index} d g vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=10 l=0.25"
+        for index in range(12))
+    schematic = (".subckt row d g vdd\n"
+                 "xbig d g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8\n"
+                 "xsmall d g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4\n"
+                 ".ends\n")
+    merged = devices(merge(f".subckt row d g vdd\n{fingers}\n.ends\n", schematic))
+    assert [(device[0], device[3]["nf"], device[3]["w"]) for device in merged] == [
+        ("xbig", "8", "80"), ("xsmall", "4", "40")]
+
+
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(NetlistError, match="no extracted netlist"):
-        main(tmp_path / "none.spice", tmp_path / "out.spice")
+    with pytest.raises(NetlistError, match="no netlist"):
+        main(tmp_path / "none.spice", CASES / "fingers_extracted.spice", tmp_path / "out.spice")
+    with pytest.raises(NetlistError, match="no netlist"):
+        main(CASES / "fingers_extracted.spice", tmp_path / "none.spice", tmp_path / "out.spice")
 
 
 def test_garbled_parameter_fails():
@@ -76,7 +108,7 @@ def test_garbled_parameter_fails():
 
 def test_missing_width_fails():
     text = ".subckt one d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 l=0.15 ad=1 as=1 pd=1 ps=1\n.ends\n"
-    with pytest.raises(NetlistError, match="missing"):
+    with pytest.raises(NetlistError, match="missing or unreadable"):
         merge(text)
 
 
