@@ -139,3 +139,16 @@ The first LVS left one pfet gate on a net of its own at (135.95, 2.66), and casc
 ### 6.6 Reference gate on iref, not on the filtered gate
 
 The same LVS run found iref one pfet gate short and the filtered gate one too many. In the netlist the reference xref has its gate on iref (it is diode-connected through xrefc), while the other eight mirror devices hang on the filtered gate behind the 1 MOhm. The first draft put every mirror gate on one strip. The reference units are now lower-case letters in the pattern, so their gate contacts sit below the rows on a strip of their own, joined to an iref track in the channel left of the mirror. The vdd bridges from the filter's bottom plate to the mirror ring moved to m4 to cross that track.
+
+## 7 Simulating the drawn blocks
+
+The figures in this section come from `signoff sim` runs on the extracted core, bank and tail while they were brought into the top configuration (working tree of commits 9f683a9 to 7700858). Their logs were not kept.
+
+### 7.1 Extracted netlists three times slower
+Magic writes one device a finger, so the extracted core and bank held about 350 BSIM4 instances where the schematic had about 40, and the tail another 695. The top bench took 82 s for 30 ns against 26 s on the schematic. `layout/fingers.py` now merges parallel fingers of equal length back into multi-finger devices and drops fingers shorted on drain, gate and source, which brought the same run to 35 s. The merged netlists keep every extracted capacitor.
+
+### 7.2 Device probes lost after extraction
+The pushing, startup and bias_startup benches read the tail mirror's devices (xtail1, xref, xvbhp, xvbnp, xcbp), whose names the extraction had replaced. Merged fingers that match a schematic device on model, pins and length, finger for finger, now take that device's name and finger count.
+
+### 7.3 Frequency still settling at ss_cold
+On the extracted blocks the drift across the 40-cycle window from 30 ns reached 1.47 MHz at ss_cold (code 15, vtune 1.2 V) and 0.96 MHz in pushing at 1.62 V. At ss_cold the tail starts in triode at the core's balance point, so the amplitude reaches 0.6 V only after 25 ns and the frequency settles with a time constant near 15 ns after that. The tail node's MIM was not the cause: with 2 pF in place of 8 pF the settling after 35 ns was the same. tuning and pushing now count from 55 ns, and supply_step steps the supply from 90 ns.
