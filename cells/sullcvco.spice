@@ -21,7 +21,7 @@ xbank   tankp tankn code0 code1 code2 code3 vtune vbh vss    sullcvco_bank
 * readout
 xdet    tankp tankn det ref vbh vbn vdd vss                  sullcvco_detector
 xbuf    tankp tankn en clk vbn vdd vss                       sullcvco_buffer
-xdiv    clk div16 divt vdd vss                               sullcvco_divider
+xdiv    clk en div16 divt vdd vss                            sullcvco_divider
 xtest   det ref divt tm tsel ana tclk vdd vss                sullcvco_test
 
 .ends sullcvco

@@ -47,20 +47,23 @@ xn1p  sp    ip   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 
 xp1n  sn    in   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
 xn1n  sn    in   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* second inverters, the n side only balances the pair's loads
+* Second stages, NANDs with en, so tp rests high and clk low while the
+* core is off. With no tank signal the self-biased inverters sit at
+* mid-rail, where the TSPC stages free-run. The n side only balances the
+* pair's loads. The NMOS stacks are twice the inverters' width, en at the
+* foot.
 xp2p  tp    sp   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
-xn2p  tp    sp   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2pe tp    en   vdd vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn2p  tp    sp   n2p vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58 ps=7.16
+xn2pe n2p   en   vss vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58 ps=7.16
 xp2n  tn    sn   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
-xn2n  tn    sn   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2ne tn    en   vdd vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn2n  tn    sn   n2n vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58 ps=7.16
+xn2ne n2n   en   vss vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58 ps=7.16
 
-* clk driver, 20 fF pin and the divider's first stage. It is a NAND with
-* en, so clk rests high while the core is off: with no tank signal the
-* self-biased inverters sit at mid-rail, where the TSPC stages free-run.
-* The NMOS stack is twice the inverter's width, en at its foot.
+* clk driver, 20 fF pin and the divider's first stage
 xp3   clk   tp   vdd vdd sky130_fd_pr__pfet_01v8     w=12  l=0.15 nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
-xp3e  clk   en   vdd vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xn3   clk   tp   n3  vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=9.16  ps=18.32
-xn3e  n3    en   vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=9.16  ps=18.32
+xn3   clk   tp   vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
 cwclk clk   vss  5f   $ wire estimate
 
 .ends sullcvco_buffer

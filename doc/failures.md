@@ -76,7 +76,7 @@ With the edges handled, the remaining deviation is quasi-static: the tail curren
 At enable the tank's common mode stepped from 0 V to about 0.56 V, and the AC-coupled varactor gates recovered with a time constant near 14 ns, so the frequency at 30 ns was still 2 to 4 MHz above its settled value. Halving the varactor's bias resistors settled it twice as fast but loads the tank by a further 2 %. A 50 uA trickle from one reference unit now keeps the core biased while en is low, so the tank sits at 0.52 V and from 30 ns on the frequency stays within 0.31 MHz of its value at 150 ns at tt. The frequency benches print the drift across each counting window.
 
 ### 4.6 Divider free-ran with the core off
-With en low and no tank signal, the buffer's self-biased inverters held clk at mid-rail, where the first TSPC stage oscillated by itself and div16 toggled near 1 MHz. That would have given the band check a count from a dead VCO, and it held ngspice to 1 ns steps through the bias ramp. The clk driver is now a NAND with en, so clk rests high while the core is off.
+With en low and no tank signal, the buffer's self-biased inverters held clk at mid-rail, where the first TSPC stage oscillated by itself and div16 toggled near 1 MHz. That would have given the band check a count from a dead VCO, and it held ngspice to 1 ns steps through the bias ramp. A NAND with en in the clk driver, holding clk high, fixed it at tt, ss_cold and ff_cold, but at ss_hot the stages' dynamic nodes leaked within a microsecond and the last stages still toggled, so the ramp bench ran for over 13 minutes. Now the buffer's second stages are NANDs with en, so clk rests low, and a 0.42 um NMOS in each TSPC stage holds its output low while en is low. The clock_path bench still divides by 16 at 3.1 GHz at every corner.
 
 ## 5 Drawn core and bank
 
