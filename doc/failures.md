@@ -152,3 +152,17 @@ The pushing, startup and bias_startup benches read the tail mirror's devices (xt
 
 ### 7.3 Frequency still settling at ss_cold
 On the extracted blocks the drift across the 40-cycle window from 30 ns reached 1.47 MHz at ss_cold (code 15, vtune 1.2 V) and 0.96 MHz in pushing at 1.62 V. At ss_cold the tail starts in triode at the core's balance point, so the amplitude reaches 0.6 V only after 25 ns and the frequency settles with a time constant near 15 ns after that. The tail node's MIM was not the cause: with 2 pF in place of 8 pF the settling after 35 ns was the same. tuning and pushing now count from 55 ns, and supply_step steps the supply from 90 ns.
+
+## 8 Crossings
+
+The figures in this section come from `make crossings` on commit bfd5bd7 (build/crossings.log), and from copies of its run folders with one device changed in the merged tail netlist. Those copies' logs were not kept.
+
+### 8.1 Supply step at slow, cold, low res and cap
+At ss, -20 C, 1.62 V with low res and cap the supply step gave 42.9 MHz/V against the design's own 40 MHz/V (34.6 MHz/V with typical res and cap). The deviation is quasi-static: the tail current rises by about 3 % for 100 mV, because at 1.62 V the cascode sits in triode and the tail's drain follows the supply by only 65 %. Three changes were tried on that crossing:
+- cascode sink mirror xcbp at L = 1 um, for a casc line that tracks the supply better: 62 MHz/V, because the larger sink moved the cascode bias;
+- casc replica xcascd at W = 1.8 um, which gives the cascode more of the headroom: 31 MHz/V, but the tail's margin over Vdsat at ff_cold and 1.62 V fell to 36 mV against 50;
+- xcascd at W = 1.4 um: 39.5 MHz/V with a 64 mV margin at ff_cold, within the run-to-run spread of about 3 MHz/V of this crossing.
+None was kept. The case stays listed in signoff/pending.
+
+### 8.2 Divider at 3.1 GHz at slow, cold, low res and cap
+At the same crossing the clock path did not divide the 3.1 GHz, 0.5 V peak test signal, where the design's own row divider_top_range asks it to. It divides by 16 at 2.9 GHz, above the VCO's top of 2.779 GHz at that crossing. No attempt was made yet. The case stays listed in signoff/pending.
