@@ -69,8 +69,8 @@ xdump2 dmid  dmid  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=6
 
 * One reference unit keeps 50 uA in the core while en is low, so the tank
 * already sits near its running common mode and the AC-coupled varactor
-* and detector gates see no step at enable. At 25 uA a side the pairs have
-* under half the gm that oscillation needs.
+* and detector gates see almost no step at enable. At 25 uA a side the
+* pairs' gm stays below the tank's loss, so the core does not start.
 xtrk   trkd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
 xtrkc  tail  casc  trkd trkd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=6.8    as=10.2   pd=41.36   ps=62.04
 
