@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 
 from coil import admittance, differential, quality, spiral  # noqa: E402
 from measure import read_columns, rising_crossings, window_frequency  # noqa: E402
+from measure.supply_step import edges, settled_frequency  # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 105.0)
 WAVES = "v(xdut.tankp)-v(xdut.tankn) v(tclk) i(vsupply)"
@@ -111,9 +112,10 @@ def supply_step_plot(spec_folder, output):
             raise SystemExit(f"error: {wave} not found; run the supply_step bench first")
         columns = read_columns(wave, ["vd", "v(vdd)"])
         crossings = rising_crossings(columns["time"], columns["vd"])
-        centres = np.arange(70e-9, crossings[-1] - 0.5e-9, 20e-12)
+        first = edges(columns["time"], columns["v(vdd)"])[0][0]
+        centres = np.arange(first - 20e-9, crossings[-1] - 0.5e-9, 20e-12)
         frequency = window_frequency(crossings, centres, 1e-9)
-        settled = frequency[centres < 89.5e-9][-400:].mean()
+        settled = settled_frequency(crossings, first)
         axes[0].plot(centres * 1e9, (frequency - settled) / 1e6, linewidth=0.8, label=corner)
         axes[1].plot(columns["time"] * 1e9, columns["v(vdd)"], linewidth=0.8)
     axes[0].set_ylabel("1 ns mean f - settled (MHz)")

@@ -84,7 +84,7 @@ def merge_subcircuit(lines, schematic=None):
         if key[1] == key[2] == key[3]:
             continue
         try:
-            values = {key: float(parameters[key]) for key in SUMMED}
+            values = {item: float(parameters[item]) for item in SUMMED}
         except (KeyError, ValueError):
             raise NetlistError(f"{name}: missing or unreadable w, ad, as, pd or ps") from None
         values["nf"] = float(parameters.get("nf", 1))

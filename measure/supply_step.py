@@ -30,6 +30,13 @@ def edges(time, supply):
     return time[index] + share * (time[index + 1] - time[index]), step
 
 
+def settled_frequency(crossings, first):
+    """Mean frequency over the SETTLED before the first edge. It and the
+    level means keep clear of the edges, because a cycle that spans an edge
+    is counted at its mean frequency."""
+    return mean_frequency(crossings, first - GUARD - SETTLED, first - GUARD)
+
+
 def step_figures(time, difference, supply):
     """Figures of one run: the settled frequency before the first step, the
     largest deviation of the 1 ns mean from it, and the mean frequency on
@@ -39,10 +46,8 @@ def step_figures(time, difference, supply):
     if len(times) < LEAST_EDGES:
         raise MeasureError(f"{len(times)} supply edges, fewer than {LEAST_EDGES}")
 
-    # The settled and level means keep clear of the edges, because a cycle
-    # that spans an edge is counted at its mean frequency.
     first = times[0]
-    settled = mean_frequency(crossings, first - GUARD - SETTLED, first - GUARD)
+    settled = settled_frequency(crossings, first)
 
     stop = crossings[-1] - WINDOW / 2
     centres = np.arange(first + WINDOW / 2, stop, GRID)
