@@ -87,5 +87,10 @@ crossings: coil extract
 	    detector_levels clock_path bias_startup --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings > build/crossings.log; status=$$?; cat build/crossings.log; exit $$status
 
+# ----------------------------------------------------------------------------
+# Model records, band-check logic and flow
+# ----------------------------------------------------------------------------
+include $(wildcard mk/*.mk)
+
 clean:
 	rm -rf build
