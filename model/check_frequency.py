@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# check_frequency.py  -  model against transistor transients
+# ----------------------------------------------------------------------------
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from measure.waveform import MeasureError, read_columns, rising_crossings
+
+from . import spice
+from .tank import ModelError, Tank, worst_error
+
+CODES = (0, 8, 15)
+VTUNE = 0.7
+
+# ----------------------------------------------------------------------------
+# Counting window
+# ----------------------------------------------------------------------------
+# As the tuning bench: 40 cycles from 55 ns, by when the tail has settled at
+# ss_cold too, and the drift of the first ten against the last ten.
+COUNT_FROM = 55e-9
+CYCLES = 40
+DRIFT_CYCLES = 10
+STOP = "76n"
+LEAST_AMPLITUDE = 0.1
+
+TRANSIENT = """sullcvco model bench, whole IP at code {code}
+.include {whole_ip}
+{options}
+.options method=gear maxord=2
+
+.param vsup={vdd} code={code} vt={vtune} ten=1n tmode=0 tselect=0 iscale=1 tkick=0
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+vsupply vdd 0 {{vsup}}
+xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
+
+* ----------------------------------------------------------------------------
+* Pin drivers and loads
+* ----------------------------------------------------------------------------
+biref  iref 0 i={{50u*iscale*(1 - exp(-max(v(iref), 0)/0.02))}}
+riref  iref 0 1meg
+ciref  iref 0 1p
+
+ven    en_s    0 pulse(0 {{vsup}} {{ten}} 100p 100p 1 2)
+vcode0 code0_s 0 {{vsup*(code-2*floor(code/2))}}
+vcode1 code1_s 0 {{vsup*(floor(code/2)-2*floor(code/4))}}
+vcode2 code2_s 0 {{vsup*(floor(code/4)-2*floor(code/8))}}
+vcode3 code3_s 0 {{vsup*floor(code/8)}}
+vtm    tm_s    0 {{vsup*tmode}}
+vtsel  tsel_s  0 {{vsup*tselect}}
+ren    en_s    en    1k
+rcode0 code0_s code0 1k
+rcode1 code1_s code1 1k
+rcode2 code2_s code2 1k
+rcode3 code3_s code3 1k
+rtm    tm_s    tm    1k
+rtsel  tsel_s  tsel  1k
+
+vvt    vt_s    0 {{vt}}
+rvt    vt_s    vtune 10k
+
+cclk   clk   0 20f
+cdiv16 div16 0 20f
+ctclk  tclk  0 1p
+cana   ana   0 10p
+rana   ana   0 1meg
+
+* ----------------------------------------------------------------------------
+* Start-up kick
+* ----------------------------------------------------------------------------
+* Devices are silent in transient, so the tank's noise from .noise of the
+* core (2.75e-22 A^2/Hz at 2.4 GHz, code 8 at tt) is injected across it.
+.param inoise_density = 2.75e-22
+ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p {{tkick}} {{sqrt(inoise_density*50e9)}} 0)
+
+.control
+save v(xdut.tankp) v(xdut.tankn)
+tran 5p {stop} 0 5p
+let vd = v(xdut.tankp) - v(xdut.tankn)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt vd
+.endc
+.end
+"""
+
+
+def count(time, difference, start=COUNT_FROM, cycles=CYCLES, drift_cycles=DRIFT_CYCLES):
+    """Frequency over cycles rising crossings from start, the drift of the
+    first drift_cycles against the last, and half the peak-to-peak."""
+    crossings = rising_crossings(time, difference)
+    crossings = crossings[crossings >= start]
+    if len(crossings) < cycles + 1:
+        raise MeasureError(f"{len(crossings)} rising crossings after {start * 1e9:g} ns, "
+                           f"{cycles + 1} needed")
+    window = crossings[:cycles + 1]
+    frequency = cycles / (window[-1] - window[0])
+    first = drift_cycles / (window[drift_cycles] - window[0])
+    last = drift_cycles / (window[-1] - window[-1 - drift_cycles])
+    inside = (time >= window[0]) & (time <= window[-1])
+    amplitude = (difference[inside].max() - difference[inside].min()) / 2
+    if amplitude < LEAST_AMPLITUDE:
+        raise MeasureError(f"amplitude {amplitude:.3f} V, so the VCO does not oscillate")
+    return frequency, abs(first - last), amplitude
+
+
+def transient(setup, whole_ip, code):
+    name = f"transient_c{code:02d}"
+    text = TRANSIENT.format(code=code, whole_ip=whole_ip, options=spice.OPTIONS, vdd=setup.vdd,
+                            vtune=VTUNE, stop=STOP, name=name)
+    spice.run(text, name, setup.folder)
+    columns = read_columns(setup.folder / f"{name}.txt", ["vd"])
+    return count(columns["time"], columns["vd"])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    try:
+        setup = spice.from_environment()
+        tank = Tank(setup, [(code, VTUNE) for code in CODES])
+        model = {code: tank.oscillation(code, VTUNE) for code in CODES}
+
+        whole_ip = spice.whole_ip(setup)
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            runs = {code: pool.submit(transient, setup, whole_ip, code) for code in CODES}
+            measured = {code: run.result() for code, run in runs.items()}
+        error = worst_error([model[code].frequency for code in CODES],
+                            [measured[code][0] for code in CODES])
+    except (spice.SimulationError, ModelError, MeasureError, ValueError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    # ------------------------------------------------------------------------
+    # Figures
+    # ------------------------------------------------------------------------
+    print(f"vbh_v = {tank.tail.vbh:.4f}")
+    print(f"vbn_v = {tank.tail.vbn:.4f}")
+    for code in CODES:
+        result = model[code]
+        frequency, drift, amplitude = measured[code]
+        tag = f"c{code:02d}"
+        print(f"f_model_{tag}_ghz = {result.frequency / 1e9:.5f}")
+        print(f"f_transistor_{tag}_ghz = {frequency / 1e9:.5f}")
+        print(f"error_{tag}_pct = {(result.frequency - frequency) / frequency * 100:.3f}")
+        print(f"drift_{tag}_mhz = {drift / 1e6:.3f}")
+        print(f"amp_model_{tag}_v = {result.amplitude:.3f}")
+        print(f"amp_switching_{tag}_v = {result.amplitude_switching:.3f}")
+        print(f"amp_headroom_{tag}_v = {result.amplitude_headroom:.3f}")
+        print(f"amp_transistor_{tag}_v = {amplitude:.3f}")
+        print(f"ctank_{tag}_ff = {result.c_tank * 1e15:.2f}")
+        print(f"cbank_{tag}_ff = {result.c_bank * 1e15:.2f}")
+        print(f"cvaractor_{tag}_ff = {result.c_varactor * 1e15:.2f}")
+        print(f"ccore_{tag}_ff = {result.c_core * 1e15:.2f}")
+        print(f"cloads_{tag}_ff = {result.c_loads * 1e15:.2f}")
+        print(f"charmonic_{tag}_ff = {result.c_harmonic * 1e15:.2f}")
+        print(f"rp_{tag}_ohm = {result.rp:.1f}")
+        print(f"itail_{tag}_ma = {result.i_tail * 1e3:.4f}")
+        print(f"vtail_{tag}_v = {result.v_tail:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"freq_error_max_pct = {error:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
