@@ -76,14 +76,17 @@ unless the row says otherwise.
      - serious
      - 4096-cycle window, a fall judged against a ratio of the previous
        fall, fail_order on a count that does not fall.
-     - Not built yet: band-check logic (pending ``counter``)
+     - ``counter.failures`` (row counter_bench): the good_bank cases at tt,
+       ss_cold and ff_cold, gap at codes 1 and 14 and reversed_pair, on
+       band tables from the model
    * - DR-7
      - A handshake through the div16 domain never completes when div16 is
        absent, so busy stays high and nothing is flagged.
      - serious
      - Free-running Gray counter with asynchronous reset, sampled in the
        ref_clk domain; a dead div16 reads 0.
-     - Not built yet: band-check logic (pending ``counter``)
+     - ``counter.failures``: dead_vco, div16_stops and the reset test, which
+       fails on any unknown output
    * - DR-8
      - Stepping iref inside one transient waits out the tail filter at
        every step, some 46 us of 2.4 GHz transient a sweep.
@@ -138,8 +141,8 @@ unless the row says otherwise.
      - serious
      - The band check gets code_in, passed to code_out while busy is low,
        and vtune is held at a fixed voltage while busy is high.
-     - Not built yet: band-check logic (pending ``counter``); the rule is in
-       the port table of the README
+     - ``counter.failures``: code_handover and start_while_busy; the rule on
+       vtune is in the band check's port table
    * - R2-5
      - The tester reads ana through 10 pF and 1 MOhm, which a filter of
        hundreds of kOhm divides by 1.2 and settles in microseconds, while
