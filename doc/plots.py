@@ -2,13 +2,16 @@
 # plots.py  -  datasheet plots of the coil and the top bench
 # ----------------------------------------------------------------------------
 """Writes doc/coil_q.png from the coil network, doc/top_tt.png from the
-top bench's deck of a sign-off run, rerun in a scratch folder, and
-doc/supply_step.png from the supply_step waveforms of the same run.
+top bench's deck of a sign-off run, rerun in a scratch folder,
+doc/supply_step.png from the supply_step waveforms of the same run, and
+doc/bands.png, doc/detector.png and doc/phase_noise.png from the figures
+that the bands, model, detector and phase_noise benches printed in it.
 
     build/venv/bin/python doc/plots.py build/signoff/sullcvco/spec
 """
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -28,6 +31,7 @@ from measure import read_columns, rising_crossings, window_frequency  # noqa: E4
 from measure.supply_step import edges, settled_frequency  # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 105.0)
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 WAVES = "v(xdut.tankp)-v(xdut.tankn) v(tclk) i(vsupply)"
 
 
@@ -130,6 +134,140 @@ def supply_step_plot(spec_folder, output):
     plt.close(figure)
 
 
+# ----------------------------------------------------------------------------
+# Figures that a bench printed
+# ----------------------------------------------------------------------------
+def printed(folder):
+    """The 'name = number' lines of a run's log, deck or command."""
+    for name in ("run.log", "command.log"):
+        log = folder / name
+        if log.is_file():
+            break
+    else:
+        raise SystemExit(f"error: no run.log or command.log in {folder}")
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    if not values:
+        raise SystemExit(f"error: {log} holds no figure")
+    return values
+
+
+def need(values, name, folder):
+    if name not in values:
+        raise SystemExit(f"error: {folder} printed no {name}")
+    return values[name]
+
+
+def read_record(path):
+    if not path.is_file():
+        raise SystemExit(f"error: {path} not found; run make model_records")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split(",")
+    rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
+    return {name: rows[:, index] for index, name in enumerate(header)}
+
+
+# ----------------------------------------------------------------------------
+# Frequency against code and vtune at tt
+# ----------------------------------------------------------------------------
+def bands_plot(spec_folder, records, output):
+    folder = spec_folder / "bands" / "tt"
+    values = printed(folder)
+    codes = np.arange(16)
+    top = [need(values, f"f_hi_c{code}_ghz", folder) for code in codes]
+    bottom = [need(values, f"f_lo_c{code}_ghz", folder) for code in codes]
+    model = read_record(records / "bands_tt.csv")
+
+    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for vtune, style in ((0.2, "-"), (0.7, "--"), (1.2, "-")):
+        pick = np.isclose(model["vtune_v"], vtune)
+        axis.plot(model["code"][pick], model["f_ghz"][pick], style, color="C0",
+                  linewidth=1, label=f"model, vtune {vtune:g} V")
+    axis.plot(codes, top, "o", color="C1", markersize=4, label="transistors, vtune 0.2 V")
+    axis.plot(codes, bottom, "s", color="C2", markersize=4, label="transistors, vtune 1.2 V")
+    axis.axhspan(2.28, 2.52, color="grey", alpha=0.12, linewidth=0)
+    axis.set_xlabel("code")
+    axis.set_ylabel("f0 (GHz)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Detector output and inferred amplitude, every corner
+# ----------------------------------------------------------------------------
+def detector_plot(spec_folder, output):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner in CORNERS:
+        folder = spec_folder / "detector" / corner
+        values = printed(folder)
+        points = sorted(int(name.split("_")[1]) for name in values
+                        if re.fullmatch(r"amp_\d+_v", name))
+        if not points:
+            raise SystemExit(f"error: {folder} printed no amplitude")
+        amplitude = np.array([need(values, f"amp_{n}_v", folder) for n in points])
+        delta = np.array([need(values, f"delta_{n}_mv", folder) for n in points])
+        model = np.array([need(values, f"model_amp_{n}_v", folder) for n in points])
+        axes[0].plot(amplitude, delta, "o-", markersize=4, linewidth=1, label=corner)
+        axes[1].plot(amplitude, 100 * (model - amplitude) / amplitude, "o-", markersize=4,
+                     linewidth=1, label=corner)
+    axes[0].set_xlabel("tank amplitude, transistors (V)")
+    axes[0].set_ylabel("det - ref at ana (mV)")
+    axes[1].axhspan(-15, 15, color="grey", alpha=0.12, linewidth=0)
+    axes[1].set_xlabel("tank amplitude, transistors (V)")
+    axes[1].set_ylabel("model amplitude error (%)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Phase-noise estimate at tt
+# ----------------------------------------------------------------------------
+def phase_noise_plot(spec_folder, output):
+    """Leeson's thermal term from the printed F, Q, Ps and flicker corner,
+    and the tail term drawn as 1/df^2 through its printed 1 MHz value."""
+    folder = spec_folder / "phase_noise" / "tt"
+    values = printed(folder)
+    factor = need(values, "noise_factor", folder)
+    q = need(values, "q_tank", folder)
+    power = need(values, "ps_mw", folder) * 1e-3
+    corner = need(values, "flicker_corner_khz", folder) * 1e3
+    carrier = need(values, "f0_ghz", folder) * 1e9
+    tail_1mhz = need(values, "l_tail_dbc", folder)
+    total_1mhz = need(values, "l_1mhz_dbc", folder)
+
+    offset = np.logspace(4, 7, 200)
+    boltzmann_t = 1.380649e-23 * 300.15
+    thermal = 10 * np.log10(2 * factor * boltzmann_t / power
+                            * (1 + (carrier / (2 * q * offset)) ** 2) * (1 + corner / offset))
+    tail = tail_1mhz - 20 * np.log10(offset / 1e6)
+    total = 10 * np.log10(10 ** (thermal / 10) + 10 ** (tail / 10))
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    axis.semilogx(offset, thermal, linewidth=1, label="Leeson, thermal and flicker")
+    axis.semilogx(offset, tail, linewidth=1, label="tail term")
+    axis.semilogx(offset, total, linewidth=1.5, color="k", label="estimate")
+    axis.plot([1e6], [total_1mhz], "o", color="k")
+    axis.plot([1e6, 1e6], [-110, -116], "_", color="C3", markersize=12)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spec", type=Path,
@@ -138,6 +276,9 @@ def main():
     coil_plot(ROOT / "doc" / "coil_q.png")
     top_plot(args.spec / "top" / "tt", ROOT / "doc" / "top_tt.png")
     supply_step_plot(args.spec, ROOT / "doc" / "supply_step.png")
+    bands_plot(args.spec, ROOT / "doc" / "records", ROOT / "doc" / "bands.png")
+    detector_plot(args.spec, ROOT / "doc" / "detector.png")
+    phase_noise_plot(args.spec, ROOT / "doc" / "phase_noise.png")
 
 
 if __name__ == "__main__":
