@@ -166,3 +166,25 @@ None was kept. The case stays listed in signoff/pending.
 
 ### 8.2 Divider at 3.1 GHz at slow, cold, low res and cap
 At the same crossing the clock path did not divide the 3.1 GHz, 0.5 V peak test signal, where the design's own row divider_top_range asks it to. It divides by 16 at 2.9 GHz, above the VCO's top of 2.779 GHz at that crossing. No attempt was made yet. The case stays listed in signoff/pending.
+
+## 9 Model, detector map and band check
+
+The figures in sections 9.1 to 9.3 come from `signoff sim signoff/sullcvco.toml detector --corner CORNER` runs on the extracted core, bank and tail while the detector bench was written (commits 9f8de67 to 24fa0b0), and from a probe deck of the whole IP at ss_cold (harness.inc, code 8, vtune 0.7 V) whose logs are under build/scratch and not committed.
+
+### 9.1 Core squegs at low tail current
+The detector bench was to set its four tank amplitudes with iref alone. Below about 0.48 of the 50 uA reference the core squegs: the amplitude swings between about 0.7 and 1.4 V in a slow cycle, because the tail node's 8 pF, added for the supply steps (section 4.3), holds the pairs' bias while the envelope grows and collapses. At ss_cold, 0.6 of the reference gives a steady 0.97 V and 0.5 squegs (1.36 to 2.78 V peak-to-peak in 10 ns windows). The product runs at the nominal reference, so no row is affected, but an amplitude loop that lowers the tail current would meet it. No fix yet.
+
+### 9.2 Lowest amplitude at ss_cold and ff_cold
+With iref unable to reach 0.5 V, the detector bench loads the tank with a resistor across it at the nominal reference for its lower points. At ss_cold the core does not start with the tank loaded below about 800 Ohm, and a 2 mA, 300 ps kick across the tank with 500 or 700 Ohm did not start it either (the tank decays to a few mV), so the oscillation has no steady state below about 1.0 V there. At ff_cold heavier loads squeg below about 0.7 V. Three ways were tried: iref alone (9.1), a load at the nominal reference, and the load with the large kick. The detector row is therefore judged over 1.06 to 1.48 V at ss_cold and 0.71 to 1.30 V at ff_cold, and the gap stays listed in signoff/pending.
+
+### 9.3 ana read before it settled
+The oscillation lifts vbh by about 10 mV at tt and 60 mV at ss_cold, and ref at the pin follows through the gate bias and the replica with a time constant near 60 ns. With the reading taken inside a 300 CPU-second budget the ss_cold figure was about 13 % wrong. The switch and end times of each corner were set from runs twice as long, so that both readings lie within a few mV of their settled values. The detector bench now takes 300 to 450 CPU seconds a run.
+
+### 9.4 Model amplitude low by up to 18 %
+The model first took the amplitude as (4/pi) I_tail Rp, which read up to 18 % below the transistors (ss_hot, code 15: 0.751 V against 0.920 V), because the tail's 8 pF carries the pairs' current peaks and the current into the tank is not a square wave of I_tail. The amplitude is now the balance of the core's own fundamental current, from its DC tables, against the tank's loss, which follows the transistors within 1 %.
+
+### 9.5 Model frequency 0.8 % high at code 0
+The first model read 0.83 % high at code 0 at tt, with every block's large-signal capacitance matching sine-driven runs of the blocks. The missing part was the pull of the core's odd harmonic currents on the frequency (Groszkowski), about -1 % at code 0. It now enters C_tank as an equivalent capacitance computed from the same core tables.
+
+### 9.6 Divider count split for setup
+A 16-bit increment of the div16 count failed setup at the slow corner by 0.52 ns at 5.0 ns. The count is now two bytes with a registered carry, then registered again as Gray.
