@@ -172,7 +172,7 @@ At the same crossing the clock path did not divide the 3.1 GHz, 0.5 V peak test 
 The figures in sections 9.1 to 9.3 come from `signoff sim signoff/sullcvco.toml detector --corner CORNER` runs on the extracted core, bank and tail while the detector bench was written (commits 9f8de67 to 24fa0b0), and from a probe deck of the whole IP at ss_cold (harness.inc, code 8, vtune 0.7 V) whose logs are under build/scratch and not committed.
 
 ### 9.1 Core squegs at low tail current
-The detector bench was to set its four tank amplitudes with iref alone. Below about 0.48 of the 50 uA reference the core squegs: the amplitude swings between about 0.7 and 1.4 V in a slow cycle, because the tail node's 8 pF, added for the supply steps (section 4.3), holds the pairs' bias while the envelope grows and collapses. At ss_cold, 0.6 of the reference gives a steady 0.97 V and 0.5 squegs (1.36 to 2.78 V peak-to-peak in 10 ns windows). The product runs at the nominal reference, so no row is affected, but an amplitude loop that lowers the tail current would meet it. No fix yet.
+The detector bench was to set its four tank amplitudes with iref alone. Below about 0.48 of the 50 uA reference the core squegs: the amplitude swings between about 0.7 and 1.4 V in a slow cycle. The likely cause is the tail node's 8 pF, added for the supply steps (section 4.3), which holds the pairs' bias while the envelope grows and collapses; no run without it was made. At ss_cold, 0.6 of the reference gives a steady 0.97 V and 0.5 squegs (1.36 to 2.78 V peak-to-peak in 10 ns windows). The product runs at the nominal reference, so no row is affected, but an amplitude loop that lowers the tail current would meet it. No fix yet.
 
 ### 9.2 Lowest amplitude at ss_cold and ff_cold
 With iref unable to reach 0.5 V, the detector bench loads the tank with a resistor across it at the nominal reference for its lower points. At ss_cold the core does not start with the tank loaded below about 800 Ohm, and a 2 mA, 300 ps kick across the tank with 500 or 700 Ohm did not start it either (the tank decays to a few mV), so the oscillation has no steady state below about 1.0 V there. At ff_cold heavier loads squeg below about 0.7 V. Three ways were tried: iref alone (9.1), a load at the nominal reference, and the load with the large kick. The detector row is therefore judged over 1.06 to 1.48 V at ss_cold and 0.71 to 1.30 V at ff_cold, and the gap stays listed in signoff/pending.
