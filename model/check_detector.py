@@ -71,53 +71,26 @@ def worst_error(model, transistor):
 # Whole-IP deck
 # ----------------------------------------------------------------------------
 def point_deck(ip, scale, shunt, switch, stop):
-    bits = [(CODE >> bit) & 1 for bit in range(4)]
     edge = 100e-12
     load = f"rshunt xdut.tankp xdut.tankn {shunt:g}" if shunt else ""
+
+    # One 20 uA, 200 ps pulse across the tank starts the oscillation from
+    # the balanced operating point. A noise source left running would force
+    # a time step at each of its samples and double the run, and the tank's
+    # own noise does not move the settled levels.
+    harness = spice.harness(
+        {"vsup": "{vdd}", "code": CODE, "vt": VTUNE, "ten": "-1n", "tmode": 1,
+         "tselect": 1, "iscale": f"{scale:g}"},
+        replace={
+            "vtsel": f"vtsel  tsel_s  0 pwl(0 {{vsup}} {switch:g} {{vsup}} {switch + edge:g} 0)",
+            "ikick": "ikick  xdut.tankp xdut.tankn pulse(0 20u 0.1n 50p 50p 200p 1)",
+        })
     return f"""sullcvco detector levels at ana, code {CODE}
 .include {ip}
 {spice.OPTIONS}
 .options method=gear maxord=2
-.param vsup={{vdd}} iscale={scale:g}
 
-vsupply vdd 0 {{vsup}}
-xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
-
-* reference drawn out of the pin
-biref  iref 0 i={{50u*iscale*(1 - exp(-max(v(iref), 0)/0.02))}}
-riref  iref 0 1meg
-ciref  iref 0 1p
-
-* control pins, 1 kOhm drivers, tsel high then low
-ven    en_s    0 {{vsup}}
-vcode0 code0_s 0 {{vsup*{bits[0]}}}
-vcode1 code1_s 0 {{vsup*{bits[1]}}}
-vcode2 code2_s 0 {{vsup*{bits[2]}}}
-vcode3 code3_s 0 {{vsup*{bits[3]}}}
-vtm    tm_s    0 {{vsup}}
-vtsel  tsel_s  0 pwl(0 {{vsup}} {switch:g} {{vsup}} {switch + edge:g} 0)
-ren    en_s    en    1k
-rcode0 code0_s code0 1k
-rcode1 code1_s code1 1k
-rcode2 code2_s code2 1k
-rcode3 code3_s code3 1k
-rtm    tm_s    tm    1k
-rtsel  tsel_s  tsel  1k
-vvt    vt_s    0 {VTUNE}
-rvt    vt_s    vtune 10k
-
-* output loads
-cclk   clk   0 20f
-cdiv16 div16 0 20f
-ctclk  tclk  0 1p
-cana   ana   0 10p
-rana   ana   0 1meg
-
-* One 20 uA, 200 ps pulse across the tank starts the oscillation from the
-* balanced operating point. A noise source left running would force a
-* time step at each of its samples and double the run, and the tank's
-* own noise does not move the settled levels.
-ikick  xdut.tankp xdut.tankn pulse(0 20u 0.1n 50p 50p 200p 1)
+{harness}
 {load}
 
 .control

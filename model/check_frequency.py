@@ -29,53 +29,7 @@ TRANSIENT = """sullcvco model bench, whole IP at code {code}
 {options}
 .options method=gear maxord=2
 
-.param vsup={vdd} code={code} vt={vtune} ten=1n tmode=0 tselect=0 iscale=1 tkick=0
-
-* ----------------------------------------------------------------------------
-* Device under test
-* ----------------------------------------------------------------------------
-vsupply vdd 0 {{vsup}}
-xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
-
-* ----------------------------------------------------------------------------
-* Pin drivers and loads
-* ----------------------------------------------------------------------------
-biref  iref 0 i={{50u*iscale*(1 - exp(-max(v(iref), 0)/0.02))}}
-riref  iref 0 1meg
-ciref  iref 0 1p
-
-ven    en_s    0 pulse(0 {{vsup}} {{ten}} 100p 100p 1 2)
-vcode0 code0_s 0 {{vsup*(code-2*floor(code/2))}}
-vcode1 code1_s 0 {{vsup*(floor(code/2)-2*floor(code/4))}}
-vcode2 code2_s 0 {{vsup*(floor(code/4)-2*floor(code/8))}}
-vcode3 code3_s 0 {{vsup*floor(code/8)}}
-vtm    tm_s    0 {{vsup*tmode}}
-vtsel  tsel_s  0 {{vsup*tselect}}
-ren    en_s    en    1k
-rcode0 code0_s code0 1k
-rcode1 code1_s code1 1k
-rcode2 code2_s code2 1k
-rcode3 code3_s code3 1k
-rtm    tm_s    tm    1k
-rtsel  tsel_s  tsel  1k
-
-vvt    vt_s    0 {{vt}}
-rvt    vt_s    vtune 10k
-
-cclk   clk   0 20f
-cdiv16 div16 0 20f
-ctclk  tclk  0 1p
-cana   ana   0 10p
-rana   ana   0 1meg
-
-* ----------------------------------------------------------------------------
-* Start-up kick
-* ----------------------------------------------------------------------------
-* Devices are silent in transient, so the tank's noise from .noise of the
-* core (2.75e-22 A^2/Hz at 2.4 GHz, code 8 at tt) is injected across it.
-.param inoise_density = 2.75e-22
-ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p {{tkick}} {{sqrt(inoise_density*50e9)}} 0)
-
+{harness}
 .control
 save v(xdut.tankp) v(xdut.tankn)
 tran 5p {stop} 0 5p
@@ -109,8 +63,10 @@ def count(time, difference, start=COUNT_FROM, cycles=CYCLES, drift_cycles=DRIFT_
 
 def transient(setup, whole_ip, code):
     name = f"transient_c{code:02d}"
-    text = TRANSIENT.format(code=code, whole_ip=whole_ip, options=spice.OPTIONS, vdd=setup.vdd,
-                            vtune=VTUNE, stop=STOP, name=name)
+    harness = spice.harness({"vsup": "{vdd}", "code": code, "vt": VTUNE, "ten": "1n",
+                             "tmode": 0, "tselect": 0, "iscale": 1})
+    text = TRANSIENT.format(code=code, whole_ip=whole_ip, options=spice.OPTIONS,
+                            harness=harness, stop=STOP, name=name)
     spice.run(text, name, setup.folder)
     columns = read_columns(setup.folder / f"{name}.txt", ["vd"])
     return count(columns["time"], columns["vd"])

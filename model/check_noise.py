@@ -37,34 +37,12 @@ class CheckError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Pin drivers of the whole IP, as the transient benches have them
 # ----------------------------------------------------------------------------
-def pins(scale):
-    bits = [(CODE >> bit) & 1 for bit in range(4)]
-    return f"""vsupply vdd 0 {{vsup}}
-xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
-biref  iref 0 i={{50u*{scale:.6g}*(1 - exp(-max(v(iref), 0)/0.02))}}
-riref  iref 0 1meg
-ciref  iref 0 1p
-ven    en_s    0 {{vsup}}
-vcode0 code0_s 0 {{vsup*{bits[0]}}}
-vcode1 code1_s 0 {{vsup*{bits[1]}}}
-vcode2 code2_s 0 {{vsup*{bits[2]}}}
-vcode3 code3_s 0 {{vsup*{bits[3]}}}
-vtm    tm_s    0 0
-vtsel  tsel_s  0 0
-ren    en_s    en    1k
-rcode0 code0_s code0 1k
-rcode1 code1_s code1 1k
-rcode2 code2_s code2 1k
-rcode3 code3_s code3 1k
-rtm    tm_s    tm    1k
-rtsel  tsel_s  tsel  1k
-vvt    vt_s    0 {VTUNE}
-rvt    vt_s    vtune 10k
-cclk   clk   0 20f
-cdiv16 div16 0 20f
-ctclk  tclk  0 1p
-cana   ana   0 10p
-rana   ana   0 1meg"""
+def pins(scale, kick=None):
+    """The whole IP's pin drivers and loads at code 8, vtune 0.7 V, en high
+    from the operating point and test mode off, iref at scale."""
+    replace = {"ikick": kick} if kick else None
+    return spice.harness({"vsup": "{vdd}", "code": CODE, "vt": VTUNE, "ten": "-1n",
+                          "tmode": 0, "tselect": 0, "iscale": f"{scale:.6g}"}, replace)
 
 
 # ----------------------------------------------------------------------------
@@ -76,7 +54,6 @@ def tank_noise_deck(ip, frequency):
     return f"""sullcvco noise current across the tank at the balance point
 .include {ip}
 {spice.OPTIONS}
-.param vsup={{vdd}}
 {pins(1.0)}
 itest  xdut.tankp xdut.tankn dc 0 ac 1
 
@@ -179,12 +156,10 @@ def transient_deck(ip, scale, name):
 .include {ip}
 {spice.OPTIONS}
 .options method=gear maxord=2
-.param vsup={{vdd}}
-{pins(scale)}
 
 * One 20 uA, 200 ps pulse starts the oscillation from the balance point.
 * A noise source left running would force a step at each of its samples.
-ikick  xdut.tankp xdut.tankn pulse(0 20u 0.1n 50p 50p 200p 1)
+{pins(scale, kick="ikick  xdut.tankp xdut.tankn pulse(0 20u 0.1n 50p 50p 200p 1)")}
 
 .control
 set wr_singlescale

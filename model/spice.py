@@ -127,3 +127,28 @@ def whole_ip(setup, header=None):
                     f".include {setup.netlist}\n"
                     f"{upper_levels()}")
     return path
+
+
+def harness(parameters, replace=None):
+    """The pin drivers, loads and start-up kick of benches/harness.inc,
+    without its cell include, after a .param line with the parameters that
+    it expects (vsup, code, vt, ten, tmode, tselect, iscale). replace maps
+    an element's name to a line that stands in for its own."""
+    path = ROOT / "benches" / "harness.inc"
+    if not path.is_file():
+        raise SimulationError(f"no such file {path}")
+    settings = " ".join(f"{name}={value}" for name, value in parameters.items())
+    lines = [f".param {settings}"]
+    found = set()
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            continue
+        words = line.split()
+        if words and replace and words[0] in replace:
+            found.add(words[0])
+            line = replace[words[0]]
+        lines.append(line)
+    missing = set(replace or {}) - found
+    if missing:
+        raise SimulationError(f"harness.inc has no element {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
