@@ -91,11 +91,12 @@ unless the row says otherwise.
      - Stepping iref inside one transient waits out the tail filter at
        every step, some 46 us of 2.4 GHz transient a sweep.
      - serious
-     - One short transient for each amplitude, each from its own
-       operating point. The detector bench drives the tank nodes at the
-       four amplitudes, so no tail filter is waited out.
-     - ``detector_levels`` (two 200 ns runs a point); CPU time of every
-       bench in the README
+     - One short whole-IP transient for each amplitude, each from its own
+       operating point, so no tail filter is waited out. The
+       detector_levels bench drives the tank nodes directly.
+     - ``detector`` (one whole-IP transient a point, each from its own
+       operating point, amplitude set by iref and a load across the tank);
+       CPU time of every bench in the datasheet
    * - DR-9
      - A series switch that opens the tail leaves the device at Vds = 0;
        on enable its channel charge kicks the filtered gate and the tail
@@ -110,7 +111,9 @@ unless the row says otherwise.
        4 to 6, not 3.
      - moderate
      - 1 MOhm and 20 pF filter; the phase-noise estimate adds the tail term.
-     - Not built yet: phase-noise estimate (pending ``phase_noise``)
+     - ``phase_noise.l_thermal_dbc``, ``phase_noise.l_tail_dbc`` and their
+       sum ``phase_noise.l_1mhz_dbc`` (row phase_noise), the gain from
+       transients at iref plus and minus 2 %
    * - R2-1
      - The top bench ran only code 8, so a divider that drops pulses at the
        top of the range (2.52 GHz and above at ss_hot) passed every row.
@@ -127,7 +130,8 @@ unless the row says otherwise.
      - The model's detector parameters come once per corner from the
        nominal, unpatched detector without mismatch, and are used unchanged
        for every sample and fault.
-     - Not built yet: model (pending ``model``, ``detector``)
+     - ``detector.model_*`` printed by every run, equal in the ten samples
+       of row detector_mismatch and under fault detector_replica_width
    * - R2-3
      - Start-up was to run at code 8, while the lowest amplitude is at
        code 15 with the varactor at its high end.
@@ -150,8 +154,8 @@ unless the row says otherwise.
      - serious
      - Filter resistance of a few kOhm; the detector bench reads ana with
        both tsel settings after settling.
-     - ``detector_levels.ana_delta_N_mv``; the detector row itself is not
-       built yet (pending ``detector``)
+     - ``detector.ana_ref_N_v``, ``detector.ana_det_N_v`` and their drifts
+       (row detector); ``detector_levels.ana_delta_N_mv``
    * - F-1
      - Whole IP at code 8 with the supply stepping 100 mV every 10 ns with
        200 ps edges: the 1 ns mean frequency jumped by 5 MHz at each edge

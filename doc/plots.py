@@ -178,8 +178,8 @@ def bands_plot(spec_folder, records, output):
     folder = spec_folder / "bands" / "tt"
     values = printed(folder)
     codes = np.arange(16)
-    top = [need(values, f"f_hi_c{code}_ghz", folder) for code in codes]
-    bottom = [need(values, f"f_lo_c{code}_ghz", folder) for code in codes]
+    top = [need(values, f"f_hi_c{code:02d}_ghz", folder) for code in codes]
+    bottom = [need(values, f"f_lo_c{code:02d}_ghz", folder) for code in codes]
     model = read_record(records / "bands_tt.csv")
 
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=100)

@@ -84,11 +84,11 @@ The model's band tables at vtune 0.7 V give the counts below.
 
 | corner | count at code 0 | first fall | smallest fall | largest ratio of neighbouring falls |
 |---|---|---|---|---|
-| tt | 13,846 | 227 | 135 | 0.974 |
-| ss_cold | 13,862 | 251 | 148 | 0.969 |
-| ff_cold | 13,953 | 197 | 117 | 0.982 |
+| tt | 13,846 | 227 | 132 | 0.971 |
+| ss_cold | 13,862 | 266 | 143 | 0.967 |
+| ff_cold | 13,953 | 197 | 121 | 0.974 |
 
-max_step is therefore set between 251 and 394, at 320.
+max_step is therefore set between 266 and 394, at 320.
 
 ## 5 Implementation
 
@@ -130,9 +130,9 @@ The table below gives the routed result.
 | code_handover | tt, code_in moved while busy is low and while it is high | none, code_out follows code_in only while busy is low |
 | reset | tt | no unknown output in reset, leaving it or through a sweep, and reset clears a running sweep at once |
 
-All 15 tests pass, in 31 s. The planted fault `tests/faults/counter_order.patch` inverts the order comparison and fails 14 of them, every case with a div16 that runs.
+All 15 tests pass in the sign-off run that the datasheet (doc/datasheet.md) names, in 31 s. On a copy with the planted fault `tests/faults/counter_order.patch` applied, which inverts the order comparison, `make counter` printed 14 failures, every case with a div16 that runs.
 
-`make counter_cosim` runs the counter through ngspice's d_cosim (Icarus) against the whole IP on the sign-off netlist, outside CI. The window is shortened to 32 cycles, because the product's window would need 82 us of 2.4 GHz transient for each code, and two codes then fit in 1.76 us. f0 is counted from the tank over each window, and the expected count is f0/16 x 640 ns. The table below gives its result at tt on the extracted core, bank and tail.
+`make counter_cosim` runs the counter through ngspice's d_cosim (Icarus) against the whole IP on the sign-off netlist, outside CI. The window is shortened to 32 cycles, because the product's window would need 82 us of 2.4 GHz transient for each code, and two codes then fit in 1.76 us. f0 is counted from the tank over each window, and the expected count is f0/16 x 640 ns. It ran once at tt on the extracted core, bank and tail, before commit b4edb15 on the band check, deck and cells that the commit holds, and took 1724 CPU seconds. The table below gives its result.
 
 | code | f0 | expected count | count |
 |---|---|---|---|

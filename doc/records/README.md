@@ -18,18 +18,7 @@ The amplitude is the one at which the core's quasi-static fundamental current, t
 
 ## 2 Agreement with the transistors
 
-The `model` bench compares the model with whole-IP transients at codes 0, 8 and 15, vtune 0.7 V, counted over 40 cycles from 55 ns. The figures below come from `signoff sim signoff/sullcvco.toml model --corner CORNER` with the core, bank and tail extracted. The limit of row model_frequency is 1.5 %.
-
-| figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| f at code 0, model / transistors (GHz) | 2.7042 / 2.7120 | 2.7075 / 2.7131 | 2.6815 / 2.6820 | 2.7252 / 2.7309 |
-| f at code 8, model / transistors (GHz) | 2.4072 / 2.4022 | 2.3686 / 2.3590 | 2.3333 / 2.3324 | 2.4555 / 2.4575 |
-| f at code 15, model / transistors (GHz) | 2.2043 / 2.2007 | 2.1436 / 2.1390 | 2.1093 / 2.1121 | 2.2786 / 2.2746 |
-| freq_error_max_pct | 0.287 | 0.408 | 0.134 | 0.207 |
-| amplitude at code 8, model / headroom / transistors (V) | 1.131 / 1.223 / 1.218 | 1.190 / 1.316 / 1.320 | 0.897 / 1.050 / 1.043 | 1.283 / 1.283 / 1.292 |
-| CPU time of the bench (s) | 144 | 132 | 134 | 162 |
-
-The transistor amplitude is half the peak-to-peak of v(tankp) - v(tankn). The headroom amplitude alone follows it within 1 % at every code and corner, while (4/pi) I_tail Rp reads up to 18 % low, because the tail's 8 pF carries the pairs' current peaks and the current into the tank is not a square wave of I_tail. Without the harmonic term the model read 0.83 % high at code 0 at tt.
+The `model` bench compares the model with whole-IP transients at codes 0, 8 and 15, vtune 0.7 V, at every corner in CI, and section 4.7 of the datasheet (doc/datasheet.md) gives its figures from the sign-off run that the datasheet names. The model's records of this folder are summarised there too.
 
 ## 3 Files
 
