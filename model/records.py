@@ -160,7 +160,9 @@ def band_records(run, corners, folder):
         write_csv(Path(folder) / f"bands_{corner}.csv", comments, COLUMNS, rows)
 
 
-def temperature_record(run, corners, path):
+def sweep_record(run, corners, path, axis):
+    """One row a run at code 8, vtune 0.7 V, sorted by the swept axis,
+    temperature or supply."""
     rows = []
     for corner in corners:
         temperature, supply = corner_setting(run, corner)
@@ -169,10 +171,11 @@ def temperature_record(run, corners, path):
                  and abs(float(row["vtune_v"]) - TABLE_VTUNE) < 1e-6]
         rows.append({"temperature_c": f"{temperature:g}", "supply_v": f"{supply:.2f}",
                      **found[0]})
-    rows.sort(key=lambda row: float(row["temperature_c"]))
+    column = "temperature_c" if axis == "temperature" else "supply_v"
+    rows.sort(key=lambda row: float(row[column]))
     comments = [provenance("model_records", run),
                 f"typical process, code {TEMPERATURE_CODE}, vtune {TABLE_VTUNE} V, "
-                "block simulations at each temperature"]
+                f"block simulations at each {axis}"]
     write_csv(path, comments, ("temperature_c", "supply_v") + COLUMNS[2:], rows)
 
 
@@ -196,9 +199,12 @@ def main(arguments=None):
         command = commands.add_parser(name)
         command.add_argument("run", help="output folder of signoff sim")
         command.add_argument("--corners", help="corners, with commas (default: every one run)")
-        command.add_argument("--output", required=True, help="folder, or file for --temperature")
+        command.add_argument("--output", required=True,
+                             help="folder, or file for --temperature and --supply")
         command.add_argument("--temperature", action="store_true",
-                             help="one row a corner at code 8, vtune 0.7 V")
+                             help="one row a run at code 8, vtune 0.7 V, by temperature")
+        command.add_argument("--supply", action="store_true",
+                             help="one row a run at code 8, vtune 0.7 V, by supply")
     options = parser.parse_args(arguments)
     if options.command == "bands":
         return bands()
@@ -207,8 +213,9 @@ def main(arguments=None):
         corners = corners_of(options.run, options.corners)
         if options.command == "tables":
             band_tables(options.run, corners, options.output)
-        elif options.temperature:
-            temperature_record(options.run, corners, options.output)
+        elif options.temperature or options.supply:
+            axis = "temperature" if options.temperature else "supply"
+            sweep_record(options.run, corners, options.output, axis)
         else:
             band_records(options.run, corners, options.output)
     except ModelError as problem:
