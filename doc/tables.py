@@ -44,10 +44,10 @@ ROWS = [
     ("phase_noise_stretch", "max", None,  -116,  "at most -116 dBc/Hz", "{:.1f} dBc/Hz", "model, an estimate"),
     ("counter_bench",       "max", None,  0,     "at most 0 failures",  "{:.0f}",        "RTL in Icarus against the model"),
     ("flow_violations",     "max", None,  0,     "at most 0",           "{:.0f}",        "routed block, sky130hd"),
-    ("flow_setup_slow",     "min", 0,     None,  "at least 0 ns",       "{:.3f} ns",     "routed block, slow Liberty"),
-    ("flow_hold_slow",      "min", 0,     None,  "at least 0 ns",       "{:.3f} ns",     "routed block, slow Liberty"),
-    ("flow_setup_fast",     "min", 0,     None,  "at least 0 ns",       "{:.3f} ns",     "routed block, fast Liberty"),
-    ("flow_hold_fast",      "min", 0,     None,  "at least 0 ns",       "{:.3f} ns",     "routed block, fast Liberty"),
+    ("flow_setup_slow",     "min", 0,     None,  "at least 0 ns",       "{:.4f} ns",     "routed block, slow Liberty"),
+    ("flow_hold_slow",      "min", 0,     None,  "at least 0 ns",       "{:.4f} ns",     "routed block, slow Liberty"),
+    ("flow_setup_fast",     "min", 0,     None,  "at least 0 ns",       "{:.4f} ns",     "routed block, fast Liberty"),
+    ("flow_hold_fast",      "min", 0,     None,  "at least 0 ns",       "{:.4f} ns",     "routed block, fast Liberty"),
 ]
 STRETCH = ("pushing_stretch", "phase_noise_stretch")
 ONE_RUN = ("counter_bench", "flow_violations", "flow_setup_slow", "flow_hold_slow",
@@ -186,10 +186,10 @@ def flow_table(spec_folder):
     run = printed(spec_folder / "flow" / "tt")
     rows = [
         ("detailed-route violations", f"{run['violations']:.0f}"),
-        ("setup slack, slow", f"{run['setup_slack_slow_ns']:.3f} ns"),
-        ("hold slack, slow", f"{run['hold_slack_slow_ns']:.3f} ns"),
-        ("setup slack, fast", f"{run['setup_slack_fast_ns']:.3f} ns"),
-        ("hold slack, fast", f"{run['hold_slack_fast_ns']:.3f} ns"),
+        ("setup slack, slow", f"{run['setup_slack_slow_ns']:.4f} ns"),
+        ("hold slack, slow", f"{run['hold_slack_slow_ns']:.4f} ns"),
+        ("setup slack, fast", f"{run['setup_slack_fast_ns']:.4f} ns"),
+        ("hold slack, fast", f"{run['hold_slack_fast_ns']:.4f} ns"),
     ]
     return table(("figure", "value"), rows)
 

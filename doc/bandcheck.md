@@ -101,7 +101,7 @@ max_step is therefore set between 266 and 394, at 320.
 - Inputs and outputs at 4 ns against ref_clk, and a derate of 1.05 late and 0.95 early.
 - Corners slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), the kit's nearest views to the supply and temperature ranges.
 
-The table below gives the routed result.
+The table below gives the routed result of the flow in the sign-off run that the datasheet (doc/datasheet.md) names.
 
 | figure | value |
 |---|---|
@@ -109,11 +109,11 @@ The table below gives the routed result.
 | cell area | 14,379 um2 |
 | die area | 36,531 um2 |
 | detailed-route violations | 0 |
-| setup slack, slow | 0.604 ns |
-| hold slack, slow | 0.162 ns |
-| setup slack, fast | 3.640 ns |
-| hold slack, fast | 0.089 ns |
-| flow time on 2 cores | 190 s |
+| setup slack, slow | 0.6043 ns |
+| hold slack, slow | 0.1618 ns |
+| setup slack, fast | 3.6395 ns |
+| hold slack, fast | 0.0890 ns |
+| flow time on 2 cores | 210 s |
 
 ## 6 Verification
 
