@@ -313,7 +313,7 @@ The model's detector parameters of every run are given below. They are taken fro
 
 ### 4.9 Phase-noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise is an estimate. The `phase_noise` bench takes F and the flicker corner from .noise of the whole IP at its balance point (code 8, vtune 0.7 V), the tank's Q from the coil tool combined with the bank's admittance at code 8, and Ps from the transistor amplitude on Rp. Leeson's term is L = 10 log[(2FkT/Ps)(1 + (f0/(2 Q df))^2)(1 + fc/df)]. The tail term takes the current-to-frequency gain from two whole-IP transients at iref plus and minus 2 % and the tail's output current noise from .noise of the tail block, and gives L = 10 log(K^2 i_n^2 / (2 df^2)). The terms at 1 MHz offset at tt in the run of section 4 are given below.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise is an estimate. The `phase_noise` bench takes F from .noise of the whole IP at its balance point (code 8, vtune 0.7 V), as the noise current across the tank over that of the coil's and bank's own loss, the flicker corner from .noise of the core alone at the same bias, the tank's Q from the coil tool combined with the bank's admittance at code 8, and Ps from the transistor amplitude of its two transients on Rp. Leeson's term is L = 10 log[(2FkT/Ps)(1 + (f0/(2 Q df))^2)(1 + fc/df)]. The tail term takes the current-to-frequency gain from two whole-IP transients at iref plus and minus 2 % and the tail's output current noise from .noise of the tail block, and gives L = 10 log(K^2 i_n^2 / (2 df^2)). The terms at 1 MHz offset at tt in the run of section 4 are given below.
 
 | term | value |
 |---|---|
