@@ -43,28 +43,25 @@ def test_environment_must_be_complete(tmp_path):
         spice.from_environment({"SIGNOFF_NETLIST": "x"})
 
 
-def test_nominal_header_switches_mismatch_off(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n")
-    netlist = tmp_path / "cells.spice"
+def setup_with_header(folder, text):
+    header = folder / "header.spice"
+    header.write_text(text)
+    netlist = folder / "cells.spice"
     netlist.write_text("* cells\n")
-    setup = spice.from_environment({
+    return spice.from_environment({
         "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_CORNER": "tt",
         "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
+
+
+def test_nominal_header_switches_mismatch_off(tmp_path):
+    setup = setup_with_header(tmp_path, "* tt sample 3\n.param MC_MM_SWITCH=1\n.option seed=3\n")
     text = spice.nominal_header(setup).read_text()
     assert ".param MC_MM_SWITCH=0" in text
     assert "MC_MM_SWITCH=1" not in text
 
 
 def test_nominal_header_needs_exactly_one_switch(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* no switch\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    setup = spice.from_environment({
-        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
+    setup = setup_with_header(tmp_path, "* no switch\n")
     with pytest.raises(spice.SimulationError):
         spice.nominal_header(setup)
