@@ -337,7 +337,7 @@ The plot below draws Leeson's term over offset from the printed F, Q, Ps and fli
 
 ### 4.10 Test mode and band check
 
-With tm high, tclk carries f0/16 into its 1 pF pin load and ana carries det (tsel low) or ref (tsel high) through a transmission gate into 10 pF and 1 MOhm. With tm low, tclk is held low and ana is left open. The tester reads ref and then det at ana, each after it settles (120 to 250 ns after a change of tsel, section 4.8), and maps det minus ref to the tank amplitude through the model. The supply_current row is taken with test mode on.
+With tm high, tclk carries f0/16 into its 1 pF pin load and ana carries det (tsel low) or ref (tsel high) through a transmission gate into 10 pF and 1 MOhm. With tm low, tclk is held low and ana is left open. The tester reads ref and then det at ana, each after it settles (the detector bench reads ref 110 to 250 ns after enable and det 110 to 150 ns after tsel falls, section 4.8), and maps det minus ref to the tank amplitude through the model. The supply_current row is taken with test mode on.
 
 The band check, `sullcvco_bandcheck`, steps codes 0 to 15, waits 8 ref_clk cycles after each code and counts div16 over 4096 cycles through a free-running Gray counter sampled in the ref_clk domain, so a dead div16 reads 0 and nothing waits on it. doc/bandcheck.md gives its sequence, flags and thresholds. A sweep keeps busy high for 65,680 cycles (1.3136 ms at 50 MHz), and the count at 2.4 GHz is 12,288. With max_step 320, min_count 12,900 and ratio 10 (1.25) it passes the model's bands at tt, ss_cold and ff_cold and catches a doubled step at any code.
 
