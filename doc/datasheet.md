@@ -386,7 +386,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 |---|---|---|---|
 | bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | range_low | 2.383 GHz at ff_cold against at most 2.28 GHz |
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
-| detector_replica_width | the replica follower drawn as one 8 um finger, twice the followers' 4 um fingers | detector | 57.1 % at tt, 19.3 % at ss_cold, 100 % at ss_hot (det minus ref below zero), 27.6 % at ff_cold |
+| detector_replica_width | the replica follower drawn as one 8 um finger, twice the followers' 4 um fingers | detector | 57.1 % at tt, 19.3 % at ss_cold, 100 % at ss_hot (det minus ref of -8.8 mV at 0.47 V), 27.6 % at ff_cold |
 | counter_order | the band check's order comparison inverted | counter_bench | 14 failing tests of 15 |
 
 Under detector_replica_width the bench printed the model's detector parameters of section 4.8 unchanged at every corner (at tt a coupling of 0.79404, a gate bias of 1.16123 V, a ref of 0.33107 V and a sink of 98.0386 uA), so the model does not absorb the fault.
