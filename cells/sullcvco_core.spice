@@ -7,8 +7,18 @@
 xmn1  tankp tankn vss  vss  sky130_fd_pr__nfet_01v8_lvt w=48  l=0.15 nf=16 ad=8.16 as=8.16  pd=53.44  ps=53.44
 xmn2  tankn tankp vss  vss  sky130_fd_pr__nfet_01v8_lvt w=48  l=0.15 nf=16 ad=8.16 as=8.16  pd=53.44  ps=53.44
 
-* PMOS pair, own n-well on the tail node so no tank junction sees vdd
-xmp1  tankp tankn tail tail sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=16 ad=20.4 as=20.4  pd=125.44 ps=125.44
-xmp2  tankn tankp tail tail sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=16 ad=20.4 as=20.4  pd=125.44 ps=125.44
+* PMOS pair. Its n-well sits at 0.71 of the tail node, about 0.4 V below
+* the sources, and the forward body bias lowers |Vth| by some 80 mV at
+* ss_cold, where the pairs' stack is otherwise taller than 1.62 V at the
+* balance point. The well follows the tail node, never vdd.
+xmp1  tankp tankn tail well sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=16 ad=20.4 as=20.4  pd=125.44 ps=125.44
+xmp2  tankn tankp tail well sky130_fd_pr__pfet_01v8     w=120 l=0.15 nf=16 ad=20.4 as=20.4  pd=125.44 ps=125.44
+
+* Well divider, about 10 uA. The source junctions then pass under 0.2 uA
+* at 105 C. The MIM ties the well to the sources at the tank frequency,
+* so the 2f common mode on the drain junctions does not move it.
+xrwt  tail  well  vss       sky130_fd_pr__res_high_po w=0.35 l=40.6
+xrwb  well  vss   vss       sky130_fd_pr__res_high_po w=0.35 l=99.4
+xcw   well  tail            sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends sullcvco_core

@@ -9,12 +9,14 @@
 * The reference unit is cascoded like the tail so that both drains sit at the
 * same voltage. Uncascoded, the 1:32 ratio came out about 20 % low.
 xref   refd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
-xrefc  iref  casc  refd refd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=6.8    as=10.2   pd=41.36   ps=62.04
+xrefc  iref  casc  refd refd sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
 
-* 1 MOhm and 20 pF, corner near 8 kHz. The cap returns to vdd so that the
-* filtered gate follows the supply.
-xrfilt iref  gate  vss       sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfilt gate  vdd             sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 500 kOhm and 40 pF, corner near 7 kHz with the mirror gates. The cap
+* returns to vdd so that the filtered gate follows the supply, and its
+* size keeps the gate within 0.2 mV of a 100 mV edge against the mirror
+* devices' overlap to their drains.
+xrfilt iref  gate  vss       sky130_fd_pr__res_high_po w=0.35 l=502
+xcfilt gate  vdd             sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 
 * ----------------------------------------------------------------------------
 * Tail device and cascode
@@ -27,24 +29,30 @@ xtail3 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8
 xtail4 drain gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=108.8  pd=661.76  ps=661.76
 
 * The cascode holds the tail drain still while the core starts or the
-* current is steered, so Cgd puts no charge on the filtered gate.
-xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
-xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
+* current is steered, so Cgd puts no charge on the filtered gate. At
+* L = 0.25 its gain lets the tail drain follow a supply step within 5 mV,
+* where L = 0.15 let it lag by 20 mV. It is kept narrow, because its gate
+* overlap and drain junction carry every supply edge onto steer: twice
+* the width doubled the frequency error after a step at ss_cold.
+xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
+xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
 
 * Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
-* 0.2 V at any supply. The small replica runs at a high current density.
-* Its 5 pF to vdd holds the gate on the supply through an edge.
-xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1  ad=0.408  as=0.408  pd=3.08    ps=3.08
+* 0.16 V at any supply and corner. The small replica runs at a high
+* current density, and at L = 0.5 its Vsg follows the cascode's over the
+* corners. Its 30 pF to vdd holds the gate on the supply through an edge.
+xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5  nf=1  ad=0.51   as=0.51   pd=3.68    ps=3.68
 xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
-xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * The cascode sink has its own uncascoded mirror. Taken from vbn, it would
 * close a loop through the vbn cascode that has a zero-current state. It
 * hangs on the filtered gate, like vbn and vbh below, so that cbias does
 * not collapse while the iref node lags a supply edge. At power-up the
 * reference cascode then conducts once the filter has pulled the gate a
-* threshold below vdd, about 12 us.
-xcbp   cbias gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=6.8    as=6.8    pd=41.36   ps=41.36
+* threshold below vdd. At L = 1 its current, and with it the replica's
+* Vsg, hardly moves with the supply, so casc tracks vdd within 2 %.
+xcbp   cbias gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=160 l=1    nf=16 ad=27.2   as=27.2   pd=165.44  ps=165.44
 xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 
 * ----------------------------------------------------------------------------
@@ -53,10 +61,12 @@ xcbn   cbias cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7  
 * The tail current is never switched off. With en low it goes to a dump
 * load near the core's tail voltage, so the mirror stays saturated and the
 * filter keeps its charge. The core switch closes one inverter delay before
-* the dump switch opens.
+* the dump switch opens. The second inverter runs from the tail node, so
+* the off dump switch's gate sits on its own source's level and puts no
+* supply edge onto steer through its overlap.
 xinv1p enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.68   as=0.68   pd=4.68    ps=4.68
 xinv1n enb   en    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.34   as=0.34   pd=2.68    ps=2.68
-xinv2p enbuf enb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.68   as=0.68   pd=4.68    ps=4.68
+xinv2p enbuf enb   tail vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.68   as=0.68   pd=4.68    ps=4.68
 xinv2n enbuf enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.34   as=0.34   pd=2.68    ps=2.68
 
 * switches in their own n-well, about 15 mV at 2.5 mA
@@ -72,12 +82,18 @@ xdump2 dmid  dmid  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=6
 * and detector gates see almost no step at enable. At 25 uA a side the
 * pairs' gm stays below the tank's loss, so the core does not start.
 xtrk   trkd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
-xtrkc  tail  casc  trkd trkd sky130_fd_pr__pfet_01v8 w=40  l=0.15 nf=4  ad=6.8    as=10.2   pd=41.36   ps=62.04
+xtrkc  tail  casc  trkd trkd sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
 
-* Tail node decoupling, 8 pF. A supply edge moves the cascode and dump
-* switch gates, whose overlap charge lands here and shifts the tank's
-* common mode, and so the AC-coupled varactor, until the core restores it.
-xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* Tail node decoupling. A supply edge moves the cascode gates, whose
+* overlap charge lands here and shifts the tank's common mode, and so the
+* AC-coupled varactor, until the core restores it. A large cap taken
+* directly lets the tail node and the envelope trade charge in a slow
+* cycle (squegging: 8 pF at 0.4 of the current, 4 pF with the tank's loss
+* doubled at ss_cold), so 2 pF takes the edge directly and 16 pF sits
+* behind 500 Ohm, which damps that cycle.
+xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xctaild tail  taild          sky130_fd_pr__cap_mim_m3_1 w=89 l=89
+xrtaild taild vss  vss       sky130_fd_pr__res_high_po w=1.41 l=1
 
 * ----------------------------------------------------------------------------
 * vbn, 25 uA into nfet_01v8 5/1
@@ -87,7 +103,7 @@ xctail tail  vss             sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * gm into the pin's 1 pF, nanoseconds late, and would kick both lines at
 * every edge.
 xvbnp  vbnd  gate  vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=6.8    as=6.8    pd=41.36   ps=41.36
-xvbnc  vbn   casc  vbnd vbnd sky130_fd_pr__pfet_01v8 w=20  l=0.15 nf=2  ad=3.4    as=6.8    pd=20.68   ps=41.36
+xvbnc  vbn   casc  vbnd vbnd sky130_fd_pr__pfet_01v8 w=40  l=0.25 nf=4  ad=6.8    as=6.8    pd=41.36   ps=41.36
 xvbnn  vbn   vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 
 * ----------------------------------------------------------------------------

@@ -10,9 +10,9 @@ class MeasureError(RuntimeError):
     """A waveform is missing, unreadable or too short to measure."""
 
 
-def read_columns(path, names):
+def read_columns(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames, as {name: array}, the scale under "time"."""
+    wr_vecnames, as {name: array}, the scale under its own name."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
@@ -20,7 +20,7 @@ def read_columns(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path.name}: fewer than two data rows")
     header = lines[0].split()
-    missing = [name for name in ["time", *names] if name not in header]
+    missing = [name for name in [scale, *names] if name not in header]
     if missing:
         raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
     rows = [line.split() for line in lines[1:]]
@@ -33,9 +33,9 @@ def read_columns(path, names):
         raise MeasureError(f"{path.name}: unreadable number ({error})") from None
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path.name}: holds a value that is not finite")
-    columns = {name: data[:, header.index(name)] for name in ["time", *names]}
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path.name}: time does not rise")
+    columns = {name: data[:, header.index(name)] for name in [scale, *names]}
+    if np.any(np.diff(columns[scale]) <= 0):
+        raise MeasureError(f"{path.name}: {scale} does not rise")
     return columns
 
 
