@@ -38,10 +38,12 @@ xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108
 xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
 
 * Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
-* 0.16 V at any supply and corner. The small replica runs at a high
-* current density, and at L = 0.5 its Vsg follows the cascode's over the
-* corners. Its 30 pF to vdd holds the gate on the supply through an edge.
-xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.5  nf=1  ad=0.51   as=0.51   pd=3.68    ps=3.68
+* 0.15 V at any supply. The small replica runs at a high current density.
+* At L = 1 it gives the tail at least 50 mV over Vdsat at ff_cold and
+* 1.62 V while leaving the cascode 0.1 V at ss_cold, where L = 0.5 gave
+* ff_cold only 33 mV. Its 30 pF to vdd holds the gate on the supply
+* through an edge.
+xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.5 l=1    nf=1  ad=1.53   as=1.53   pd=9.68    ps=9.68
 xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 

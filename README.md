@@ -2,7 +2,7 @@
 
 sullcvco is a 2.4 GHz complementary LC VCO for the core PLL of a processor, on SKY130 (sky130A). It runs from the 1.8 V supply that it shares with the core logic (1.62 to 1.98 V) over -20 to 105 C, and holds its frequency while that logic loads the supply. A 4-bit binary switched-MIM bank selects one of 16 bands and a PMOS inversion varactor tunes within a band. A CML-to-CMOS buffer drives the PLL clock and a TSPC divide-by-16. In test mode the IP brings f0/16 and the level of an amplitude detector to test pins.
 
-The core logic moves the shared supply in 100 mV steps with sub-nanosecond edges, so every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink all hang on the mirror gate behind the 1 MOhm filter, which has 20 pF to vdd, the cascode gate has 5 pF to vdd, and the tail node 8 pF to vss. The iref pin's node follows a supply edge only through the reference gm into the pin's capacitance, nanoseconds late, so nothing but the reference and the filter hangs on it. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable. clk then rests low and each divider stage's output is held low, so div16 is still.
+The core logic moves the shared supply in 100 mV steps with sub-nanosecond edges, so every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink all hang on the mirror gate behind the 500 kOhm filter, which has 40 pF to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging). The off dump switch's gate is driven from the tail node, so a supply edge reaches the tail node only through the cascode. The PMOS pair's n-well sits at 0.71 of the tail node, and its forward body bias gives the core a start-up margin of about three at slow, cold and 1.62 V. The iref pin's node follows a supply edge only through the reference gm into the pin's capacitance, nanoseconds late, so nothing but the reference and the filter hangs on it. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable. clk then rests low and each divider stage's output is held low, so div16 is still.
 
 The core, the bank and the tail are drawn by one klayout.db script, `layout/draw.py`, checked by DRC (KLayout and Magic) and LVS (Magic and netgen), and simulated from their capacitance-only extraction. The extracted fingers are merged back into multi-finger devices by `layout/fingers.py`, which keeps every extracted capacitor and gives each merged device its schematic name.
 

@@ -6,7 +6,7 @@ sullcvco is a 2.4 GHz complementary LC VCO for the core PLL of a processor, on S
 
 The tank coil is a 5 nH single-layer spiral outside the drawn core. It is simulated as its full lumped network (L, Rs and Cp, with Cox, Rsi and Csi at each port), never as an ideal L with a Q of wL/R. Its differential Q is near 6 at 2.4 GHz and its self-resonance lies near 5.16 GHz.
 
-Every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink hang on the mirror gate behind a 1 MOhm and 20 pF filter returned to vdd, the cascode gate has 5 pF to vdd and the tail node 8 pF to vss. No junction on the tank returns to vdd. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable.
+Every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink hang on the mirror gate behind a 500 kOhm and 40 pF filter returned to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps squegging, and the off dump switch's gate is driven from the tail node. The PMOS pair's n-well sits at 0.71 of the tail node, a forward body bias that lowers its threshold by about 0.14 V at slow, cold and 1.62 V (doc/headroom.md). No junction on the tank returns to vdd. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable.
 
 The blocks are connected as shown below. Each is one hand-written SPICE subcircuit in `cells/`, and the band check is SystemVerilog in `rtl/`.
 
