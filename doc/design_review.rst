@@ -190,3 +190,53 @@ unless the row says otherwise.
      - ``bias_startup.bias_error_pct`` (own row ``bias_ramp``, at most
        1 %), ``bias_startup.tail_op_ma``, ``bias_startup.amp_after_en_v``
        and ``bias_startup.standby_rp_ohm``
+   * - F-5
+     - On a fresh clone ``make run`` built the venv and then every row of
+       the top bench read that build/merged/sullcvco_core.spice did not
+       exist, because ``run`` did not build the extraction; it also ran
+       ten mismatch samples.
+     - serious
+     - ``make run`` builds the coil, the layout and the extraction, then
+       runs the whole IP once at typical.
+     - .ci/run runs ``make run`` first on its clean clone, then
+       ``make test``
+   * - F-6
+     - Whole IP at code 15, vtune 1.2 V, a resistor across the tank: at
+       ss_cold 800 Ohm never started and 1200 Ohm needed 60 ns, a margin
+       of about 1.5, because the stack at the balance point was taller
+       than 1.62 V.
+     - serious
+     - The PMOS pair's n-well sits at 0.71 of the tail node (forward body
+       bias); doc/headroom.md gives the budget.
+     - ``startup_margin.margin`` (own row ``startup_margin``, at least 2)
+       and ``startup_margin.loaded_error_pct`` with the tank's own loss
+       added (own row ``startup_loaded``, at most 10 %), every corner
+   * - F-7
+     - Below 0.48 of the reference the core squegged, and at ss_cold the
+       oscillation could not be held below about 1.06 V, so the detector
+       row covered only part of 0.5 to 1.2 V there and at ff_cold.
+     - serious
+     - The tail node's 8 pF was the cause; it is now 2 pF direct and
+       16 pF behind 500 Ohm.
+     - ``amplitude_steady`` at 0.4, 0.55 and 1.3 of the current (own row,
+       at most 2 %), and the detector bench's points spanning 0.5 to
+       1.2 V (``detector.amp_low_v``, ``detector.amp_high_v``), every
+       corner
+   * - F-8
+     - 100 mV supply steps gave 28.9 MHz/V at ss_cold and 28.5 at ff_cold,
+       42.9 at the slow, cold, low-res-and-cap crossing, and static
+       pushing 17.2 MHz/V at ff_cold.
+     - moderate
+     - A cascode of L = 0.25 with a replica and sink that follow vdd, the
+       off dump switch driven from the tail node, larger caps on the gate
+       lines (doc/headroom.md section 4).
+     - ``supply_step.mhz_per_v`` (own row tightened to 20 MHz/V),
+       ``pushing.mhz_per_v`` (row ``pushing_stretch``), ``make crossings``
+   * - F-9
+     - A clean-clone CI run took 18,900 CPU seconds, about 158 minutes on
+       2 cores against CI's 120.
+     - moderate
+     - Benches shortened and faults aimed at short benches, with every
+       corner and sample kept.
+     - .ci/run prints the CPU sum of its simulations and fails above
+       12,000 s; the datasheet's simulation-time table

@@ -188,3 +188,28 @@ The first model read 0.83 % high at code 0 at tt, with every block's large-signa
 
 ### 9.6 Divider count split for setup
 A 16-bit increment of the div16 count failed setup at the slow corner by 0.52 ns at 5.0 ns. The count is now two bytes with a registered carry, then registered again as Gray.
+
+## 10 Headroom and supply steps at slow, cold and 1.62 V
+
+The figures in this section come from the schematic, from `signoff sim ... --schematic` runs and from scratch decks of the whole IP that reuse benches/harness.inc (under build/scratch, not committed), while the core and tail were redesigned (working trees of commits 56a3cfc to the commit that adds this section). Their logs were not kept. doc/headroom.md gives the budget and the choice.
+
+### 10.1 Start-up margin of 1.5 at ss_cold
+At the balance point the stack of the two pairs, the tail, the cascode and the switch needs 1.97 V at 0.8 mA a side at ss_cold, so only 0.17 mA a side fitted under 1.62 V and the core's negative conductance was 1.6 times the tank's loss. The PMOS pair's n-well now sits at 0.71 of the tail node, which lowers its Vsg by 0.12 V at 0.8 mA; 0.40 mA a side fits and the margin is 2.95. Putting the well on vbh instead gave 2.26 at the balance point but little in the oscillation, where the tail node falls close to vbh.
+
+### 10.2 Cascode in triode in the oscillation
+At ss_cold the tail node sat at 1.40 V in the settled oscillation, which left the cascode 45 mV, so a 100 mV supply step moved the tail's drain by 60 mV and the tail current by 3.7 % (36 MHz/V on the schematic). The body bias lowered the tail node by about 40 mV, which alone gave 22 MHz/V. A cascode of L = 0.3 on the old replica pushed the tail into triode at ff_cold (1.23 mA), so the replica and its sink were resized with it (10.4).
+
+### 10.3 Cascode gate line followed the supply by 91 %
+The replica's current came from a mirror device of L = 0.25 whose drain saw the whole supply step, so casc moved 91 mV for 100 mV in DC and the tail drain only 76 mV. The cascode-sink mirror is now 160/1, which brings casc to within 1.5 mV.
+
+### 10.4 Tail headroom at ff_cold
+With the replica at 1.5/0.5 the tail kept 33 mV over its Vdsat at ff_cold and 1.62 V against 50 mV (tail_headroom), while ss_cold kept 66 mV. The L = 0.5 replica follows the L = 0.25 cascode poorly over the corners. A replica of 4.5/1 gives 62 mV at ff_cold and keeps the cascode 0.1 V at ss_cold.
+
+### 10.5 Edge charge on the tail node
+With the tail current steady to 0.4 % a step still gave 22 MHz/V at ff_cold. A 1 pF capacitor from vdd to the tail node of an ideal current source alone gave 25 MHz/V, so the charge that each edge puts on the tail node was the path. About 100 fC came for a 100 mV step, of which 60 fC through the off dump switch's gate, which followed vdd. Its inverter now runs from the tail node. Most of the rest comes through the cascode's gate overlap and drain junction, which scale with its width: 2560 um gave 21 MHz/V at ss_cold, 1920 um 17.2 and 1280 um 11.0 with the other changes in place.
+
+### 10.6 Squegging traced to the tail node's 8 pF
+The tail node's 8 pF was the cause of section 9.1. At ss_cold and 0.4 of the current the old design squegged (peaks from 0.04 to 0.98 V) and with 2 pF in place of 8 pF it ran steady at 0.84 V. The body bias cured ss_cold, but 8 pF still squegged at 0.4 of the current at tt (32 % spread of the cycle peaks) and ss_hot (73 %), and 4 pF squegged with the tank's loss doubled at ss_cold. A smaller cap alone worsened the supply steps (2 pF: 40 MHz/V at ff_cold), and 16 pF behind 200 Ohm or more damped the squegging but let the edge charge through (35 to 45 MHz/V). The tail node now has 2 pF direct and 16 pF behind 500 Ohm, which ran steady at every point tried (0.4 of the current at every corner, 1.3 at ss_cold, the loaded tank at ss_cold) and gives 13.7 MHz/V at ss_cold.
+
+### 10.7 Longer tail tried and not kept
+A tail of L = 0.5 at twice the width halved the tail current's step at ff_cold in the tail block alone, but the whole IP still gave 22 MHz/V there while the edge charge (10.5) was the larger path. With that path mended the L = 0.25 tail gives 13.2 MHz/V at ff_cold, so the tail and its mirror array were kept.
