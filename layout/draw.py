@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# draw.py  -  drawn core and bank of sullcvco
+# draw.py  -  drawn core, bank and tail of sullcvco
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -115,6 +115,10 @@ def tap_ring(sheet, x1, y1, x2, y2, kind, width=TAP):
 # Two fingers per letter of the pattern around a drain of their own, sources
 # shared between neighbouring pairs, and a dummy at each end if asked. Upper
 # case letters take their gate contact above the diffusion, lower case below.
+# D is a dummy pair whose gate pad is joined on li to its own drain.
+DUMMY = "D"
+
+
 class Row:
     def __init__(self, sheet, x0, y0, width, length, pattern, kind, lvt=False, dummies=True):
         self.sheet, self.x0, self.y0, self.width, self.length = sheet, x0, y0, width, length
@@ -141,7 +145,8 @@ class Row:
         return self.pattern[pair] if not odd and 0 <= pair < len(self.pattern) else "s"
 
     def contacts(self, upper):
-        return [self.sd_centre(self.drain(pair)) for pair, letter in enumerate(self.pattern) if letter.isupper() == upper]
+        return [self.sd_centre(self.drain(pair)) for pair, letter in enumerate(self.pattern)
+                if letter.isupper() == upper and letter != DUMMY]
 
     def draw_devices(self, lvt):
         s, x0, y0, x1, y1 = self.sheet, self.x0, self.y0, self.x1, self.y1
@@ -169,7 +174,10 @@ class Row:
             s.box("poly", left, lower, left + self.length, upper)
         for pair, letter in enumerate(self.pattern):
             first = self.gate_left(self.drain(pair) - 1)
-            self.gate_contact(first, first + 2 * self.pitch - SD, self.sd_centre(self.drain(pair)), letter.isupper())
+            centre = self.sd_centre(self.drain(pair))
+            self.gate_contact(first, first + 2 * self.pitch - SD, centre, letter.isupper(), metal=letter != DUMMY)
+            if letter == DUMMY:
+                s.box("li", centre - 0.085, y1 - 0.1, centre + 0.085, y1 + 0.58)
 
         # dummies: gate pad over the outer stripe, joined to it on li
         if self.dummies:
@@ -239,16 +247,21 @@ def bus_rows(row, top, middle, bottom, reach, drains, gates_only=False):
 
 
 # ----------------------------------------------------------------------------
-# Core: NMOS pair under PMOS pair, tank rails either side
+# Core: NMOS pair under PMOS pair, tank rails either side, passives on top
 # ----------------------------------------------------------------------------
 # Both pairs use one pattern of 16 two-finger groups, A for the device whose
 # drain is tankp and b for the one whose drain is tankn. The pattern reads the
 # same turned through 180 degrees with A and b exchanged, so each row is
 # common-centroid and tankp on the left is the image of tankn on the right.
+# The well MIM and the divider's legs above the PMOS pair are symmetric
+# about the same centre line, inside a substrate ring on vss.
 CORE_PATTERN = "AbbAbAAbAbbAbAAb"
 CORE_GAP     = 1.0     # row diffusion to the inner edge of its tap ring, in x
 CORE_HEAD    = 1.3     # the same in y, past the gate strips
 RAIL         = 2.0     # tank rail width on m3
+WELL_MIM     = 22.0
+DIVIDER_LEGS = (10, 8, 10)            # xrwb half, xrwt, xrwb half
+DIVIDER_LEG  = (4.97, 5.075, 4.97)    # 2 x 49.7 um and 40.6 um
 
 
 def core(layout):
@@ -258,8 +271,9 @@ def core(layout):
     nmos = Row(sheet, 0, 0, 3.0, 0.15, CORE_PATTERN, "n", lvt=True)
     ring_n = (-CORE_GAP - TAP, -CORE_HEAD - TAP, nmos.x1 + CORE_GAP + TAP, nmos.y1 + CORE_HEAD + TAP)
     tap_ring(sheet, *ring_n, "p")
+    centre = (ring_n[0] + ring_n[2]) / 2
 
-    # PMOS pair, 16 fingers of 7.5 um each, in an n-well on tail
+    # PMOS pair, 16 fingers of 7.5 um each, in an n-well on well
     well_bottom = ring_n[3] + 0.5
     pmos_y0 = well_bottom + 0.18 + TAP + CORE_HEAD
     pmos = Row(sheet, 0, pmos_y0, 7.5, 0.15, CORE_PATTERN, "p")
@@ -272,7 +286,7 @@ def core(layout):
     right_rail = (ring_n[2] + 0.6, ring_n[2] + 0.6 + RAIL)
     reach = {"tankp": (left_rail[0], nmos.x1), "tankn": (nmos.x0, right_rail[1]),
              "vss": (ring_n[0], ring_n[2]), "tail": (ring_p[0], ring_p[2])}
-    lows, highs = [], []
+    lows, highs, row_buses = [], [], {}
     for row, source in ((nmos, "vss"), (pmos, "tail")):
         buses = bus_rows(row, "tankn", source, "tankp", reach, {"A": "tankp", "b": "tankn"})
         for net, (x1, x2) in (("tankp", left_rail), ("tankn", right_rail)):
@@ -280,19 +294,91 @@ def core(layout):
             sheet.stack(x1, low, x2, high, "m2", "m3")
             lows.append(low)
             highs.append(high)
-
-        # sources into the ring's sides
-        low, high = buses[source]
-        for x1 in (reach[source][0], reach[source][1] - TAP):
-            sheet.cuts("via1", x1 + 0.06, low + 0.085, x1 + TAP - 0.06, high - 0.085, 0.15, 0.17)
+        row_buses[source] = buses
     for x1, x2 in (left_rail, right_rail):
         sheet.box("m3", x1, min(lows), x2, max(highs))
+
+    # NMOS sources into the ring's sides
+    low, high = row_buses["vss"]["vss"]
+    for x1 in (reach["vss"][0], reach["vss"][1] - TAP):
+        sheet.cuts("via1", x1 + 0.06, low + 0.085, x1 + TAP - 0.06, high - 0.085, 0.15, 0.17)
+
+    # well MIM over the PMOS ring, bottom plate on tail
+    mim_y = ring_p[3] + 4.0
+    plate = mim(sheet, centre - WELL_MIM / 2, mim_y, WELL_MIM, WELL_MIM)
+
+    # Tail tracks on m3 over the PMOS ring's sides, up into the bottom plate.
+    # Both start under the tankp bus, so that the left track crosses tankp's
+    # bus as the right one crosses tankn's and the tank nodes stay alike.
+    pmos_buses = row_buses["tail"]
+    track_low = pmos_buses["tankp"][0]
+    tracks = [(ring_p[0] - 0.2, ring_p[0] + 0.8), (ring_p[2] - 0.8, ring_p[2] + 0.2)]
+    low, high = pmos_buses["tail"]
+    for x1, x2 in tracks:
+        sheet.box("m3", x1, track_low, x2, mim_y)
+        sheet.cuts("via2", max(x1, ring_p[0]) + 0.085, low + 0.085, min(x2, ring_p[2]) - 0.085, high - 0.085, 0.2, 0.2)
+
+    # Top plate down onto the PMOS ring. The via stack stands on an m1 riser,
+    # and the MIM 2.7 um above it where 1.2 um would do, because both couple
+    # to tankn's bus at the top of the row and not to tankp's.
+    riser = (ring_p[3] + 0.6, ring_p[3] + 1.2)
+    sheet.box("m1", centre - 0.5, ring_p[3] - TAP, centre + 0.5, riser[1])
+    sheet.stack(centre - 0.5, riser[0], centre + 0.5, riser[1], "m1", "m4")
+    sheet.box("m4", centre - 0.5, riser[0], centre + 0.5, plate[1] + 0.3)
+
+    # Well divider: xrwt in the middle, xrwb in two halves of 49.7 um either
+    # side and joined over the top, all heads up
+    bottom = mim_y + WELL_MIM + 1.0
+    heads = []
+    x = centre - 0.7 * (sum(DIVIDER_LEGS) - 1) / 2
+    for legs, leg in zip(DIVIDER_LEGS, DIVIDER_LEG):
+        first, last = resistor(sheet, x, bottom, leg, legs)
+        heads.append((first, last))
+        x += 0.7 * legs
+    head = bottom + max(DIVIDER_LEG)
+
+    # one implant box over all three, so that their steps leave no notch
+    edge = (heads[0][0] - 0.7, heads[2][1] + 0.7)
+    for name in ("rpm", "psdm", "npc"):
+        sheet.box(name, edge[0], bottom - 0.2, edge[1], head + RES_HEAD + 0.2)
+    pad = (head + 0.25, head + 0.85)
+
+    # tail onto the left head of xrwt
+    tail_x = heads[1][0]
+    sheet.stack(tail_x - 0.25, pad[0], tail_x + 0.25, pad[1], "m1", "m3")
+    sheet.box("m3", tail_x - 0.25, plate[3], tail_x + 0.25, pad[1])
+
+    # well: xrwt and the right half of xrwb, up from the top plate
+    well_x = (heads[1][1] + heads[2][0]) / 2
+    sheet.box("m1", heads[1][1] - 0.145, pad[0], heads[2][0] + 0.145, pad[1])
+    sheet.stack(well_x - 0.25, pad[0], well_x + 0.25, pad[1], "m1", "m4")
+    sheet.box("m4", well_x - 0.25, plate[3] - 0.3, well_x + 0.25, pad[1])
+
+    # the halves of xrwb joined over the top on m1
+    join = (head + RES_HEAD + 0.3, head + RES_HEAD + 0.7)
+    sheet.box("m1", heads[0][0] - 0.145, join[0], heads[2][1] + 0.145, join[1])
+    for x in (heads[0][0], heads[2][1]):
+        sheet.box("m1", x - 0.145, pad[0], x + 0.145, join[1])
+
+    # substrate ring on vss round everything, its lower side the NMOS ring's
+    ring = (left_rail[0] - 0.6 - TAP, ring_n[1], right_rail[1] + 0.6 + TAP, join[1] + 0.8 + TAP)
+    tap_bar(sheet, ring[0], ring[3] - TAP, ring[2], ring[3], "p")
+    for x1, x2 in ((ring[0], ring[0] + TAP), (ring[2] - TAP, ring[2])):
+        tap_bar(sheet, x1, ring[1], x2, ring[3] - TAP, "p")
+    for x1, x2 in ((ring[0] + TAP, ring_n[0]), (ring_n[2], ring[2] - TAP)):
+        tap_join(sheet, x1, ring[1], x2, ring[1] + TAP)
+
+    # xrwb's lower end up to the ring on m2
+    vss_x = heads[0][1]
+    sheet.stack(vss_x - 0.25, pad[0], vss_x + 0.25, pad[1], "m1", "m2")
+    sheet.box("m2", vss_x - 0.25, pad[0], vss_x + 0.25, ring[3])
+    sheet.cuts("via1", vss_x - 0.165, ring[3] - TAP + 0.06, vss_x + 0.165, ring[3] - 0.06, 0.15, 0.17)
 
     # ports
     sheet.label("m3", "tankp", sum(left_rail) / 2, (min(lows) + max(highs)) / 2)
     sheet.label("m3", "tankn", sum(right_rail) / 2, (min(lows) + max(highs)) / 2)
-    sheet.label("m1", "tail", (ring_p[0] + ring_p[2]) / 2, ring_p[3] - TAP / 2)
-    sheet.label("m1", "vss", (ring_n[0] + ring_n[2]) / 2, ring_n[1] + TAP / 2)
+    sheet.label("m3", "tail", sum(tracks[0]) / 2, sum(pmos_buses["tail"]) / 2)
+    sheet.label("m1", "vss", centre, ring_n[1] + TAP / 2)
     return sheet
 
 
@@ -325,41 +411,45 @@ RES_WIDTH = 0.35
 RES_HEAD  = 2.08   # poly past the body for the 0.19 x 2.0 licon
 
 
-def res_head(sheet, x, y, upward):
-    """Contact end of a res_high_po leg at x, starting at the body's end y."""
+def res_head(sheet, x, y, upward, width=RES_WIDTH):
+    """Contact end of a res_high_po leg at x, starting at the body's end y.
+    A leg of 1 um or more takes two licon slots."""
     y2 = y + RES_HEAD if upward else y - RES_HEAD
     inner = y + 2.0 if upward else y - 2.0
-    half = RES_WIDTH / 2
+    half = width / 2
+    slots = [0.0] if width < 1.0 else [0.35 - half, half - 0.35]
     sheet.box("poly", x - half, y, x + half, y2)
-    sheet.box("licon", x - 0.095, y, x + 0.095, inner)
+    for slot in slots:
+        sheet.box("licon", x + slot - 0.095, y, x + slot + 0.095, inner)
     sheet.box("li", x - half, y, x + half, y2)
-    sheet.cuts("mcon", x - 0.085, min(y, inner) + 0.06, x + 0.085, max(y, inner) - 0.06, 0.17, 0.19)
-    sheet.box("m1", x - 0.145, y, x + 0.145, inner)
+    sheet.cuts("mcon", x - half + 0.08, min(y, inner) + 0.06, x + half - 0.08, max(y, inner) - 0.06, 0.17, 0.19)
+    metal = max(0.145, half - 0.05)
+    sheet.box("m1", x - metal, y, x + metal, inner)
 
 
-def resistor(sheet, x, bottom, leg, legs=1, pitch=0.7):
-    """res_high_po, 0.35 um wide, of legs vertical legs from x rightwards.
-    Magic takes its length as legs times leg. Both heads point up for an even
-    number of legs; a single leg has one at each end. Returns the heads' x."""
-    half, top = RES_WIDTH / 2, bottom + leg
+def resistor(sheet, x, bottom, leg, legs=1, pitch=0.7, width=RES_WIDTH):
+    """res_high_po of legs vertical legs from x rightwards. Magic takes its
+    length as legs times leg. Both heads point up for an even number of legs;
+    a single leg has one at each end. Returns the heads' x."""
+    half, top = width / 2, bottom + leg
     centres = [x + pitch * index for index in range(legs)]
     for index, centre in enumerate(centres):
         body = [(centre - half, bottom, centre + half, top)]
         if index + 1 < legs:
-            y = bottom if index % 2 == 0 else top - RES_WIDTH
-            body.append((centre - half, y, centres[index + 1] + half, y + RES_WIDTH))
+            y = bottom if index % 2 == 0 else top - width
+            body.append((centre - half, y, centres[index + 1] + half, y + width))
         for box in body:
             sheet.box("poly", *box)
             sheet.box("polyres", *box)
-    res_head(sheet, centres[0], top, True)
+    res_head(sheet, centres[0], top, True, width)
     if legs == 1:
-        res_head(sheet, x, bottom, False)
+        res_head(sheet, x, bottom, False, width)
         low, high = bottom - RES_HEAD, top + RES_HEAD
     else:
-        res_head(sheet, centres[-1], top, True)
+        res_head(sheet, centres[-1], top, True, width)
         low, high = bottom, top + RES_HEAD
     for name, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
-        side = max(margin, (1.27 - RES_WIDTH) / 2) if name == "rpm" else margin
+        side = max(margin, (1.27 - width) / 2) if name == "rpm" else margin
         sheet.box(name, centres[0] - half - side, low - margin, centres[-1] + half + side, high + margin)
     return centres[0], centres[-1]
 
@@ -452,8 +542,9 @@ def dummy_cell(layout, unit):
 # ----------------------------------------------------------------------------
 # NMOS 1/0.15 over a substrate tap on vss, PMOS 2/0.15 under an n-well tap on
 # vbh, one gate with its contact on the left between them. Drains join on m1.
-def inverter(sheet, x, y):
-    """Returns (x, y) of the input pad and of the output on the drains."""
+def inverter(sheet, x, y, tied=True):
+    """Returns (x, y) of the input pad and of the output on the drains. The
+    PMOS source stays off the n-well tap unless tied."""
     gate = x + SD
     for bottom, width, kind in ((y + 0.75, 1.0, "n"), (y + 2.7, 2.0, "p")):
         sheet.box("diff", x, bottom, x + 2 * SD + 0.15, bottom + width)
@@ -476,7 +567,7 @@ def inverter(sheet, x, y):
     # sources to the taps, drains joined
     source, drain = x + SD / 2, x + 1.5 * SD + 0.15
     sheet.box("m1", source - 0.145, y, source + 0.145, y + 1.71)
-    sheet.box("m1", source - 0.145, y + 2.74, source + 0.145, y + 5.41)
+    sheet.box("m1", source - 0.145, y + 2.74, source + 0.145, y + (5.41 if tied else 4.66))
     sheet.box("m1", drain - 0.145, y + 0.79, drain + 0.145, y + 4.66)
     tap_bar(sheet, x - 0.4, y + 5.0, x + 2.6, y + 5.41, "n")
     sheet.box("nwell", x - 0.6, y + 2.45, x + 2.8, y + 5.6)
@@ -746,19 +837,22 @@ def into_ring(sheet, ring, low, high):
 # ----------------------------------------------------------------------------
 # Tail: floorplan
 # ----------------------------------------------------------------------------
-# The 20 pF filter MIM sits on the left. To its right, bottom to top: the
+# The 40 pF filter MIM sits on the left. To its right, bottom to top: the
 # bias devices, the two mirror rows, the cascode row, the steering switches,
-# and the dump load with the enable inverters. The other three MIMs and the
-# 1 MOhm serpentine lie in a row below, all inside one substrate ring on vss.
-# Every MIM is drawn by mim() in the same orientation, top plate on m4.
-MIRROR_UNITS = {"H": (8, 63), "r": (17, 54), "K": (26, 45), "N": (35,), "C": (36,)}
+# and the dump load with the enable inverters. Above them lie the 500 kOhm
+# serpentine and the 2 pF tail MIM. The casc MIM is placed under the filter,
+# the damped tail MIM under the devices with the vbh MIM and the damping
+# resistor below it, all inside one substrate ring on vss. Every MIM is
+# drawn by mim() in the same orientation, top plate on m4.
+MIRROR_UNITS = {"H": (8, 63), "r": (17, 54), "K": (26, 45), "N": (35,), DUMMY: (36,)}
 MIRROR_LEVELS = {"vdd": (0.1, 2.5), "drain": (2.8, 5.2), "refd": (5.5, 6.0), "trkd": (6.3, 6.8),
-                 "vbh": (7.1, 7.6), "vbnd": (7.9, 8.4), "cbias": (8.7, 9.2)}
-MIRROR_NETS = {"s": "vdd", "T": "drain", "r": "refd", "K": "trkd", "H": "vbh", "N": "vbnd", "C": "cbias"}
+                 "vbh": (7.1, 7.6), "vbnd": (7.9, 8.4)}
+MIRROR_NETS = {"s": "vdd", DUMMY: "vdd", "T": "drain", "r": "refd", "K": "trkd", "H": "vbh", "N": "vbnd"}
 PAIR_LEVELS = {"source": (0.2, 4.6), "drain": (5.4, 9.8)}
 SWITCH_LEVELS = {"steer": (0.2, 3.0), "tail": (3.4, 6.4), "dump": (6.8, 9.8)}
 
-FILTER        = 100.0
+FILTER        = 141.0     # filter MIM side
+FILTER_X      = 100.0     # its right edge
 MIRROR_X      = 103.0     # left edge of the mirror's tap ring
 MIRROR_Y      = 16.2
 MIRROR_PITCH  = 12.5
@@ -767,9 +861,9 @@ BIAS_Y        = 2.81      # bottom of the bias devices' diffusion
 CASC_LINE     = (14.85, 15.35)
 TOP_BAR       = 73.1
 DUMP_Y        = 74.9
-RING          = (-1.41, -68.61, 193.71, 101.61)
-MIM_TOP       = -4.0      # upper capm edge of the lower MIM row
-FILTER_LEG    = 50.15     # twenty legs of it make 1003 um
+RING          = (-42.41, -130.41, 193.71, 142.61)
+MIM_TOP       = -6.0      # upper capm edge of the MIMs below the devices
+FILTER_LEG    = 25.1      # twenty legs of it make 502 um
 SHUNT_LEG     = 11.06     # two legs of it make 22.12 um
 STRAPS_X      = [120.0, 126.5, 132.0, 139.5, 145.0, 150.5, 156.0, 161.5, 167.0, 172.5, 178.0]
 DUMP_STRAPS_X = [118.0, 124.0, 130.0]
@@ -777,10 +871,24 @@ TAIL_X        = (189.0, 190.5)
 IREF_X        = (102.4, 102.9)
 CASC_X        = (111.5, 112.1)
 
+# bias band, left edges of the devices' diffusion
+REFC_X  = 104.91
+CASCD_X = 114.49
+CBP_X   = 120.19
+CBN_X   = 147.0
+VBNC_X  = 167.01
+TRKC_X  = 181.0
+
+# straps from the bias band up through the mirror, clear of STRAPS_X
+CBP_GATE_X = (123.5, 124.1)
+REFD_X     = 105.9
+VBND_X     = 168.6
+TRKD_X     = 181.9
+
 
 def mirror_pattern():
     """72 two-finger groups: tail units (T) with the reference (r), trickle
-    (K), vbh (H), vbn (N) and cbias (C) units placed symmetrically. The
+    (K), vbh (H) and vbn (N) units and one dummy placed symmetrically. The
     second row is the first reversed, so each device's centroid is the
     array's centre. The reference's gate is iref, so its contacts are below
     the row and every other gate's above."""
@@ -808,7 +916,7 @@ def tail(layout):
         buses = level_buses(row, MIRROR_LEVELS, MIRROR_NETS, {"vdd": (ring_m[0], ring_m[2])})
         into_ring(sheet, ring_m, *span(buses["vdd"]))
         mirror_buses.append(buses)
-        mirror_gates.append(gate_bus(row, True, FILTER + 1.5, row.x1))
+        mirror_gates.append(gate_bus(row, True, FILTER_X + 1.5, row.x1))
         mirror_irefs.append(gate_bus(row, False, IREF_X[0], row.contacts(False)[-1] + 0.3))
 
     def mirror_joins(net):
@@ -816,15 +924,15 @@ def tail(layout):
 
     # cascode, 128 fingers in an n-well on drain, gates below
     fingers = 130
-    width = fingers * 0.49 + SD
+    width = fingers * (0.25 + SD) + SD
     x0 = centre - width / 2
     y0 = ring_m[3] + WELL_GAP + CORE_HEAD + TAP
-    cascode = Row(sheet, x0, y0, 10.0, 0.15, "a" * 64, "p")
+    cascode = Row(sheet, x0, y0, 10.0, 0.25, "a" * 64, "p")
     ring_c = well(sheet, (cascode.x0, cascode.y0, cascode.x1, cascode.y1))
     cascode_buses = level_buses(cascode, PAIR_LEVELS, {"s": "source", "a": "drain"},
                                 {"source": (ring_c[0], ring_c[2])})
     into_ring(sheet, ring_c, *span(cascode_buses["source"]))
-    cascode_gate = gate_bus(cascode, False, CASC_X[0], cascode.x1)
+    cascode_gate = gate_bus(cascode, False, min(CASC_X[0], cascode.x0), cascode.x1)
 
     # steering switches in an n-well on steer, xswon gates above
     fingers = 162
@@ -879,8 +987,8 @@ def tail(layout):
         strap(sheet, x, x + 1.0, switch_buses["dump"][1], first["drain"][3],
               [span(switch_buses["dump"]), span(first["drain"])])
 
-    # enable inverters
-    inverters = [inverter(sheet, x, TOP_BAR) for x in (107.0, 110.4)]
+    # enable inverters, the second with its source on tail
+    inverters = [inverter(sheet, 107.0, TOP_BAR), inverter(sheet, 110.4, TOP_BAR, tied=False)]
     (en_x, en_y), (enb_out, _) = inverters[0]
     (enb_in, _), (enbuf_out, _) = inverters[1]
     sheet.box("m1", enb_out - 0.145, TOP_BAR + 2.03, enb_in + 0.185, TOP_BAR + 2.40)
@@ -891,6 +999,11 @@ def tail(layout):
     strap(sheet, *enb_x, enb_gate[0], TOP_BAR + 3.6, [enb_gate, (TOP_BAR + 3.2, TOP_BAR + 3.6)])
     strap(sheet, *enbuf_x, enbuf_gate[0], TOP_BAR + 4.4, [enbuf_gate, (TOP_BAR + 4.0, TOP_BAR + 4.4)])
     sheet.label("m1", "en", en_x, en_y)
+    source = 110.4 + SD / 2
+    pad = (TOP_BAR + 2.8, TOP_BAR + 3.4)
+    sheet.box("m2", source - 0.2, pad[0], source + 0.2, pad[1])
+    sheet.box("via1", source - 0.075, pad[0] + 0.225, source + 0.075, pad[0] + 0.375)
+    strap(sheet, source - 0.2, source + 0.2, switch_buses["tail"][1], pad[1], [span(switch_buses["tail"]), pad])
 
     # bias devices over a substrate tap bar on vss
     tap_bar(sheet, MIRROR_X, 0.0, RING[2] - TAP - 0.6, TAP, "p")
@@ -899,8 +1012,8 @@ def tail(layout):
 
     # small cascodes, each in an n-well on its own source
     small = {}
-    for name, x0, pattern in (("refc", 104.91, "AA"), ("vbnc", 135.61, "A"), ("trkc", 184.41, "AA")):
-        row = Row(sheet, x0, BIAS_Y, 10.0, 0.15, pattern, "p", dummies=False)
+    for name, x0, pattern in (("refc", REFC_X, "AAAA"), ("vbnc", VBNC_X, "AA"), ("trkc", TRKC_X, "AAAA")):
+        row = Row(sheet, x0, BIAS_Y, 10.0, 0.25, pattern, "p", dummies=False)
         ring = well(sheet, (row.x0, row.y0, row.x1, row.y1))
         reach = {"source": (ring[0], ring[2])}
         if name == "refc":
@@ -914,27 +1027,39 @@ def tail(layout):
         small[name] = buses
 
     # casc replica, a diode in an n-well on vdd
-    source, drain, gate = single(sheet, 111.66, top - 1.2, 1.2, 0.15, "p", diode=True)
-    ring = well(sheet, (111.66, top - 1.2, 111.66 + 2 * SD + 0.15, top))
-    sheet.box("m1", source - 0.145, ring[1] + TAP - 0.1, source + 0.145, top - 1.1)
+    source, drain, gate = single(sheet, CASCD_X, top - 1.5, 1.5, 0.5, "p", diode=True)
+    ring = well(sheet, (CASCD_X, top - 1.5, CASCD_X + 2 * SD + 0.5, top))
+    sheet.box("m1", source - 0.145, ring[1] + TAP - 0.1, source + 0.145, top - 1.4)
     sheet.box("m1", ring[0], ring[3] - TAP, ring[0] + 0.5, ring_m[1] + TAP)
     sheet.box("m2", gate - 0.2, top + 0.27, gate + 0.2, CASC_LINE[1])
     sheet.box("via1", gate - 0.075, top + 0.445, gate + 0.075, top + 0.595)
     sheet.box("m2", 105.0, CASC_LINE[0], 186.0, CASC_LINE[1])
 
+    # cbias source, 16 fingers of L = 1 in an n-well on vdd
+    cbp = Row(sheet, CBP_X, BIAS_Y, 10.0, 1.0, "A" * 8, "p")
+    ring = well(sheet, (cbp.x0, cbp.y0, cbp.x1, cbp.y1))
+    cbp_buses = level_buses(cbp, PAIR_LEVELS, {"s": "source", "A": "drain"}, {"source": (ring[0], ring[2])})
+    into_ring(sheet, ring, *span(cbp_buses["source"]))
+    sheet.box("m1", ring[0], ring[3] - TAP, ring[0] + 0.5, ring_m[1] + TAP)
+    cbp_gate = gate_bus(cbp, True, cbp.x0, cbp.x1)
+    strap(sheet, *CBP_GATE_X, cbp_gate[0], mirror_gates[0][1], [cbp_gate, mirror_gates[0]])
+
     # cbias mirror
-    cbn = single(sheet, 115.6, BIAS_Y, 5.0, 1.0, "n", diode=True)
-    casck = single(sheet, 118.9, BIAS_Y, 5.0, 1.0, "n")
+    cbn = single(sheet, CBN_X, BIAS_Y, 5.0, 1.0, "n", diode=True)
+    casck = single(sheet, CBN_X + 3.3, BIAS_Y, 5.0, 1.0, "n")
     strip = (BIAS_Y + 5.27, BIAS_Y + 5.77)
     sheet.box("m1", cbn[2] - 0.145, strip[0], casck[2] + 0.145, strip[1])
     sheet.box("m1", casck[1] - 0.145, BIAS_Y + 4.9, casck[1] + 0.145, CASC_LINE[1])
     sheet.box("via1", casck[1] - 0.075, CASC_LINE[0] + 0.175, casck[1] + 0.075, CASC_LINE[0] + 0.325)
+    cbias_x = (cbn[1] + casck[0]) / 2
+    sheet.box("m2", cbp.x1 - 1.0, strip[0], cbias_x + 0.3, strip[1])
+    sheet.box("via1", cbias_x - 0.075, strip[0] + 0.175, cbias_x + 0.075, strip[0] + 0.325)
 
     # vbh shunt, its 23 kOhm and the vbn pair
-    shunt = Row(sheet, 122.5, BIAS_Y, 5.0, 0.5, "A", "n", dummies=False)
-    legs = resistor(sheet, 126.0, 1.41, SHUNT_LEG, 2)
-    vbhk = single(sheet, 128.6, BIAS_Y, 5.0, 1.0, "n", flip=True)
-    vbnn = single(sheet, 131.6, BIAS_Y, 5.0, 1.0, "n", diode=True)
+    shunt = Row(sheet, CBN_X + 6.9, BIAS_Y, 5.0, 0.5, "A", "n", dummies=False)
+    legs = resistor(sheet, CBN_X + 10.4, 1.41, SHUNT_LEG, 2)
+    vbhk = single(sheet, CBN_X + 13.0, BIAS_Y, 5.0, 1.0, "n", flip=True)
+    vbnn = single(sheet, CBN_X + 16.0, BIAS_Y, 5.0, 1.0, "n", diode=True)
     sheet.box("m1", vbhk[2] - 0.145, strip[0], vbnn[1] + 0.145, strip[1])
     for x in (cbn[0], casck[0], vbhk[0], vbnn[0], shunt.sd_centre(0), shunt.sd_centre(2)):
         sheet.box("m1", x - 0.145, 0.0, x + 0.145, BIAS_Y + 0.1)
@@ -963,20 +1088,15 @@ def tail(layout):
     sheet.label("m2", "vbn", vbnn[1] + 1.0, sum(strip) / 2)
 
     # straps from the mirror rows down to the bias devices
-    for net, x, land in (("refd", 105.9, span(small["refc"]["source"])),
-                         ("trkd", 185.3, span(small["trkc"]["source"])),
-                         ("vbnd", 136.0, span(small["vbnc"]["source"]))):
+    for net, x, land in (("refd", REFD_X, span(small["refc"]["source"])),
+                         ("trkd", TRKD_X, span(small["trkc"]["source"])),
+                         ("vbnd", VBND_X, span(small["vbnc"]["source"]))):
         strap(sheet, x, x + 0.6, land[0], mirror_buses[1][net][3], mirror_joins(net) + [land])
-    cbias_x = (cbn[1] + casck[0]) / 2
-    sheet.box("m2", cbias_x - 0.3, strip[0], cbias_x + 0.3, strip[1])
-    sheet.box("via1", cbias_x - 0.075, strip[0] + 0.175, cbias_x + 0.075, strip[0] + 0.325)
-    strap(sheet, cbias_x - 0.3, cbias_x + 0.3, strip[0], mirror_buses[1]["cbias"][3],
-          mirror_joins("cbias") + [strip])
 
     # filter, mirror gate and vdd on the left
-    plate = mim(sheet, 0.0, 0.0, FILTER, FILTER)
-    sheet.box("m3", FILTER, -0.14, FILTER + 1.0, FILTER + 0.14)
-    gate_x = (FILTER + 1.5, FILTER + 2.1)
+    plate = mim(sheet, FILTER_X - FILTER, 0.0, FILTER, FILTER)
+    sheet.box("m3", FILTER_X, -0.14, FILTER_X + 1.0, FILTER + 0.14)
+    gate_x = (FILTER_X + 1.5, FILTER_X + 2.1)
     strap(sheet, *gate_x, mirror_gates[0][0], mirror_gates[1][1], mirror_gates)
     middle = (mirror_gates[0][1] + mirror_gates[1][0]) / 2
     sheet.box("m4", plate[2] - 1.0, middle - 0.5, gate_x[1], middle + 0.5)
@@ -985,59 +1105,69 @@ def tail(layout):
     # vdd from the filter's bottom plate to the mirror ring and the inverters
     for buses in mirror_buses:
         low, high = span(buses["vdd"])
-        sheet.box("m4", FILTER + 0.3, low, ring_m[0] + 0.8, high)
-        sheet.cuts("via3", FILTER + 0.39, low + 0.09, FILTER + 0.91, high - 0.09, 0.2, 0.2)
+        sheet.box("m4", FILTER_X + 0.3, low, ring_m[0] + 0.8, high)
+        sheet.cuts("via3", FILTER_X + 0.39, low + 0.09, FILTER_X + 0.91, high - 0.09, 0.2, 0.2)
         sheet.stack(ring_m[0] + 0.2, low, ring_m[0] + 0.8, high, "m2", "m4")
     tap = (TOP_BAR + 5.0, TOP_BAR + 5.41)
-    sheet.box("m2", FILTER + 0.15, tap[0], 113.0, tap[1])
-    sheet.cuts("via2", FILTER + 0.3, tap[0] + 0.085, FILTER + 0.9, tap[1] - 0.085, 0.2, 0.2)
+    sheet.box("m2", FILTER_X + 0.15, tap[0], 113.0, tap[1])
+    sheet.cuts("via2", FILTER_X + 0.3, tap[0] + 0.085, FILTER_X + 0.9, tap[1] - 0.085, 0.2, 0.2)
     for x in (107.5, 111.0):
         sheet.cuts("via1", x, tap[0] + 0.085, x + 1.0, tap[1] - 0.085, 0.15, 0.17)
-    sheet.label("m3", "vdd", FILTER + 0.5, FILTER / 2)
+    sheet.label("m3", "vdd", FILTER_X + 0.5, FILTER / 2)
 
-    # 1 MOhm serpentine
-    bottom = MIM_TOP + 1.4 - RES_HEAD - FILTER_LEG
-    legs = resistor(sheet, 1.0, bottom, FILTER_LEG, 20)
-    head = MIM_TOP + 1.4 - RES_HEAD
-    pad = (head + 0.6, head + 1.4)
-    sheet.stack(legs[0] - 0.25, pad[0], legs[0] + 0.25, pad[1], "m1", "m4")
-    sheet.box("m4", legs[0] - 0.25, pad[0], legs[0] + 0.25, plate[1] + 0.5)
-    sheet.stack(legs[1] - 0.25, pad[0], legs[1] + 0.25, pad[1], "m1", "m2")
-    iref = (-1.2, -0.7)
-    sheet.box("m2", legs[1] - 0.25, pad[0], legs[1] + 0.25, iref[1])
-    sheet.box("m2", legs[1] - 0.25, iref[0], IREF_X[1], iref[1])
-    strap(sheet, *IREF_X, iref[0], mirror_irefs[1][1], [iref, span(small["refc"]["drain"])] + mirror_irefs)
-    sheet.label("m2", "iref", FILTER / 2, sum(iref) / 2)
+    # 500 kOhm serpentine above the devices: iref down the strap on the
+    # left, the gate end over to the filter's top plate on m4
+    legs = resistor(sheet, 104.0, 100.0, FILTER_LEG, 20)
+    pad = (100.0 + FILTER_LEG + 0.25, 100.0 + FILTER_LEG + 0.85)
+    sheet.stack(legs[0] - 0.25, pad[0], legs[0] + 0.25, pad[1], "m1", "m2")
+    sheet.box("m2", IREF_X[0], pad[0], legs[0] + 0.25, pad[1])
+    refc_drain = span(small["refc"]["drain"])
+    strap(sheet, *IREF_X, refc_drain[0], pad[1], [refc_drain, pad] + mirror_irefs)
+    sheet.label("m3", "iref", sum(IREF_X) / 2, (pad[0] + TOP_BAR) / 2)
+    sheet.stack(legs[1] - 0.25, pad[0], legs[1] + 0.25, pad[1], "m1", "m4")
+    sheet.box("m4", plate[2] - 1.0, pad[0], legs[1] + 0.25, pad[1])
 
-    # casc MIM, bottom plate up onto the filter's
+    # casc MIM under the filter, bottom plate up onto the filter's
     casc_line = (-2.2, -1.4)
-    top_plate = mim(sheet, 17.0, MIM_TOP - 50.0, 50.0, 50.0)
+    top_plate = mim(sheet, FILTER_X - FILTER, MIM_TOP - 122.0, 122.0, 122.0)
     sheet.box("m3", 20.0, MIM_TOP, 24.0, 0.0)
     sheet.box("m4", 40.0, top_plate[3] - 0.1, 41.0, casc_line[1])
     sheet.box("m4", 40.0, casc_line[0], CASC_X[1], casc_line[1])
     strap(sheet, *CASC_X, casc_line[0], cascode_gate[1], [CASC_LINE, cascode_gate])
     sheet.cuts("via3", CASC_X[0] + 0.09, casc_line[0] + 0.09, CASC_X[1] - 0.09, casc_line[1] - 0.09, 0.2, 0.2)
 
-    # vbh MIM, bottom plate down onto the ring
+    # tail MIMs: 2 pF above the devices to vss, and 16 pF below them to
+    # taild; one m4 strap joins both top plates to the switches
+    upper = mim(sheet, 159.4, 104.0, 31.6, 31.6)
+    sheet.box("m3", 173.0, 135.6, 177.0, RING[3])
+    sheet.stack(173.0, RING[3] - TAP, 177.0, RING[3], "m1", "m3")
+    lower = mim(sheet, 102.0, MIM_TOP - 89.0, 89.0, 89.0)
+    sheet.box("m4", TAIL_X[0], lower[3] - 0.1, TAIL_X[1], upper[1] + 0.3)
+    for bus in (switch_buses["tail"], small["trkc"]["drain"]):
+        sheet.stack(TAIL_X[0] + 0.2, bus[1], TAIL_X[1] - 0.2, bus[3], "m2", "m4")
+    sheet.label("m4", "tail", sum(TAIL_X) / 2, 30.0)
+
+    # damping resistor, 1.41 x 1 um, from the lower plate to the ring's side
+    resistor(sheet, 185.0, MIM_TOP - 94.0, 1.0, width=1.41)
+    head = MIM_TOP - 93.0
+    sheet.stack(184.4, head + 1.0, 185.6, head + 1.8, "m1", "m3")
+    sheet.box("m3", 184.4, head + 1.0, 185.6, MIM_TOP - 88.8)
+    sheet.box("m1", 184.35, head - 2.8, RING[2], head - 2.3)
+
+    # vbh MIM under the damped one, bottom plate down onto the ring; its top
+    # plate leaves to the left and rises between the casc MIM and the damped
+    # one to the vbh line
     vbh_line = (-3.6, -2.8)
-    top_plate = mim(sheet, 68.5, MIM_TOP - 31.5, 31.5, 31.5)
-    sheet.box("m3", 82.0, RING[1], 86.0, MIM_TOP - 31.5)
-    sheet.stack(82.0, RING[1], 86.0, RING[1] + TAP, "m1", "m3")
-    sheet.box("m4", 84.0, top_plate[3] - 0.1, 85.0, vbh_line[1])
-    sheet.box("m4", 84.0, vbh_line[0], vbh_x[1], vbh_line[1])
+    plate = mim(sheet, 102.0, -129.0, 31.5, 31.5)
+    sheet.box("m3", 115.0, RING[1], 119.0, -129.0)
+    sheet.stack(115.0, RING[1], 119.0, RING[1] + TAP, "m1", "m3")
+    sheet.box("m4", 90.0, -113.75, plate[0] + 0.5, -112.75)
+    sheet.box("m4", 90.0, -113.75, 91.0, vbh_line[1])
+    sheet.box("m4", 90.0, vbh_line[0], vbh_x[1], vbh_line[1])
     strap(sheet, *vbh_x, vbh_line[0], mirror_buses[1]["vbh"][3],
           mirror_joins("vbh") + [drain_pad, head_pad])
     sheet.cuts("via3", vbh_x[0] + 0.09, vbh_line[0] + 0.09, vbh_x[1] - 0.09, vbh_line[1] - 0.09, 0.2, 0.2)
     sheet.label("m3", "vbh", sum(vbh_x) / 2, -1.0)
-
-    # tail MIM, top plate up to the switches
-    top_plate = mim(sheet, 129.0, MIM_TOP - 63.0, 63.0, 63.0)
-    sheet.box("m3", 150.0, RING[1], 160.0, MIM_TOP - 63.0)
-    sheet.stack(150.0, RING[1], 160.0, RING[1] + TAP, "m1", "m3")
-    sheet.box("m4", TAIL_X[0], top_plate[3] - 0.1, TAIL_X[1], switch_buses["tail"][3])
-    for bus in (switch_buses["tail"], small["trkc"]["drain"]):
-        sheet.stack(TAIL_X[0] + 0.2, bus[1], TAIL_X[1] - 0.2, bus[3], "m2", "m4")
-    sheet.label("m4", "tail", sum(TAIL_X) / 2, 30.0)
     sheet.label("m1", "vss", RING[0] + TAP / 2, FILTER / 2)
     return sheet
 

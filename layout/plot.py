@@ -10,7 +10,7 @@ import klayout.lay as lay
 PICTURES = {"sullcvco_core": "layout_core.png", "sullcvco_bank": "layout_bank.png",
             "sullcvco_tail": "layout_tail.png"}
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH = 800
+SIZE = 800        # pixels along the longer side
 
 
 def picture(gds, png):
@@ -19,9 +19,9 @@ def picture(gds, png):
     view.load_layer_props(str(PROPERTIES))
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
-    height = round(WIDTH * box.height() / box.width())
+    scale = SIZE / max(box.width(), box.height())
     view.zoom_box(box)
-    view.save_image(str(png), WIDTH, height)
+    view.save_image(str(png), round(scale * box.width()), round(scale * box.height()))
 
 
 if __name__ == "__main__":
