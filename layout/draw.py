@@ -873,7 +873,7 @@ CASC_X        = (111.5, 112.1)
 
 # bias band, left edges of the devices' diffusion
 REFC_X  = 104.91
-CASCD_X = 114.49
+CASCD_X = 114.24
 CBP_X   = 120.19
 CBN_X   = 147.0
 VBNC_X  = 167.01
@@ -1027,9 +1027,13 @@ def tail(layout):
         small[name] = buses
 
     # casc replica, a diode in an n-well on vdd
-    source, drain, gate = single(sheet, CASCD_X, top - 1.5, 1.5, 0.5, "p", diode=True)
-    ring = well(sheet, (CASCD_X, top - 1.5, CASCD_X + 2 * SD + 0.5, top))
-    sheet.box("m1", source - 0.145, ring[1] + TAP - 0.1, source + 0.145, top - 1.4)
+    # its ring sits 0.6 um off the diffusion in x, not CORE_GAP, so that the
+    # L = 1 device fits between the refc and cbias wells
+    source, drain, gate = single(sheet, CASCD_X, top - 4.5, 4.5, 1.0, "p", diode=True)
+    ring = (CASCD_X - 0.6 - TAP, top - 4.5 - CORE_HEAD - TAP, CASCD_X + 2 * SD + 1.0 + 0.6 + TAP, top + CORE_HEAD + TAP)
+    tap_ring(sheet, *ring, "n")
+    sheet.box("nwell", ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
+    sheet.box("m1", source - 0.145, ring[1] + TAP - 0.1, source + 0.145, top - 4.4)
     sheet.box("m1", ring[0], ring[3] - TAP, ring[0] + 0.5, ring_m[1] + TAP)
     sheet.box("m2", gate - 0.2, top + 0.27, gate + 0.2, CASC_LINE[1])
     sheet.box("via1", gate - 0.075, top + 0.445, gate + 0.075, top + 0.595)
