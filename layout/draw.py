@@ -259,9 +259,9 @@ CORE_PATTERN = "AbbAbAAbAbbAbAAb"
 CORE_GAP     = 1.0     # row diffusion to the inner edge of its tap ring, in x
 CORE_HEAD    = 1.3     # the same in y, past the gate strips
 RAIL         = 2.0     # tank rail width on m3
-WELL_MIM     = 22.0
+WELL_MIM     = 15.5
 DIVIDER_LEGS = (10, 8, 10)            # xrwb half, xrwt, xrwb half
-DIVIDER_LEG  = (4.97, 5.075, 4.97)    # 2 x 49.7 um and 40.6 um
+DIVIDER_LEG  = (2.485, 2.5375, 2.485) # 2 x 24.85 um and 20.3 um
 
 
 def core(layout):
@@ -317,6 +317,9 @@ def core(layout):
     for x1, x2 in tracks:
         sheet.box("m3", x1, track_low, x2, mim_y)
         sheet.cuts("via2", max(x1, ring_p[0]) + 0.085, low + 0.085, min(x2, ring_p[2]) - 0.085, high - 0.085, 0.2, 0.2)
+
+    # the plate is narrower than the ring, so the tracks turn in under it
+    sheet.box("m3", tracks[0][0], mim_y - 0.14, tracks[1][1], mim_y + 0.86)
 
     # Top plate down onto the PMOS ring. The via stack stands on an m1 riser,
     # and the MIM 2.7 um above it where 1.2 um would do, because both couple

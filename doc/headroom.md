@@ -4,7 +4,7 @@
 
 The core is a complementary pair under a cascoded PMOS tail, so at the balance point (no oscillation, both tank nodes equal) the supply must hold the NMOS pair's Vgs, the PMOS pair's Vsg, the tail's and the cascode's Vdsat and the steering switch's drop. At ss, -20 C and 1.62 V that stack is taller than the supply, the tail and cascode fall into triode, and the pairs pass only the current that fits. The drawn design of commit 56a3cfc started there with a small-signal margin of about 1.5, and its cascode still sat in triode in the settled oscillation, so the tail current followed the supply.
 
-The redesign lowers the PMOS pair's threshold with a forward body bias: its n-well sits at 0.71 of the tail node, set by a 40 kOhm and 100 kOhm divider inside the core and tied to the sources by a 1 pF MIM at the tank frequency. The well still follows the tail node and never vdd. The tail keeps its cascode, now at L = 0.25, and its bias lines were reworked for supply steps (section 4).
+The redesign lowers the PMOS pair's threshold with a forward body bias: its n-well sits at 0.71 of the tail node, set by a 21 kOhm and 50 kOhm divider inside the core and tied to the sources by a 0.5 pF MIM at the tank frequency. The well still follows the tail node and never vdd. The tail keeps its cascode, now at L = 0.25, and its bias lines were reworked for supply steps (section 4).
 
 ## 2 Budget
 
