@@ -213,3 +213,6 @@ The tail node's 8 pF was the cause of section 9.1. At ss_cold and 0.4 of the cur
 
 ### 10.7 Longer tail tried and not kept
 A tail of L = 0.5 at twice the width halved the tail current's step at ff_cold in the tail block alone, but the whole IP still gave 22 MHz/V there while the edge charge (10.5) was the larger path. With that path mended the L = 0.25 tail gives 13.2 MHz/V at ff_cold, so the tail and its mirror array were kept.
+
+### 10.8 Frequency drift from the well divider
+With a 40 kOhm and 100 kOhm divider and 1 pF to the tail node, the well settled with a time constant near 40 ns after enable, and at tt, code 0 the frequency fell 0.6 MHz between the first and last cycles of the top bench's window (top_drift, at most 0.5 MHz). Halving both resistors and the MIM brought the well's time constant near 12 ns, and the extracted top bench then drifted 0.13 MHz at tt.
