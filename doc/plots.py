@@ -218,7 +218,7 @@ def detector_plot(spec_folder, output):
         axes[1].plot(amplitude, 100 * (model - amplitude) / amplitude, "o-", markersize=4,
                      linewidth=1, label=corner)
     axes[0].set_xlabel("tank amplitude, transistors (V)")
-    axes[0].set_ylabel("det - ref at ana (mV)")
+    axes[0].set_ylabel("det - ref (mV)")
     axes[1].axhspan(-15, 15, color="grey", alpha=0.12, linewidth=0)
     axes[1].set_xlabel("tank amplitude, transistors (V)")
     axes[1].set_ylabel("model amplitude error (%)")

@@ -127,17 +127,17 @@ def detector_table(spec_folder):
         while f"amp_{point}_v" in run:
             load = run.get(f"tank_shunt_{point}_ohm")
             rows.append((
-                corner, f"{run[f'iref_scale_{point}']:g}",
+                corner, f"{run[f'core_share_{point}']:.3f}",
                 f"{load:.0f} Ohm" if load else "none",
-                f"{run[f'amp_{point}_v']:.3f}", f"{run[f'delta_{point}_mv']:.1f}",
-                f"{run[f'model_amp_{point}_v']:.3f}", f"{run[f'error_{point}_pct']:.2f}",
-                f"{run[f'drift_ref_{point}_mv']:.1f}, {run[f'drift_det_{point}_mv']:.1f}"))
+                f"{run[f'amp_{point}_v']:.3f}", f"{run[f'spread_{point}_pct']:.2f}",
+                f"{run[f'delta_{point}_mv']:.1f}", f"{run[f'model_amp_{point}_v']:.3f}",
+                f"{run[f'error_{point}_pct']:.2f}", f"{run[f'drift_{point}_mv']:.2f}"))
             point += 1
         if point == 1:
             raise SystemExit(f"error: detector {corner} printed no point")
-    return table(("corner", "iref (x 50 uA)", "load across the tank", "amplitude (V)",
-                  "det - ref at ana (mV)", "model amplitude (V)", "error (%)",
-                  "drift of ref, det (mV)"), rows)
+    return table(("corner", "core current (x nominal)", "load across the tank", "amplitude (V)",
+                  "peak spread (%)", "det - ref (mV)", "model amplitude (V)", "error (%)",
+                  "drift over 5 ns (mV)"), rows)
 
 
 def detector_parameters(spec_folder):

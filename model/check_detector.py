@@ -6,46 +6,60 @@ import sys
 
 import numpy as np
 
+from measure.steady import (CORE_CURRENT, cycle_peaks, peak_spread, peaks_within,
+                            probed_tail, time_mean)
+from measure.waveform import MeasureError, read_columns
+
 from . import spice
 from .detector import DetectorError, characterise
 
 # ----------------------------------------------------------------------------
 # Tank amplitudes
 # ----------------------------------------------------------------------------
-# Each point is (bench reference as a share of 50 uA, resistor across the
-# tank in Ohm or None), chosen from one short run each. Below about 0.48 of
-# the reference the core squegs on the tail node's 8 pF, and at ss_cold it
-# does not start into a tank loaded below about 800 Ohm, so the lower
-# points load the tank at the nominal reference. The lowest steady
-# amplitudes found this way are about 0.5 V at tt and ss_hot, 0.7 V at
-# ff_cold and 1.0 V at ss_cold.
+# Each point is (core current as a share of nominal, resistor across the
+# tank in Ohm or None, time held in ns), in the order that the run takes
+# them. The bench sets the core current at the tail node, so vbh, vbn and
+# the detector's own bias stay at their nominal values. The current alone
+# reaches a steady 0.45 V only at ss_hot. At 0.4 of nominal, the lowest
+# current that the amplitude_steady row covers, the tank holds about
+# 0.65 V at tt and 0.77 V at ff_cold, the core squegs at 0.35 at tt, and
+# at ss_cold it squegs at 0.4 and holds 0.78 V at 0.42. Points below those
+# amplitudes load the tank at the nominal current instead. The resistor is
+# switched in while the core runs, because at ss_cold the loaded tank does
+# not start from its operating point.
+#
+# The order keeps the steps of the tank's common mode small, because the
+# detector's AC-coupled gates take some 15 ns to recover from each such
+# step, and det settles through its 8 ns output filter besides. Each
+# point's time comes from runs that held every point for 80 ns: after it,
+# det minus ref lies within about 1 % of the amplitude, through the
+# model's slope, of its value at 80 ns, and the amplitude within 0.3 %.
 POINTS = {
-    "tt":      [(1.0, 330.0), (1.0, 600.0), (1.0, 1500.0), (1.0, None)],
-    "ss_cold": [(1.0, 1000.0), (1.0, 1500.0), (1.0, None), (1.3, None)],
-    "ss_hot":  [(1.0, 420.0), (1.0, 850.0), (1.0, None), (1.3, None)],
-    "ff_cold": [(1.0, 450.0), (1.0, 600.0), (1.0, 1500.0), (1.0, None)],
+    "tt":      [(1.0, 310.0, 50), (1.3, None, 35), (0.7, None, 65), (0.5, None, 50)],
+    "ss_cold": [(1.3, None, 35), (1.0, 330.0, 50), (1.0, 500.0, 65), (0.6, None, 55)],
+    "ss_hot":  [(1.5, None, 45), (0.9, None, 65), (0.6, None, 45), (0.42, None, 65)],
+    "ff_cold": [(1.0, 450.0, 45), (1.0, 280.0, 50), (1.3, None, 30), (0.7, None, 50)],
 }
 
 # ----------------------------------------------------------------------------
 # Timing
 # ----------------------------------------------------------------------------
-# ana reads ref (tsel high) from the operating point, where it already
-# sits near ref, then det (tsel low), each as its mean over the last 10 ns
-# before the switch and before the end. The oscillation lifts vbh, by about
-# 10 mV at tt and 60 mV at ss_cold, and ref follows through the gate bias
-# and the replica driving the pin's 10 pF, while det recharges the pin
-# through the rectifier after the switch. Each corner's switch and end
-# times (s) were taken from runs twice as long, so that the two readings
-# lie within a few mV of their settled values and their errors, of
-# opposite sign, stay under 2 % of the amplitude. The drift over the last
-# 20 ns of each reading is printed.
-TIMING = {
-    "tt":      (120e-9, 240e-9),
-    "ss_cold": (250e-9, 400e-9),
-    "ss_hot":  (250e-9, 380e-9),
-    "ff_cold": (110e-9, 220e-9),
-}
-WINDOW = 10e-9
+# The core starts at its nominal current, and its mean over the last
+# 10 ns before START is taken as nominal. Each point is read over its last
+# READ, and its peaks over the last STEADY must lie within STEADY_LIMIT of
+# their mean.
+#
+# det and ref are read at the detector's outputs, together, with test mode
+# off. At ana each switch of tsel takes over 100 ns to settle on the pin's
+# 10 pF, and the oscillation lifts vbh by up to 25 mV, which moves both
+# outputs alike and cancels only when they are read at the same time. The
+# pin's own load on det minus ref is read at both tsel settings by the
+# detector_levels bench (ana_load_N_pct).
+START = 40e-9
+READ = 5e-9
+STEADY = 15e-9
+STEADY_LIMIT = 2.0
+OPEN = 1e12
 CODE = 8
 VTUNE = 0.7
 
@@ -67,60 +81,94 @@ def worst_error(model, transistor):
     return float(np.max(np.abs(model - transistor) / transistor) * 100)
 
 
+def point_ends(points):
+    """End time of the nominal start and of each point."""
+    held = [dwell * 1e-9 for _, _, dwell in points]
+    if min(held) <= STEADY:
+        raise CheckError(f"a point is held for less than {STEADY * 1e9:g} ns")
+    return [round(float(end), 15) for end in START + np.concatenate(([0.0], np.cumsum(held)))]
+
+
 # ----------------------------------------------------------------------------
 # Whole-IP deck
 # ----------------------------------------------------------------------------
-def point_deck(ip, scale, shunt, switch, stop):
-    edge = 100e-12
-    load = f"rshunt xdut.tankp xdut.tankn {shunt:g}" if shunt else ""
+def run_deck(ip, points):
+    ends = point_ends(points)
+    shunted = any(shunt for _, shunt, _ in points)
+    load = f"rshunt xdut.tankp xdut.tankn {OPEN:g}" if shunted else ""
 
     # One 20 uA, 200 ps pulse across the tank starts the oscillation from
     # the balanced operating point. A noise source left running would force
-    # a time step at each of its samples and double the run, and the tank's
-    # own noise does not move the settled levels.
+    # a time step at each of its samples and double the run.
     harness = spice.harness(
-        {"vsup": "{vdd}", "code": CODE, "vt": VTUNE, "ten": "-1n", "tmode": 1,
-         "tselect": 1, "iscale": f"{scale:g}"},
-        replace={
-            "vtsel": f"vtsel  tsel_s  0 pwl(0 {{vsup}} {switch:g} {{vsup}} {switch + edge:g} 0)",
-            "ikick": "ikick  xdut.tankp xdut.tankn pulse(0 20u 0.1n 50p 50p 200p 1)",
-        })
-    return f"""sullcvco detector levels at ana, code {CODE}
+        {"vsup": "{vdd}", "code": CODE, "vt": VTUNE, "ten": "-1n", "tmode": 0,
+         "tselect": 0, "iscale": 1},
+        replace={"ikick": "ikick  xdut.tankp xdut.tankn pulse(0 20u 0.1n 50p 50p 200p 1)"})
+
+    # A resistor can be altered but not added while the run is paused, so
+    # it stands at 1 TOhm wherever a point has none.
+    stops = "\n".join(f"stop when time = {end:g}" for end in ends[:-1])
+    steps = []
+    for share, shunt, _ in points:
+        steps.append(f"let drawn = {1 - share:g} * inom")
+        steps.append("alter ibench dc = $&drawn")
+        if shunted:
+            steps.append(f"alter rshunt = {shunt or OPEN:g}")
+        steps.append("resume")
+    steps = "\n".join(steps)
+
+    return f"""sullcvco detector levels at the detector outputs, code {CODE}
 .include {ip}
 {spice.OPTIONS}
 .options method=gear maxord=2
 
 {harness}
+ibench xdut.tail 0 dc 0
 {load}
 
 .control
 set num_threads=1
-save v(xdut.tankp) v(xdut.tankn) v(ana)
-tran 5p {stop:g} 0 5p
-let vd = v(xdut.tankp) - v(xdut.tankn)
-let vpp = -1
-let ref_ana = -1
-let ref_early = -1
-let det_ana = -1
-let det_early = -1
-meas tran vpp pp vd from={stop - WINDOW:g} to={stop:g}
-meas tran ref_ana avg v(ana) from={switch - WINDOW:g} to={switch:g}
-meas tran ref_early avg v(ana) from={switch - 3 * WINDOW:g} to={switch - 2 * WINDOW:g}
-meas tran det_ana avg v(ana) from={stop - WINDOW:g} to={stop:g}
-meas tran det_early avg v(ana) from={stop - 3 * WINDOW:g} to={stop - 2 * WINDOW:g}
-if vpp <= 0 or ref_ana <= 0 or ref_early <= 0 or det_ana <= 0 or det_early <= 0
-  echo "error: a measure of the detector levels found nothing"
+save v(xdut.tankp) v(xdut.tankn) v(xdut.det) v(xdut.ref) {CORE_CURRENT}
+{stops}
+tran 5p {ends[-1]:g} 0 5p
+let inom = -1
+meas tran inom avg {CORE_CURRENT} from={START - 10e-9:g} to={START:g}
+if inom <= 0
+  echo "error: no nominal core current"
   quit 1
 end
-let amplitude = vpp/2
-echo "amplitude = $&amplitude"
-echo "ref_ana = $&ref_ana"
-echo "ref_early = $&ref_early"
-echo "det_ana = $&det_ana"
-echo "det_early = $&det_early"
+echo "inom = $&inom"
+{steps}
+let vd = v(xdut.tankp) - v(xdut.tankn)
+let det_out = v(xdut.det)
+let ref_out = v(xdut.ref)
+let icore = {CORE_CURRENT}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata levels.txt vd det_out ref_out icore
 .endc
 .end
 """
+
+
+# ----------------------------------------------------------------------------
+# Readings of each point
+# ----------------------------------------------------------------------------
+def readings(columns, nominal, end):
+    """Amplitude, peak spread, det minus ref and its drift over the window
+    before, and core share, at the end of one point."""
+    time, difference = columns["time"], columns["vd"]
+    output = columns["det_out"] - columns["ref_out"]
+    times, peaks = cycle_peaks(time, difference)
+    delta = time_mean(time, output, end - READ, end)
+    return {
+        "amplitude": float(peaks_within(times, peaks, end - READ, end).mean()),
+        "spread": peak_spread(peaks_within(times, peaks, end - STEADY, end)),
+        "delta": delta,
+        "drift": delta - time_mean(time, output, end - 2 * READ, end - READ),
+        "share": time_mean(time, columns["icore"], end - READ, end) / nominal,
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -129,48 +177,56 @@ echo "det_early = $&det_early"
 def main():
     try:
         setup = spice.from_environment()
-        if setup.corner not in POINTS or setup.corner not in TIMING:
-            raise CheckError(f"no amplitude points or timing for corner {setup.corner}")
-        switch, stop = TIMING[setup.corner]
+        if setup.corner not in POINTS:
+            raise CheckError(f"no amplitude points for corner {setup.corner}")
+        points = POINTS[setup.corner]
 
         # model from the nominal detector, never from this sample's
         model = characterise(setup, setup.folder / "blocks")
-        rest = model.source(0.0)
         print(f"model_coupling = {model.coupling:.5f}")
         print(f"model_gate_bias_v = {float(model.gate_bias(1.0)):.5f}")
-        print(f"model_ref_v = {rest:.5f}")
-        print(f"model_sink_ua = {float(model.sink(rest, 1.0)) * 1e6:.4f}")
+        print(f"model_ref_v = {model.source(0.0):.5f}")
+        print(f"model_sink_ua = {float(model.sink(model.source(0.0), 1.0)) * 1e6:.4f}")
         print(f"model_delta_1v_mv = {model.difference(1.0) * 1e3:.3f}")
 
-        # whole-IP transients, each from its own operating point
-        ip = spice.whole_ip(setup)
-        transistor, inferred = [], []
-        for number, (scale, shunt) in enumerate(POINTS[setup.corner], 1):
-            log = spice.run(point_deck(ip, scale, shunt, switch, stop), f"point_{number}",
-                            setup.folder)
-            found = spice.printed(log, ["amplitude", "ref_ana", "ref_early", "det_ana", "det_early"])
-            delta = found["det_ana"] - found["ref_ana"]
-            estimate = model.amplitude(delta, scale)
+        # whole IP, one run through every point
+        ip = setup.folder / "whole_ip_probed.spice"
+        ip.write_text(f".include {setup.header}\n.include {setup.netlist}\n"
+                      f"{probed_tail(spice.upper_levels())}")
+        log = spice.run(run_deck(ip, points), "levels", setup.folder)
+        nominal = spice.printed(log, ["inom"])["inom"]
+        columns = read_columns(setup.folder / "levels.txt", ["vd", "det_out", "ref_out", "icore"])
+        print(f"i_nominal_ma = {nominal * 1e3:.4f}")
+
+        transistor, inferred, unsteady = [], [], []
+        for number, ((_, shunt, _), end) in enumerate(zip(points, point_ends(points)[1:]), 1):
+            found = readings(columns, nominal, end)
+            estimate = model.amplitude(found["delta"])
             transistor.append(found["amplitude"])
             inferred.append(estimate)
+            if found["spread"] > STEADY_LIMIT:
+                unsteady.append(number)
 
-            print(f"iref_scale_{number} = {scale:g}")
+            print(f"core_share_{number} = {found['share']:.4f}")
             if shunt:
                 print(f"tank_shunt_{number}_ohm = {shunt:g}")
             print(f"amp_{number}_v = {found['amplitude']:.5f}")
-            print(f"ana_ref_{number}_v = {found['ref_ana']:.5f}")
-            print(f"ana_det_{number}_v = {found['det_ana']:.5f}")
-            print(f"drift_ref_{number}_mv = {(found['ref_ana'] - found['ref_early']) * 1e3:.3f}")
-            print(f"drift_det_{number}_mv = {(found['det_ana'] - found['det_early']) * 1e3:.3f}")
-            print(f"delta_{number}_mv = {delta * 1e3:.3f}")
-            print(f"model_ref_{number}_v = {model.source(0.0, scale):.5f}")
+            print(f"spread_{number}_pct = {found['spread']:.3f}")
+            print(f"delta_{number}_mv = {found['delta'] * 1e3:.3f}")
+            print(f"drift_{number}_mv = {found['drift'] * 1e3:.3f}")
             print(f"model_amp_{number}_v = {estimate:.5f}")
             print(f"error_{number}_pct = {abs(estimate - found['amplitude']) / found['amplitude'] * 100:.3f}")
 
         print(f"amp_low_v = {min(transistor):.5f}")
         print(f"amp_high_v = {max(transistor):.5f}")
         print(f"error_max_pct = {worst_error(inferred, transistor):.3f}")
-    except (spice.SimulationError, DetectorError, CheckError, OSError) as error:
+
+        # a point that squegs has no amplitude to compare
+        if unsteady:
+            raise CheckError(f"point {', '.join(map(str, unsteady))} is not a steady oscillation "
+                             f"(peaks spread over {STEADY_LIMIT:g} % in the last "
+                             f"{STEADY * 1e9:g} ns)")
+    except (spice.SimulationError, DetectorError, CheckError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

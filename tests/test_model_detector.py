@@ -205,3 +205,65 @@ def test_worst_error_is_relative_to_the_transistor():
 def test_worst_error_refuses_bad_input(model, transistor):
     with pytest.raises(check_detector.CheckError):
         check_detector.worst_error(model, transistor)
+
+
+# ----------------------------------------------------------------------------
+# Points of the whole-IP run
+# ----------------------------------------------------------------------------
+POINTS = [(1.0, 300.0, 40), (1.3, None, 30), (0.5, None, 35)]
+
+
+def test_point_ends_add_up_from_the_nominal_start():
+    ends = check_detector.point_ends(POINTS)
+    assert ends == pytest.approx([40e-9, 80e-9, 110e-9, 145e-9], abs=1e-15)
+
+
+def test_point_held_too_briefly_fails():
+    with pytest.raises(check_detector.CheckError, match="held"):
+        check_detector.point_ends([(1.0, None, 40), (0.5, None, 10)])
+
+
+def test_deck_steps_the_tail_current_and_the_load():
+    deck = check_detector.run_deck("/ip.spice", POINTS)
+    assert deck.count("stop when time") == deck.count("resume") == 3
+    assert "let drawn = 0 * inom" in deck
+    assert "let drawn = -0.3 * inom" in deck
+    assert "let drawn = 0.5 * inom" in deck
+    assert "alter rshunt = 300" in deck
+    assert deck.count("alter rshunt = 1e+12") == 2
+    assert "tran 5p 1.45e-07 0 5p" in deck
+
+
+def test_deck_without_a_load_has_no_resistor():
+    deck = check_detector.run_deck("/ip.spice", [(1.3, None, 40), (0.5, None, 40)])
+    assert "rshunt" not in deck
+
+
+def detector_run(stop=100e-9, amplitude=0.8, offset=0.1, step=5e-12):
+    time = np.arange(0, stop + step / 2, step)
+    ref = 0.35 + 0.01 * time / stop
+    return {"time": time, "vd": amplitude * np.sin(2 * np.pi * 2.4e9 * time),
+            "det_out": ref + offset, "ref_out": ref, "icore": np.full(time.size, 0.8e-3)}
+
+
+def test_readings_of_a_settled_point():
+    found = check_detector.readings(detector_run(), 1.6e-3, 100e-9)
+    assert found["amplitude"] == pytest.approx(0.8, rel=1e-3)
+    assert found["spread"] < 0.1
+    assert found["delta"] == pytest.approx(0.1, abs=1e-9)
+    assert found["drift"] == pytest.approx(0.0, abs=1e-9)
+    assert found["share"] == pytest.approx(0.5)
+
+
+def test_readings_show_a_drifting_output():
+    # det minus ref rising by 1 mV/ns reads 5 mV above the window before
+    columns = detector_run()
+    columns["det_out"] = columns["det_out"] + 1e6 * columns["time"]
+    found = check_detector.readings(columns, 1.6e-3, 100e-9)
+    assert found["drift"] == pytest.approx(5e-3, rel=1e-6)
+    assert found["delta"] == pytest.approx(0.1 + 97.5e-3, rel=1e-6)
+
+
+def test_readings_after_the_run_fail():
+    with pytest.raises(check_detector.MeasureError):
+        check_detector.readings(detector_run(), 1.6e-3, 120e-9)
