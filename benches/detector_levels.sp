@@ -51,6 +51,7 @@ set num_threads=1
 set amplitudes = ( 0.5 0.75 1.0 1.2 )
 set step_min = 1e9
 set ana_step_min = 1e9
+set load_max = 0
 
 foreach point 1 2 3 4
   set drive = $amplitudes[1]
@@ -115,6 +116,10 @@ foreach point 1 2 3 4
   echo "ana_delta_{$point}_mv = $&ana_delta_mv"
   echo "ana_drift_{$point}_mv = $&ana_drift_mv"
   echo "ana_load_{$point}_pct = $&load_pct"
+  if abs(load_pct) > $load_max
+    let load_abs = abs(load_pct)
+    set load_max = "$&load_abs"
+  end
 
   if $point > 1
     let step = delta_mv - $previous
@@ -133,5 +138,8 @@ end
 * smallest rise between neighbouring amplitudes, positive when monotonic
 echo "delta_step_min_mv = $step_min"
 echo "ana_step_min_mv = $ana_step_min"
+
+* largest share by which the pin's reading departs from the internal one
+echo "ana_load_max_pct = $load_max"
 .endc
 .end

@@ -152,10 +152,12 @@ unless the row says otherwise.
        hundreds of kOhm divides by 1.2 and settles in microseconds, while
        the figure was to be taken at internal nodes.
      - serious
-     - Filter resistance of a few kOhm; the detector bench reads ana with
-       both tsel settings after settling.
-     - ``detector.ana_ref_N_v``, ``detector.ana_det_N_v`` and their drifts
-       (row detector); ``detector_levels.ana_delta_N_mv``
+     - Filter resistance of a few kOhm. The detector_levels bench reads ana
+       with both tsel settings after settling and compares it with det minus
+       ref at the detector's outputs, which the detector bench maps.
+     - ``detector_levels.ana_load_max_pct`` (own row ``detector_ana``, at
+       most 3 %), ``detector_levels.ana_delta_N_mv``; ``detector.delta_N_mv``
+       (row detector)
    * - F-1
      - Whole IP at code 8 with the supply stepping 100 mV every 10 ns with
        200 ps edges: the 1 ns mean frequency jumped by 5 MHz at each edge

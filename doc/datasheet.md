@@ -426,7 +426,7 @@ The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and t
 
 ## 7 Crossings
 
-`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was run on commit bfd5bd7, whose circuits and layout equal those of the run of section 4, on 2026-12-25, and took 13 minutes on 8 cores. The crossings are listed below.
+`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on commit 1b18ede, the redesigned core and tail with the drawn blocks extracted, on 2026-12-26, and took 33 minutes on 8 cores shared with other runs. The crossings are listed below.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -437,26 +437,27 @@ The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and t
 | xc_ff_cold_high_rc | ff | 1.98 V | -20 C | high |
 | xc_ff_hot_low_rc | ff | 1.62 V | 105 C | low |
 
-The figures at each crossing are given below. Every row holds at every crossing except two at xc_ss_cold_low_rc. The supply step gives 42.9 MHz/V against the design's own 40 MHz/V, and the clock path does not divide the 3.1 GHz test signal, although it divides at 2.9 GHz, above the VCO's top of 2.779 GHz at that crossing. Both stand in `signoff/pending`, and doc/failures.md section 8 records the attempts.
+The figures at each crossing are given below. The supply step now stays at or below 14.9 MHz/V at every crossing, against 42.9 MHz/V at xc_ss_cold_low_rc before the redesign, and range_low keeps 1.2 % of margin there. Two rows miss at one crossing each. At xc_ff_hot the tuning bench's window at code 0 drifts 0.66 MHz against the design's own 0.5 MHz, and at xc_ss_cold_low_rc the clock path still does not divide the 3.1 GHz test signal, although it divides at 2.9 GHz, above the VCO's top of 2.755 GHz at that crossing. Both stand in `signoff/pending`.
 
 | figure | unit | xc_ss_cold | xc_ff_hot | xc_ss_cold_low_rc | xc_ss_hot_low_rc | xc_ff_cold_high_rc | xc_ff_hot_low_rc |
 |---|---|---|---|---|---|---|---|
-| f at code 15, vtune 1.2 V | GHz | 2.186 | 2.158 | 2.262 | 2.244 | 2.097 | 2.234 |
-| f at code 0, vtune 0.2 V | GHz | 2.758 | 2.729 | 2.779 | 2.764 | 2.721 | 2.749 |
-| largest drift in a counting window | MHz | 0.20 | 0.22 | 0.12 | 0.05 | 0.10 | 0.17 |
-| amplitude 200 ns after en | V | 1.260 | 0.879 | 1.297 | 1.008 | 1.172 | 0.920 |
-| tail current error at 200 ns | % | 0.83 | 0.08 | 0.78 | 0.44 | 0.21 | 0.11 |
-| static pushing | MHz/V | 15.0 | 5.9 | 17.9 | 4.6 | 14.4 | 6.7 |
-| tail Vsd over Vdsat at 1.62 V | mV | 85 | 205 | 81 | 169 | 99 | 204 |
-| supply step | MHz/V | 34.6 | 10.7 | 42.9 | 14.8 | 21.3 | 13.7 |
+| f at code 15, vtune 1.2 V | GHz | 2.177 | 2.152 | 2.253 | 2.235 | 2.092 | 2.228 |
+| f at code 0, vtune 0.2 V | GHz | 2.733 | 2.717 | 2.755 | 2.743 | 2.704 | 2.736 |
+| largest drift in a counting window | MHz | 0.41 | 0.66 | 0.23 | 0.16 | 0.45 | 0.38 |
+| amplitude 200 ns after en | V | 1.230 | 0.830 | 1.264 | 0.960 | 1.136 | 0.869 |
+| tail current error at 200 ns | % | 0.62 | 0.01 | 0.66 | 0.17 | 0.02 | 0.00 |
+| static pushing | MHz/V | 4.3 | 2.5 | 4.6 | 1.9 | 6.4 | 2.8 |
+| tail Vsd over Vdsat at 1.62 V | mV | 73 | 91 | 73 | 104 | 63 | 91 |
+| supply step | MHz/V | 11.6 | 5.5 | 14.9 | 5.6 | 7.4 | 6.0 |
 | bank step margin at code 8 | fF | 22.0 | 18.9 | 24.5 | 25.1 | 17.2 | 21.4 |
-| Q of the eight MSB units | | 48.9 | 31.3 | 65.2 | 38.8 | 78.7 | 38.5 |
-| least rise of det minus ref at ana | mV | 53.5 | 50.9 | 52.8 | 49.8 | 53.9 | 50.1 |
-| f0 over tclk at 2.9 GHz | | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 |
-| f0 over tclk at 3.1 GHz | | 16.00 | 16.00 | no division | 16.00 | 16.00 | 16.00 |
-| largest mirror error after the ramp | % | 0.06 | 0.11 | 0.00 | 0.01 | 0.45 | 0.01 |
-| net tank resistance with en low | Ohm | 1154 | 704 | 1157 | 721 | 1128 | 708 |
-| amplitude after en from the ramp | V | 1.429 | 1.099 | 1.429 | 1.213 | 1.347 | 1.101 |
+| Q of the eight MSB units |  | 48.9 | 31.3 | 65.2 | 38.8 | 78.7 | 38.5 |
+| least rise of det minus ref at ana | mV | 53.4 | 50.9 | 52.8 | 49.9 | 54.0 | 50.2 |
+| f0 over tclk at 2.9 GHz |  | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 |
+| f0 over tclk at 3.1 GHz |  | 16.00 | 16.00 | no division | 16.00 | 16.00 | 16.00 |
+| largest mirror error after the ramp | % | 0.03 | 0.07 | 0.00 | 0.00 | 0.34 | 0.01 |
+| net tank resistance with en low | Ohm | 957 | 671 | 933 | 667 | 988 | 671 |
+| amplitude after en from the ramp | V | 1.398 | 1.043 | 1.397 | 1.158 | 1.303 | 1.045 |
+
 
 ## 8 Simulation time
 

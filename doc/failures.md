@@ -216,3 +216,10 @@ A tail of L = 0.5 at twice the width halved the tail current's step at ff_cold i
 
 ### 10.8 Frequency drift from the well divider
 With a 40 kOhm and 100 kOhm divider and 1 pF to the tail node, the well settled with a time constant near 40 ns after enable, and at tt, code 0 the frequency fell 0.6 MHz between the first and last cycles of the top bench's window (top_drift, at most 0.5 MHz). Halving both resistors and the MIM brought the well's time constant near 12 ns, and the extracted top bench then drifted 0.13 MHz at tt.
+
+### 10.9 Squegging at ss_cold and 0.4 of the current
+With the core's current set at the tail node, the amplitude_steady bench found the core squegging at ss_cold at 0.4 of its nominal current (peaks between 0.35 and 1.01 V in a cycle of about 23 ns, on the schematic), while 0.42 and 0.55 held. Through each cycle the tail node swings between 1.17 and 1.38 V and the tank's common mode with it. The scratch runs below, all at 0.375 of 1.6 mA, still squegged:
+- the tail node's network: 1 pF direct with 16 pF behind 500 Ohm (23 % spread), 16 pF behind 1 kOhm (33 %), 2 pF alone (47 %);
+- the well: an ideal source at 0.707 of the tail node (40 %), a 3.2 pF well MIM (60 %), the well at 0.65 of the tail node (45 %);
+- the slow loads on the tank: varactor gate resistors four times smaller (64 %) or ten times larger (37 %), the detector or the buffer taken off the tank (52 % and 48 %).
+The cycle follows the tail node's own capacitance, which the core drives only weakly at this current. The case stays listed in signoff/pending; the other corners hold within 0.3 % at 0.4.
