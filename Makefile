@@ -31,7 +31,14 @@ coil: $(PYTHON)
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= python3
 
+DRAWN  := sullcvco_core sullcvco_bank sullcvco_tail
+GDS    := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
+
 layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+$(GDS) &: layout/draw.py
 	$(PYTHON_EXE) layout/draw.py build/gds
 
 layout_plots: layout
@@ -39,20 +46,17 @@ layout_plots: layout
 
 # Magic's netlist has one device a finger, which triples the simulation
 # time, so the fingers are merged before the top configuration uses it.
-DRAWN := sullcvco_core sullcvco_bank sullcvco_tail
+extract: $(MERGED)
 
-extract: layout
-	for cell in $(DRAWN); do \
-	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
-	    python3 layout/fingers.py build/extracted/$$cell.spice cells/$$cell.spice \
-	        build/merged/$$cell.spice || exit 1; \
-	done
+build/merged/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/fingers.py build/extracted/$*.spice cells/$*.spice $@
 
 # ----------------------------------------------------------------------------
 # Main job: whole IP at typical, code 8, test mode on
 # ----------------------------------------------------------------------------
-run: coil
-	signoff sim signoff/sullcvco.toml top --corner tt
+run: coil extract
+	signoff sim signoff/sullcvco.toml top --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, from the top bench of the last sign-off run
@@ -72,7 +76,7 @@ signoff: coil extract
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config $(JOBS:%=-j %) || exit 1; \
 	done
 
 test: pytest signoff

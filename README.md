@@ -62,7 +62,7 @@ The main job runs the whole IP at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7
 
     make run
 
-The tests run the unit tests (coil tool, frequency measurements, finger merge, model, detector map, phase-noise terms and band tables), then draw and extract the core, bank and tail (`make extract`, which runs `make layout`), then `signoff run` on every configuration in `signoff/`:
+The tests run the unit tests (coil tool, frequency measurements, finger merge, model, detector map, phase-noise terms and band tables), then draw and extract the core, bank and tail (`make extract`, which draws them again whenever `layout/draw.py` has changed), then `signoff run` on every configuration in `signoff/`:
 
     make test
 
