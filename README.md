@@ -78,7 +78,7 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make plots` | the datasheet's plots from a sign-off run (`SPEC_RUN` names its spec folder) |
 | `make layout_plots` | the three layout pictures |
 
-`bash .ci/run` installs what is missing and runs `make test` on a clean clone. It takes about 47 minutes on 8 cores, above the specification's aim of 30 minutes, mostly for the detector bench's whole-IP runs (datasheet section 8).
+`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores.
 
 ## 4 Ports
 
