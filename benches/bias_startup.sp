@@ -10,7 +10,7 @@ sullcvco bias start-up from a supply ramp
 * supply from 0 to vdd in 1 us, en low throughout the first run
 .param vfrom=0 vto={vdd} tstep=0 tedge=1u tlevel=1 tkick=1
 
-.options method=gear maxord=2
+.options method=trap
 
 .control
 set num_threads=1
@@ -47,10 +47,11 @@ destroy all
 * Operating point with the supply held at vdd
 * ----------------------------------------------------------------------------
 * The ramp must land on the DC solution, so that no line is stuck in a
-* second, zero-current state. Enable then follows from that state.
+* second, zero-current state. Enable then follows from that state, with the
+* single kick of harness.inc in place of the noise.
 alterparam vfrom=$vsettled
 alterparam ten=5n
-alterparam tkick=0
+alterparam qkick=1f
 reset
 op
 let itail = abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])*4

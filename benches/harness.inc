@@ -10,8 +10,9 @@
 *   tselect  tsel level, 0 or 1
 *   iscale   iref as a share of 50 uA
 * A deck that steps or ramps the supply sets vfrom, vto, tstep, tedge and
-* tlevel after the .include, because the last .param of a name wins, and
-* one that enables late sets tkick.
+* tlevel after the .include, because the last .param of a name wins, one
+* that enables late sets tkick, and one that starts from a single kick sets
+* tkick and qkick (see the start-up kick below).
 .include ../cells/sullcvco.spice
 
 * ----------------------------------------------------------------------------
@@ -72,3 +73,11 @@ rana   ana   0 1meg
 * core_noise.sp, code 8 at tt: 2.75e-22 A^2/Hz across the tank at 2.4 GHz
 .param inoise_density = 2.75e-22
 ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p {tkick} {sqrt(inoise_density*50e9)} 0)
+
+* The noise source sets a breakpoint every 10 ps for the whole run, and each
+* one restarts the integration at first order with a 1 ps step, which about
+* doubles a whole-IP transient. A deck that measures only the running
+* oscillation therefore sets tkick past its stop time and puts qkick (C)
+* across the tank in one 100 ps pulse at the en edge instead.
+.param qkick=0
+iqkick xdut.tankp xdut.tankn dc 0 pulse(0 {qkick/100p} {ten} 10p 10p 90p 1)

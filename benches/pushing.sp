@@ -4,8 +4,12 @@ sullcvco supply pushing at code 8
 * ----------------------------------------------------------------------------
 .param vsup={vdd} code=8 vt=0.7 ten=1n tmode=0 tselect=0 iscale=1
 .include harness.inc
+* single start-up kick
+.param tkick=1 qkick=1f
 
-.options method=gear maxord=2
+* Gear at a 5 ps step reads the tank up to 0.2 % low in frequency, the
+* trapezoidal rule 0.05 %.
+.options method=trap
 
 .control
 set num_threads=1

@@ -4,8 +4,12 @@ sullcvco tuning range and fine-tuning gain
 * ----------------------------------------------------------------------------
 .param vsup={vdd} code=0 vt=0.2 ten=1n tmode=0 tselect=0 iscale=1
 .include harness.inc
+* single start-up kick
+.param tkick=1 qkick=1f
 
-.options method=gear maxord=2
+* Gear at a 5 ps step reads the tank up to 0.2 % low in frequency, the
+* trapezoidal rule 0.05 %.
+.options method=trap
 
 .control
 set num_threads=1

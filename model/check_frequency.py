@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from measure.waveform import MeasureError, read_columns, rising_crossings
 
@@ -17,19 +16,22 @@ VTUNE = 0.7
 # Counting window
 # ----------------------------------------------------------------------------
 # As the tuning bench: 40 cycles from 55 ns, by when the tail has settled at
-# ss_cold too, and the drift of the first ten against the last ten.
+# ss_cold too, and the drift of the first ten against the last ten. The
+# oscillation starts from one kick, as in the tuning bench.
 COUNT_FROM = 55e-9
 CYCLES = 40
 DRIFT_CYCLES = 10
 STOP = "76n"
 LEAST_AMPLITUDE = 0.1
+KICK = ".param tkick=1 qkick=1f"
 
 TRANSIENT = """sullcvco model bench, whole IP at code {code}
 .include {whole_ip}
 {options}
-.options method=gear maxord=2
+.options method=trap
 
 {harness}
+{kick}
 .control
 save v(xdut.tankp) v(xdut.tankn)
 tran 5p {stop} 0 5p
@@ -66,7 +68,7 @@ def transient(setup, whole_ip, code):
     harness = spice.harness({"vsup": "{vdd}", "code": code, "vt": VTUNE, "ten": "1n",
                              "tmode": 0, "tselect": 0, "iscale": 1})
     text = TRANSIENT.format(code=code, whole_ip=whole_ip, options=spice.OPTIONS,
-                            harness=harness, stop=STOP, name=name)
+                            harness=harness, kick=KICK, stop=STOP, name=name)
     spice.run(text, name, setup.folder)
     columns = read_columns(setup.folder / f"{name}.txt", ["vd"])
     return count(columns["time"], columns["vd"])
@@ -84,10 +86,9 @@ def main():
         tank = Tank(setup, [(code, VTUNE) for code in CODES])
         model = {code: tank.oscillation(code, VTUNE) for code in CODES}
 
+        # one after another, so that the bench takes one core as the decks do
         whole_ip = spice.whole_ip(setup)
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            runs = {code: pool.submit(transient, setup, whole_ip, code) for code in CODES}
-            measured = {code: run.result() for code, run in runs.items()}
+        measured = {code: transient(setup, whole_ip, code) for code in CODES}
         error = worst_error([model[code].frequency for code in CODES],
                             [measured[code][0] for code in CODES])
     except (spice.SimulationError, ModelError, MeasureError, ValueError) as problem:
