@@ -4,31 +4,40 @@ sullcvco top level in test mode
 * ----------------------------------------------------------------------------
 .param vsup={vdd} code=8 vt=0.7 ten=5n tmode=1 tselect=0 iscale=1
 .include harness.inc
+* single start-up kick
+.param tkick=1 qkick=1f
 
-.options method=gear maxord=2
+* Gear at a 5 ps step reads the tank up to 0.2 % low in frequency, the
+* trapezoidal rule 0.05 %.
+.options method=trap
 .save v(xdut.tankp) v(xdut.tankn) v(tclk) v(ana) v(xdut.det) v(xdut.ref) i(vsupply)
-.tran 5p 210n 0 5p
+.tran 5p 125n 0 5p
 
 .control
 set num_threads=1
 
-* centre band, code 8 at mid-range
+* ----------------------------------------------------------------------------
+* Centre band, code 8 at mid-range
+* ----------------------------------------------------------------------------
+* Every figure is taken over four tclk periods from the fourth tclk rise
+* after 60 ns, and f0 and the drift over the first 60 tank cycles of them.
+* The stop time leaves a tclk period spare at 2.25 GHz.
 run
 let vd = v(xdut.tankp) - v(xdut.tankn)
 meas tran ta when v(tclk)=0.9 rise=4 td=60n
-meas tran tb when v(tclk)=0.9 rise=20 td=60n
+meas tran tb when v(tclk)=0.9 rise=8 td=60n
 meas tran t0 when vd=0 rise=1 td=ta
 meas tran t10 when vd=0 rise=11 td=ta
-meas tran t240 when vd=0 rise=240 td=ta
-meas tran tn when vd=0 rise=250 td=ta
-let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t240))/1e6
+meas tran t50 when vd=0 rise=51 td=ta
+meas tran tn when vd=0 rise=61 td=ta
+let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t50))/1e6
 meas tran vpp pp vd from=ta to=tb
 meas tran iavg avg i(vsupply) from=ta to=tb
 meas tran det avg v(xdut.det) from=ta to=tb
 meas tran ref avg v(xdut.ref) from=ta to=tb
 meas tran ana avg v(ana) from=ta to=tb
-let f0_ghz = 249/(tn - t0)/1e9
-let ftclk_mhz = 16/(tb - ta)/1e6
+let f0_ghz = 60/(tn - t0)/1e9
+let ftclk_mhz = 4/(tb - ta)/1e6
 let div_ratio = f0_ghz*1e3/ftclk_mhz
 let amp_v = vpp/2
 let idd_test_ma = -iavg*1e3
@@ -37,21 +46,24 @@ let ref_v = ref
 let ana_v = ana
 print f0_ghz ftclk_mhz div_ratio amp_v idd_test_ma det_v ref_v ana_v drift_mhz
 
-* top of range, code 0 at the varactor's low end, where the divider is fastest
+* ----------------------------------------------------------------------------
+* Top of range, code 0 at the varactor's low end
+* ----------------------------------------------------------------------------
+* The divider runs fastest here. Same window as the centre band.
 alterparam code=0
 alterparam vt=0.2
 reset
 run
 let vd = v(xdut.tankp) - v(xdut.tankn)
 meas tran ta when v(tclk)=0.9 rise=4 td=60n
-meas tran tb when v(tclk)=0.9 rise=20 td=60n
+meas tran tb when v(tclk)=0.9 rise=8 td=60n
 meas tran t0 when vd=0 rise=1 td=ta
 meas tran t10 when vd=0 rise=11 td=ta
-meas tran t240 when vd=0 rise=240 td=ta
-meas tran tn when vd=0 rise=250 td=ta
-let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t240))/1e6
-let f0_high_ghz = 249/(tn - t0)/1e9
-let ftclk_high_mhz = 16/(tb - ta)/1e6
+meas tran t50 when vd=0 rise=51 td=ta
+meas tran tn when vd=0 rise=61 td=ta
+let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t50))/1e6
+let f0_high_ghz = 60/(tn - t0)/1e9
+let ftclk_high_mhz = 4/(tb - ta)/1e6
 let div_ratio = f0_high_ghz*1e3/ftclk_high_mhz
 print f0_high_ghz ftclk_high_mhz div_ratio drift_mhz
 .endc
