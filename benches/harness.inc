@@ -78,6 +78,8 @@ ikick xdut.tankp xdut.tankn dc 0 trrandom(2 10p {tkick} {sqrt(inoise_density*50e
 * one restarts the integration at first order with a 1 ps step, which about
 * doubles a whole-IP transient. A deck that measures only the running
 * oscillation therefore sets tkick past its stop time and puts qkick (C)
-* across the tank in one 100 ps pulse at the en edge instead.
+* across the tank in one 100 ps pulse at the en edge instead. A deck that
+* enables before zero (en high from the operating point) gets the pulse at
+* zero, because a pulse that starts in the past stops ngspice.
 .param qkick=0
-iqkick xdut.tankp xdut.tankn dc 0 pulse(0 {qkick/100p} {ten} 10p 10p 90p 1)
+iqkick xdut.tankp xdut.tankn dc 0 pulse(0 {qkick/100p} {max(ten, 0)} 10p 10p 90p 1)
