@@ -5,6 +5,12 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Simulations at once: the machine's cores, at most four. Eight ngspice runs
+# at once on an 8-core machine took 21 % more CPU time each than four at
+# once (the top bench at tt: 104 s against 86 s, four and eight copies run
+# side by side), and CI's CPU budget is set for a machine of two cores.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 .PHONY: all venv coil layout layout_plots extract crossings run plots test pytest signoff clean
 
 all: coil

@@ -18,8 +18,10 @@ set num_threads=1
 * 32 runs
 * ----------------------------------------------------------------------------
 * vtune 0.2 V gives a band's top (varactor low) and 1.2 V its bottom. Each
-* run counts 25 cycles from 28 ns and prints the drift across them, the
-* first ten cycles against the last ten. A reset drops the save list, so it is
+* run counts 25 cycles from 45 ns and prints the drift across them, the
+* first ten cycles against the last ten. From 28 ns the frequency was still
+* settling with the tail node (0.77 MHz of drift at code 0, tt), with the
+* time constant that the tuning bench gives. A reset drops the save list, so it is
 * given again each run.
 set failed = 0
 set tops = ( )
@@ -30,17 +32,17 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     alterparam vt=$volts
     reset
     save v(xdut.tankp) v(xdut.tankn)
-    tran 5p 45n 0 5p
+    tran 5p 62n 0 5p
     let vd = v(xdut.tankp) - v(xdut.tankn)
     let t1 = -1
     let t2 = -1
     let t11 = -1
     let t16 = -1
-    meas tran t1 when vd=0 rise=1 td=28n
-    meas tran t11 when vd=0 rise=11 td=28n
-    meas tran t16 when vd=0 rise=16 td=28n
-    meas tran t2 when vd=0 rise=26 td=28n
-    meas tran vpp pp vd from=28n to=45n
+    meas tran t1 when vd=0 rise=1 td=45n
+    meas tran t11 when vd=0 rise=11 td=45n
+    meas tran t16 when vd=0 rise=16 td=45n
+    meas tran t2 when vd=0 rise=26 td=45n
+    meas tran vpp pp vd from=45n to=62n
     if t2 > t16 and t16 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
       let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t16))/1e6
       print drift_mhz

@@ -64,7 +64,8 @@ foreach point 1 2 3 4
   alterparam tselect = 0
   reset
   save v(tankp) v(tankn) v(det) v(ref) v(ana)
-  tran 5p 200n 0 5p
+  * levels only: a 10 ps step moved them by under 0.25 mV from 5 ps at tt
+  tran 10p 200n 0 10p
   let vd = v(tankp) - v(tankn)
   let vpp = -1
   let ana_end = -1
@@ -89,7 +90,7 @@ foreach point 1 2 3 4
   alterparam tselect = 1
   reset
   save v(tankp) v(tankn) v(det) v(ref) v(ana)
-  tran 5p 200n 0 5p
+  tran 10p 200n 0 10p
   let ana_end = -1
   let ana_early = -1
   let det_open = -1

@@ -17,10 +17,11 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Three supplies, whatever the corner's vdd
 * ----------------------------------------------------------------------------
-* Frequency is counted over 40 cycles from 55 ns, with the drift across
-* them (first ten cycles against the last ten). The tail margin is taken
-* in the same window at 1.62 V: time-averaged Vsd of the tail device minus
-* its |Vdsat|. A reset drops the save list, so it is given again each run.
+* Frequency is counted over 40 cycles from 70 ns, as in the tuning bench,
+* with the drift across them (first ten cycles against the last ten). The
+* tail margin is taken in the same window at 1.62 V: time-averaged Vsd of
+* the tail device minus its |Vdsat|. A reset drops the save list, so it is
+* given again each run.
 set failed = 0
 set freqs = ( )
 foreach supply 1.62 1.80 1.98
@@ -28,17 +29,17 @@ foreach supply 1.62 1.80 1.98
   reset
   save v(xdut.tankp) v(xdut.tankn) v(xdut.xtail.drain)
   save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
-  tran 5p 76n 0 5p
+  tran 5p 91n 0 5p
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1
   let t11 = -1
   let t31 = -1
-  meas tran t1 when vd=0 rise=1 td=55n
-  meas tran t11 when vd=0 rise=11 td=55n
-  meas tran t31 when vd=0 rise=31 td=55n
-  meas tran t2 when vd=0 rise=41 td=55n
-  meas tran vpp pp vd from=55n to=76n
+  meas tran t1 when vd=0 rise=1 td=70n
+  meas tran t11 when vd=0 rise=11 td=70n
+  meas tran t31 when vd=0 rise=31 td=70n
+  meas tran t2 when vd=0 rise=41 td=70n
+  meas tran vpp pp vd from=70n to=91n
   if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
     let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
     print drift_mhz
@@ -55,8 +56,8 @@ foreach supply 1.62 1.80 1.98
     let vdsat_tail = abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
     let vsd_avg = -1
     let vdsat_avg = -1
-    meas tran vsd_avg avg vsd from=55n to=76n
-    meas tran vdsat_avg avg vdsat_tail from=55n to=76n
+    meas tran vsd_avg avg vsd from=70n to=91n
+    meas tran vdsat_avg avg vdsat_tail from=70n to=91n
     if vsd_avg > 0 and vdsat_avg > 0
       let tail_margin_mv = (vsd_avg - vdsat_avg)*1e3
       print tail_margin_mv

@@ -22,7 +22,9 @@ set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xtail.gate) v(iref)
 save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm]
-tran 5p 205n 0 5p
+* Only amplitudes and currents are read, so the step is 10 ps: at tt it
+* gave 1.0880 V at 200 ns against 1.0884 V at 5 ps, for a fifth less time.
+tran 10p 205n 0 10p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let ta = -1
 let tb = -1

@@ -18,28 +18,29 @@ set num_threads=1
 * Range ends
 * ----------------------------------------------------------------------------
 * Higher vtune inverts the varactor, so 1.2 V is its high-capacitance end.
-* Each run counts 40 cycles from 55 ns and prints the drift across them,
-* the first ten cycles against the last ten. At ss_cold the tail starts in
-* triode at the core's balance point, so the amplitude, and with it the
-* frequency, settles 25 ns later than at the other corners. A reset drops the save list, so it is
-* given again each run.
+* Each run counts 40 cycles from 70 ns and prints the drift across them,
+* the first ten cycles against the last ten. After enable the envelope
+* and the tail node's 16 pF behind 500 Ohm settle together with a time
+* constant of 13 ns at tt and about 20 ns at ss_cold, and the frequency
+* with them; from 55 ns the drift reached 0.58 MHz at ss_cold. A reset
+* drops the save list, so it is given again each run.
 set failed = 0
 
 alterparam code=0
 alterparam vt=0.2
 reset
 save v(xdut.tankp) v(xdut.tankn)
-tran 5p 76n 0 5p
+tran 5p 91n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let t1 = -1
 let t2 = -1
 let t11 = -1
 let t31 = -1
-meas tran t1 when vd=0 rise=1 td=55n
-meas tran t11 when vd=0 rise=11 td=55n
-meas tran t31 when vd=0 rise=31 td=55n
-meas tran t2 when vd=0 rise=41 td=55n
-meas tran vpp pp vd from=55n to=76n
+meas tran t1 when vd=0 rise=1 td=70n
+meas tran t11 when vd=0 rise=11 td=70n
+meas tran t31 when vd=0 rise=31 td=70n
+meas tran t2 when vd=0 rise=41 td=70n
+meas tran vpp pp vd from=70n to=91n
 if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
   let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
   print drift_mhz
@@ -54,17 +55,17 @@ alterparam code=15
 alterparam vt=1.2
 reset
 save v(xdut.tankp) v(xdut.tankn)
-tran 5p 76n 0 5p
+tran 5p 91n 0 5p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let t1 = -1
 let t2 = -1
 let t11 = -1
 let t31 = -1
-meas tran t1 when vd=0 rise=1 td=55n
-meas tran t11 when vd=0 rise=11 td=55n
-meas tran t31 when vd=0 rise=31 td=55n
-meas tran t2 when vd=0 rise=41 td=55n
-meas tran vpp pp vd from=55n to=76n
+meas tran t1 when vd=0 rise=1 td=70n
+meas tran t11 when vd=0 rise=11 td=70n
+meas tran t31 when vd=0 rise=31 td=70n
+meas tran t2 when vd=0 rise=41 td=70n
+meas tran vpp pp vd from=70n to=91n
 if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
   let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
   print drift_mhz
@@ -85,17 +86,17 @@ foreach volts 0.2 0.3 0.65 0.75 1.1 1.2
   alterparam vt=$volts
   reset
   save v(xdut.tankp) v(xdut.tankn)
-  tran 5p 76n 0 5p
+  tran 5p 91n 0 5p
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1
   let t11 = -1
   let t31 = -1
-  meas tran t1 when vd=0 rise=1 td=55n
-  meas tran t11 when vd=0 rise=11 td=55n
-  meas tran t31 when vd=0 rise=31 td=55n
-  meas tran t2 when vd=0 rise=41 td=55n
-  meas tran vpp pp vd from=55n to=76n
+  meas tran t1 when vd=0 rise=1 td=70n
+  meas tran t11 when vd=0 rise=11 td=70n
+  meas tran t31 when vd=0 rise=31 td=70n
+  meas tran t2 when vd=0 rise=41 td=70n
+  meas tran vpp pp vd from=70n to=91n
   if t2 > t31 and t31 > t11 and t11 > t1 and t1 > 0 and vpp > 0.2
     let drift_mhz = abs(10/(t11 - t1) - 10/(t2 - t31))/1e6
     print drift_mhz

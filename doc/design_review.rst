@@ -238,7 +238,12 @@ unless the row says otherwise.
      - A clean-clone CI run took 18,900 CPU seconds, about 158 minutes on
        2 cores against CI's 120.
      - moderate
-     - Benches shortened and faults aimed at short benches, with every
-       corner and sample kept.
+     - The benches that measure only the running oscillation start from
+       one kick instead of the noise source's 10 ps steps, the top bench
+       counts over four tclk periods, the detector bench runs its four
+       amplitudes in one transient a corner, and the bank MSB fault is
+       aimed at the bank bench. The benches that read only amplitudes
+       and levels take a 10 ps step, and CI runs at most four
+       simulations at once. Every corner and sample is kept.
      - .ci/run prints the CPU sum of its simulations and fails above
        12,000 s; the datasheet's simulation-time table

@@ -35,7 +35,9 @@ ibench xdut.tail 0 dc {drawn:.6e}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) {current}
-tran 5p {stop:g} 0 5p
+* cycle peaks only: at a 10 ps step the spreads at tt moved by under 0.05
+* points from a 5 ps step, for a fifth less time
+tran 10p {stop:g} 0 10p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let icore = {current}
 set wr_singlescale

@@ -57,7 +57,9 @@ rload xdut.tankp xdut.tankn {load:g}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn)
-tran 5p {stop:g} 0 5p
+* amplitudes only: at a 10 ps step the loaded amplitude at tt came 0.3 %
+* below a 5 ps step's, for a fifth less time
+tran 10p {stop:g} 0 10p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 set wr_singlescale
 set wr_vecnames

@@ -130,7 +130,9 @@ ibench xdut.tail 0 dc 0
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.det) v(xdut.ref) {CORE_CURRENT}
 {stops}
-tran 5p {ends[-1]:g} 0 5p
+* levels and amplitudes only: at a 10 ps step the errors at tt moved by
+* under 0.2 points from a 5 ps step, for a fifth less time
+tran 10p {ends[-1]:g} 0 10p
 let inom = -1
 meas tran inom avg {CORE_CURRENT} from={START - 10e-9:g} to={START:g}
 if inom <= 0

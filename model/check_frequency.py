@@ -15,13 +15,13 @@ VTUNE = 0.7
 # ----------------------------------------------------------------------------
 # Counting window
 # ----------------------------------------------------------------------------
-# As the tuning bench: 40 cycles from 55 ns, by when the tail has settled at
-# ss_cold too, and the drift of the first ten against the last ten. The
+# As the tuning bench: 40 cycles from 70 ns, by when the tail node has
+# settled at ss_cold too, and the drift of the first ten against the last ten. The
 # oscillation starts from one kick, as in the tuning bench.
-COUNT_FROM = 55e-9
+COUNT_FROM = 70e-9
 CYCLES = 40
 DRIFT_CYCLES = 10
-STOP = "76n"
+STOP = "91n"
 LEAST_AMPLITUDE = 0.1
 KICK = ".param tkick=1 qkick=1f"
 

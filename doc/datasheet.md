@@ -224,7 +224,7 @@ The plot below shows the bands of the same run (markers) against the model at tt
 
 ### 4.7 Model against the transistors
 
-The behavioural model in `model/` takes its parameters from block simulations that the `model` bench makes at the corner that it runs at, on the same netlists as the other benches. The frequency is the root of Im Yd_coil(f) + 2 pi f C_tank = 0, with Yd_coil from the coil tool at the corner's temperature and C_tank from the bank per code, the varactor and the core pairs averaged over the swing, the detector and buffer inputs, and the pull of the core's odd harmonic currents. The amplitude is the balance of the core's fundamental current, from its DC tables at the tail block's current, against the tank's loss. doc/records/README.md describes each part. Nothing is fitted to the whole-IP transients, which the bench runs at codes 0, 8 and 15, vtune 0.7 V, counting 40 cycles from 55 ns. The table below compares the two in the run of section 4.
+The behavioural model in `model/` takes its parameters from block simulations that the `model` bench makes at the corner that it runs at, on the same netlists as the other benches. The frequency is the root of Im Yd_coil(f) + 2 pi f C_tank = 0, with Yd_coil from the coil tool at the corner's temperature and C_tank from the bank per code, the varactor and the core pairs averaged over the swing, the detector and buffer inputs, and the pull of the core's odd harmonic currents. The amplitude is the balance of the core's fundamental current, from its DC tables at the tail block's current, against the tank's loss. doc/records/README.md describes each part. Nothing is fitted to the whole-IP transients, which the bench runs at codes 0, 8 and 15, vtune 0.7 V, counting 40 cycles from 70 ns. The table below compares the two in the run of section 4.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
