@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # tables.py  -  datasheet tables from a sign-off run
 # ----------------------------------------------------------------------------
-"""Prints the tables of the datasheet's sections 4.1 and 4.7 to 4.10 from
+"""Prints the tables of the datasheet's sections 4.1 to 4.10 and 8 from
 the spec folder of a sign-off run and the counter's results file.
 
     build/venv/bin/python doc/tables.py build/signoff/sullcvco/spec build/counter
@@ -94,6 +94,168 @@ def spec_table(spec_folder):
         rows.append((name, limit, form.format(value), where, source,
                      status(name, value, low, high)))
     return table(("row", "limit", "worst", "where", "from", "status"), rows)
+
+
+# ----------------------------------------------------------------------------
+# Own rows
+# ----------------------------------------------------------------------------
+# name, which value is worst, limit as written, format, what it is
+OWN_ROWS = [
+    ("startup_margin",     "min", "at least 2",        "{:.2f}",       "core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V"),
+    ("startup_loaded",     "max", "at most 10 %",      "{:.3f} %",     "tank's loss doubled: amplitude at 200 ns against settled"),
+    ("amplitude_steady",   "max", "at most 2 %",       "{:.2f} %",     "spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal"),
+    ("supply_step",        "max", "at most 20 MHz/V",  "{:.1f} MHz/V", "largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt"),
+    ("tail_headroom",      "min", "at least 50 mV",    "{:.1f} mV",    "tail Vsd over Vdsat in the oscillation at 1.62 V"),
+    ("tuning_drift",       "max", "at most 0.5 MHz",   "{:.2f} MHz",   "first against last ten cycles of each counting window"),
+    ("bands_drift",        "max", "at most 0.5 MHz",   "{:.2f} MHz",   "the same in the bands bench"),
+    ("pushing_drift",      "max", "at most 0.5 MHz",   "{:.2f} MHz",   "the same in the pushing bench"),
+    ("top_drift",          "max", "at most 0.5 MHz",   "{:.2f} MHz",   "the same in the top bench"),
+    ("bank_unit_q",        "min", "at least 25",       "{:.1f}",       "Q of the admittance that the eight MSB units add at 2.4 GHz"),
+    ("tail_settling",      "max", "at most 2 %",       "{:.2f} %",     "tail current at 200 ns against settled"),
+    ("startup_mismatch",   "min", "at least 0.6 V",    "{:.3f} V",     "startup row, 10 mismatch samples at tt"),
+    ("bank_step_order",    "min", "at least 0 fF",     "{:.1f} fF",    "least capacitance step between codes, 10 samples"),
+    ("bank_step_overlap",  "min", "at least 0 fF",     "{:.1f} fF",    "varactor range at code 8 less the largest step, 10 samples"),
+    ("bias_ramp",          "max", "at most 1 %",       "{:.2f} %",     "mirror currents after a 1 us supply ramp against the DC solution"),
+    ("bias_tail",          "far", "1.4 to 1.8 mA",     "{:.3f} mA",    "tail current after the ramp"),
+    ("bias_standby",       "min", "at least 0 Ohm",    "{:.0f} Ohm",   "net tank resistance with en low, code 0"),
+    ("bias_enable",        "min", "at least 0.6 V",    "{:.3f} V",     "amplitude 100 to 120 ns after enable from the ramped state"),
+    ("detector_rise",      "min", "at least 1 mV",     "{:.1f} mV",    "least rise of det minus ref at ana, 0.5 to 1.2 V"),
+    ("detector_span_low",  "max", "at most 0.5 V",     "{:.3f} V",     "lowest amplitude at which the detector row is judged"),
+    ("detector_span_high", "min", "at least 1.2 V",    "{:.3f} V",     "highest amplitude at which the detector row is judged"),
+    ("detector_ana",       "max", "at most 3 %",       "{:.2f} %",     "det minus ref at ana against the same at the detector's outputs"),
+    ("divider_top_range",  "far", "15.99 to 16.01",    "{:.4f}",       "f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input"),
+]
+OWN_LIMITS = {"startup_margin": (2, None), "startup_loaded": (None, 10),
+              "amplitude_steady": (None, 2), "supply_step": (None, 20),
+              "tail_headroom": (50, None), "tuning_drift": (None, 0.5),
+              "bands_drift": (None, 0.5), "pushing_drift": (None, 0.5),
+              "top_drift": (None, 0.5), "bank_unit_q": (25, None), "tail_settling": (None, 2),
+              "startup_mismatch": (0.6, None), "bank_step_order": (0, None),
+              "bank_step_overlap": (0, None), "bias_ramp": (None, 1),
+              "bias_tail": (1.4, 1.8), "bias_standby": (0, None), "bias_enable": (0.6, None),
+              "detector_rise": (1, None), "detector_span_low": (None, 0.5),
+              "detector_span_high": (1.2, None), "detector_ana": (None, 3),
+              "divider_top_range": (15.99, 16.01)}
+
+
+def read_values(spec_folder):
+    path = spec_folder / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"error: {path} not found")
+    values = {}
+    for row in csv.DictReader(path.open()):
+        values.setdefault(row["row"], []).append(row)
+    return values
+
+
+def own_table(spec_folder):
+    values = read_values(spec_folder)
+    rows = []
+    for name, rule, limit, form, about in OWN_ROWS:
+        low, high = OWN_LIMITS[name]
+        found = worst(values.get(name, []), rule, low, high, name)
+        value = float(found["value"])
+        rows.append((name, about, limit, form.format(value), found["where"],
+                     status(name, value, low, high)))
+    return table(("row", "figure", "limit", "worst", "where", "status"), rows)
+
+
+# ----------------------------------------------------------------------------
+# Figures at each corner
+# ----------------------------------------------------------------------------
+def runs_of(spec_folder, bench):
+    return {corner: printed(spec_folder / bench / corner) for corner in CORNERS}
+
+
+def corner_table(spec_folder):
+    tuning = runs_of(spec_folder, "tuning")
+    startup = runs_of(spec_folder, "startup")
+    pushing = runs_of(spec_folder, "pushing")
+    top = runs_of(spec_folder, "top")
+    bank = runs_of(spec_folder, "bank")
+    margin = runs_of(spec_folder, "startup_margin")
+    steady = runs_of(spec_folder, "amplitude_steady")
+
+    def row(label, bench, unit, runs, text):
+        return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
+
+    rows = [
+        row("f at code 15, vtune 1.2 V", "tuning", "GHz", tuning, lambda r: f"{r['f_low_ghz']:.3f}"),
+        row("f at code 0, vtune 0.2 V", "tuning", "GHz", tuning, lambda r: f"{r['f_high_ghz']:.3f}"),
+        row("fine-tuning gain at vtune 0.2 V", "tuning", "MHz/V", tuning, lambda r: f"{r['kvco_0v2_mhz_per_v']:.1f}"),
+        row("fine-tuning gain at vtune 0.7 V", "tuning", "MHz/V", tuning, lambda r: f"{r['kvco_0v7_mhz_per_v']:.1f}"),
+        row("fine-tuning gain at vtune 1.2 V", "tuning", "MHz/V", tuning, lambda r: f"{r['kvco_1v2_mhz_per_v']:.1f}"),
+        row("start-up margin, code 15, vtune 1.2 V", "startup_margin", "", margin, lambda r: f"{r['margin']:.2f}"),
+        row("loaded amplitude at 200 ns and settled", "startup_margin", "V", margin,
+            lambda r: f"{r['loaded_amp_200ns_v']:.3f}, {r['loaded_amp_settled_v']:.3f}"),
+        row("amplitude 200 ns after en, code 15, vtune 1.2 V", "startup", "V", startup, lambda r: f"{r['amp_200ns_v']:.3f}"),
+        row("time to 0.6 V after en", "startup", "ns", startup, lambda r: f"{r['t_0v6_ns']:.1f}"),
+        row("tail current at 200 ns", "startup", "mA", startup, lambda r: f"{r['tail_ma']:.3f}"),
+        row("f at 1.62, 1.80, 1.98 V, code 8", "pushing", "GHz", pushing,
+            lambda r: f"{r['f_1v62_ghz']:.4f}, {r['f_1v80_ghz']:.4f}, {r['f_1v98_ghz']:.4f}"),
+        row("pushing, steepest segment", "pushing", "MHz/V", pushing, lambda r: f"{r['mhz_per_v']:.1f}"),
+        row("tail Vsd over Vdsat at 1.62 V", "pushing", "mV", pushing, lambda r: f"{r['tail_margin_mv']:.0f}"),
+        row("f0, code 8, vtune 0.7 V", "top", "GHz", top, lambda r: f"{r['f0_ghz']:.4f}"),
+        row("f0, code 0, vtune 0.2 V", "top", "GHz", top, lambda r: f"{r['f0_high_ghz']:.4f}"),
+        row("amplitude, code 8", "top", "V", top, lambda r: f"{r['amp_v']:.3f}"),
+        row("supply current, test mode on", "top", "mA", top, lambda r: f"{r['idd_test_ma']:.2f}"),
+        row("det, ref, code 8", "top", "V", top, lambda r: f"{r['det_v']:.3f}, {r['ref_v']:.3f}"),
+        row("peak spread at 0.4, 0.55, 1 and 1.3 of the current", "amplitude_steady", "%", steady,
+            lambda r: ", ".join(f"{r[f'spread_{k}_pct']:.2f}" for k in ("040", "055", "100", "130"))),
+        row("core current reached at 0.4 and 1.3", "amplitude_steady", "x nominal", steady,
+            lambda r: f"{r['share_040']:.3f}, {r['share_130']:.3f}"),
+        row("bank capacitance, code 0 and code 15, vtune 0.7 V", "bank", "fF", bank,
+            lambda r: f"{r['cdiff_c00_ff']:.1f}, {r['cdiff_c15_ff']:.1f}"),
+        row("step margin against the varactor at code 8", "bank", "fF", bank, lambda r: f"{r['step_margin_ff']:.1f}"),
+    ]
+    return table(("figure", "bench", "unit") + CORNERS, rows)
+
+
+def ana_table(spec_folder):
+    runs = runs_of(spec_folder, "detector_levels")
+    rows = []
+    point = 1
+    while f"amp_{point}_v" in runs["tt"]:
+        rows.append([f"{runs['tt'][f'amp_{point}_v']:.2f} V"]
+                    + [f"{runs[c][f'ana_delta_{point}_mv']:.1f} mV" for c in CORNERS])
+        point += 1
+    return table(("differential peak amplitude",) + CORNERS, rows)
+
+
+def step_table(spec_folder):
+    steps = runs_of(spec_folder, "supply_step")
+    pushing = runs_of(spec_folder, "pushing")
+    rows = [
+        ["largest 1 ns deviation per volt", "MHz/V"] + [f"{steps[c]['mhz_per_v']:.1f}" for c in CORNERS],
+        ["mean of the stepped levels per volt", "MHz/V"] + [f"{steps[c]['levels_mhz_per_v']:.1f}" for c in CORNERS],
+        ["static pushing, steepest segment", "MHz/V"] + [f"{pushing[c]['mhz_per_v']:.1f}" for c in CORNERS],
+    ]
+    return table(("figure", "unit") + CORNERS, rows)
+
+
+def bias_table(spec_folder):
+    runs = runs_of(spec_folder, "bias_startup")
+    rows = [
+        ["largest mirror error after the ramp", "%"] + [f"{runs[c]['bias_error_pct']:.2f}" for c in CORNERS],
+        ["tail current after the ramp", "mA"] + [f"{runs[c]['tail_ramp_ma']:.3f}" for c in CORNERS],
+        ["vbh, vbn", "V"] + [f"{runs[c]['vbh_v']:.3f}, {runs[c]['vbn_v']:.3f}" for c in CORNERS],
+        ["net tank resistance with en low, code 0", "Ohm"] + [f"{runs[c]['standby_rp_ohm']:.0f}" for c in CORNERS],
+        ["amplitude 100 to 120 ns after en, code 0", "V"] + [f"{runs[c]['amp_after_en_v']:.3f}" for c in CORNERS],
+    ]
+    return table(("figure", "unit") + CORNERS, rows)
+
+
+def bands_table(spec_folder):
+    run = printed(spec_folder / "bands" / "tt")
+    edges = []
+    for code in range(16):
+        top = run.get(f"f_hi_c{code:02d}_ghz")
+        bottom = run.get(f"f_lo_c{code:02d}_ghz")
+        if top is None or bottom is None:
+            raise SystemExit(f"error: bands tt printed no edges for code {code}")
+        edges.append((code, f"{top:.4f}", f"{bottom:.4f}"))
+    rows = [edges[k] + edges[k + 8] for k in range(8)]
+    return table(("code", "top (GHz)", "bottom (GHz)") * 2, rows)
 
 
 # ----------------------------------------------------------------------------
@@ -201,6 +363,12 @@ def main():
     args = parser.parse_args()
     for title, text in (
             ("4.1 rows", spec_table(args.spec)),
+            ("4.2 own rows", own_table(args.spec)),
+            ("4.3 corners", corner_table(args.spec)),
+            ("4.3 ana", ana_table(args.spec)),
+            ("4.4 supply steps", step_table(args.spec)),
+            ("4.5 bias", bias_table(args.spec)),
+            ("4.6 bands", bands_table(args.spec)),
             ("4.7 model", model_table(args.spec)),
             ("4.8 detector", detector_table(args.spec)),
             ("4.8 detector parameters", detector_parameters(args.spec)),

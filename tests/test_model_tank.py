@@ -256,7 +256,7 @@ def test_points_that_are_not_numbers_fail():
 # ----------------------------------------------------------------------------
 # Transistor count
 # ----------------------------------------------------------------------------
-def sine(frequency, amplitude=0.6, stop=80e-9, step=5e-12):
+def sine(frequency, amplitude=0.6, stop=95e-9, step=5e-12):
     time = np.arange(0, stop, step)
     return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
 
@@ -269,8 +269,8 @@ def test_count_gives_frequency_and_half_the_peak_to_peak():
 
 
 def test_count_sees_a_drifting_frequency():
-    time = np.arange(0, 80e-9, 5e-12)
-    instant = 2.4e9 + 1e15 * (time - 55e-9)
+    time = np.arange(0, 95e-9, 5e-12)
+    instant = 2.4e9 + 1e15 * (time - 70e-9)
     phase = 2 * np.pi * np.cumsum(instant) * 5e-12
     _, drift, _ = count(time, 0.6 * np.sin(phase))
     # 1 MHz/ns over the 12.5 ns between the two ten-cycle windows
@@ -279,7 +279,7 @@ def test_count_sees_a_drifting_frequency():
 
 def test_count_fails_without_enough_cycles():
     with pytest.raises(MeasureError):
-        count(*sine(2.4e9, stop=70e-9))
+        count(*sine(2.4e9, stop=85e-9))
 
 
 def test_count_fails_on_a_dead_tank():
