@@ -9,6 +9,7 @@ the spec folder of a sign-off run and the counter's results file.
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -164,7 +165,29 @@ def own_table(spec_folder):
 # Figures at each corner
 # ----------------------------------------------------------------------------
 def runs_of(spec_folder, bench):
-    return {corner: printed(spec_folder / bench / corner) for corner in CORNERS}
+    """The figures of a bench's run at each corner, from its deck or command
+    and from its post-processing step where it has one."""
+    runs = {}
+    for corner in CORNERS:
+        folder = spec_folder / bench / corner
+        values = {}
+        for name in ("run.log", "command.log", "post.log"):
+            if (folder / name).is_file():
+                values.update(printed_file(folder / name))
+        if not values:
+            raise SystemExit(f"error: {folder} holds no figure")
+        runs[corner] = values
+    return runs
+
+
+def printed_file(log):
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
 
 
 def corner_table(spec_folder):
@@ -256,6 +279,60 @@ def bands_table(spec_folder):
         edges.append((code, f"{top:.4f}", f"{bottom:.4f}"))
     rows = [edges[k] + edges[k + 8] for k in range(8)]
     return table(("code", "top (GHz)", "bottom (GHz)") * 2, rows)
+
+
+# ----------------------------------------------------------------------------
+# Simulation time
+# ----------------------------------------------------------------------------
+# Each run's time is from its folder: the command file is written as the run
+# starts and its log last as it ends. With at most four runs at once on 8
+# cores this wall time is close to the run's CPU time. The allotments share
+# CI's 12,000 CPU seconds among the benches and faults, and leave 380 s for
+# the builds, the unit tests, the main command and the blocks' own runs.
+ALLOTMENT = {
+    "tuning": 1000, "bands": 680, "pushing": 390, "supply_step": 310,
+    "startup": 1000, "top": 1380, "bank": 30, "detector_levels": 370,
+    "clock_path": 240, "bias_startup": 230, "model": 540, "detector": 2000,
+    "phase_noise": 100, "startup_margin": 920, "amplitude_steady": 1160,
+    "counter": 70, "flow": 340, "fault bank_msb_four_units": 30,
+    "fault counter_order": 70, "fault detector_replica_width": 760,
+}
+
+
+def run_seconds(folder):
+    for name in ("run.log", "command.log"):
+        log, start = folder / name, folder / f"{name}.cmd"
+        if log.is_file() and start.is_file():
+            return log.stat().st_mtime - start.stat().st_mtime
+    return None
+
+
+def time_table(spec_folder):
+    rows = []
+    total = 0.0
+    for bench in sorted(folder for folder in spec_folder.iterdir() if folder.is_dir()):
+        seconds = [run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
+        seconds = [value for value in seconds if value is not None]
+        if not seconds:
+            continue
+        total += sum(seconds)
+        allotted = ALLOTMENT.get(bench.name)
+        rows.append((bench.name, len(seconds), f"{min(seconds):.0f} to {max(seconds):.0f}",
+                     f"{sum(seconds):.0f}", "" if allotted is None else f"{allotted}"))
+    faults = spec_folder.parent / "faults"
+    for fault in sorted(folder for folder in faults.iterdir() if folder.is_dir()):
+        seconds = [run_seconds(run) for run in sorted((fault / "run" / "spec").glob("*/*"))
+                   if run.is_dir()]
+        seconds = [value for value in seconds if value is not None]
+        if not seconds:
+            raise SystemExit(f"error: fault {fault.name} has no timed run")
+        total += sum(seconds)
+        allotted = ALLOTMENT.get(f"fault {fault.name}")
+        rows.append((f"fault {fault.name}", len(seconds),
+                     f"{min(seconds):.0f} to {max(seconds):.0f}", f"{sum(seconds):.0f}",
+                     "" if allotted is None else f"{allotted}"))
+    rows.append(("all simulations", "", "", f"{total:.0f}", f"{sum(ALLOTMENT.values())}"))
+    return table(("bench", "runs", "seconds a run", "seconds in all", "allotment"), rows)
 
 
 # ----------------------------------------------------------------------------
@@ -374,7 +451,8 @@ def main():
             ("4.8 detector parameters", detector_parameters(args.spec)),
             ("4.9 phase noise", noise_table(args.spec)),
             ("4.10 counter", counter_table(args.counter)),
-            ("4.10 flow", flow_table(args.spec))):
+            ("4.10 flow", flow_table(args.spec)),
+            ("8 simulation time", time_table(args.spec))):
         print(f"## {title}\n\n{text}\n")
 
 

@@ -2,7 +2,7 @@
 
 sullcvco is a 2.4 GHz complementary LC VCO for the core PLL of a processor, on SKY130 (sky130A). It runs from the 1.8 V supply that it shares with the core logic (1.62 to 1.98 V) over -20 to 105 C, and holds its frequency while that logic loads the supply. A 4-bit binary switched-MIM bank selects one of 16 bands and a PMOS inversion varactor tunes within a band. A CML-to-CMOS buffer drives the PLL clock and a TSPC divide-by-16. In test mode the IP brings f0/16 and the level of an amplitude detector to test pins.
 
-The core logic moves the shared supply in 100 mV steps with sub-nanosecond edges, so every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink all hang on the mirror gate behind the 500 kOhm filter, which has 40 pF to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging). The off dump switch's gate is driven from the tail node, so a supply edge reaches the tail node only through the cascode. The PMOS pair's n-well sits at 0.71 of the tail node, and its forward body bias gives the core a start-up margin of about three at slow, cold and 1.62 V. The iref pin's node follows a supply edge only through the reference gm into the pin's capacitance, nanoseconds late, so nothing but the reference and the filter hangs on it. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable. clk then rests low and each divider stage's output is held low, so div16 is still.
+The core logic moves the shared supply in 100 mV steps with sub-nanosecond edges, so every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink all hang on the mirror gate behind the 500 kOhm filter, which has 40 pF to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging). The off dump switch's gate is driven from the tail node, so a supply edge reaches the tail node only through the cascode. The PMOS pair's n-well sits at 0.71 of the tail node, and its forward body bias gives the core a start-up margin of 2.75 at slow, cold and 1.62 V and at least 2.37 at every corner. The iref pin's node follows a supply edge only through the reference gm into the pin's capacitance, nanoseconds late, so nothing but the reference and the filter hangs on it. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable. clk then rests low and each divider stage's output is held low, so div16 is still.
 
 The core, the bank and the tail are drawn by one klayout.db script, `layout/draw.py`, checked by DRC (KLayout and Magic) and LVS (Magic and netgen), and simulated from their capacitance-only extraction. The extracted fingers are merged back into multi-finger devices by `layout/fingers.py`, which keeps every extracted capacitor and gives each merged device its schematic name.
 
@@ -26,25 +26,25 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cell
 
 ## 2 Results
 
-doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the CI run of commit 43788a8 (2819 s on 8 cores, SIGNOFF PASS for every configuration). Transistor rows have the core, bank and tail extracted, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
+doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the CI run of commit 6211cde (3357 s on 8 cores, 11,775 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the core, bank and tail). Transistor rows have the core, bank and tail extracted, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| range_low | at most 2.28 GHz | 2.245 GHz | ff_cold | met |
-| range_high | at least 2.52 GHz | 2.724 GHz | ss_hot | met |
+| range_low | at most 2.28 GHz | 2.238 GHz | ff_cold | met |
+| range_high | at least 2.52 GHz | 2.702 GHz | ss_hot | met |
 | band_overlap | at least 0 MHz | 20.6 MHz | tt | met |
-| startup | at least 0.6 V | 0.909 V | ss_hot | met |
-| pushing | at most 40 MHz/V | 17.2 MHz/V | ff_cold | met |
-| pushing_stretch | at most 15 MHz/V | 17.2 MHz/V | ff_cold | missed (stretch) |
-| supply_current | at most 6 mA | 3.33 mA | tt | met |
-| centre_typical | 2.364 to 2.436 GHz | 2.4021 GHz | tt | met |
-| function | 15.99 to 16.01 | 16.0000 | every corner, codes 8 and 0 | met |
-| function_mismatch | 15.99 to 16.01 | 16.0000 | tt sample 7 | met |
-| model_frequency | at most 1.5 % | 0.338 % | ss_hot | met |
-| detector | at most 15 % | 2.36 % | tt | met |
-| detector_mismatch | at most 15 % | 5.59 % | tt sample 8 | met |
-| phase_noise | at most -110 dBc/Hz | -112.3 dBc/Hz | tt | met |
-| phase_noise_stretch | at most -116 dBc/Hz | -112.3 dBc/Hz | tt | missed (stretch) |
+| startup | at least 0.6 V | 0.872 V | ss_hot | met |
+| pushing | at most 40 MHz/V | 7.5 MHz/V | ff_cold | met |
+| pushing_stretch | at most 15 MHz/V | 7.5 MHz/V | ff_cold | met (stretch) |
+| supply_current | at most 6 mA | 3.26 mA | tt | met |
+| centre_typical | 2.364 to 2.436 GHz | 2.3910 GHz | tt | met |
+| function | 15.99 to 16.01 | 15.9999 | every corner, codes 8 and 0 | met |
+| function_mismatch | 15.99 to 16.01 | 15.9999 | tt sample 9 | met |
+| model_frequency | at most 1.5 % | 0.569 % | ss_cold | met |
+| detector | at most 15 % | 4.45 % | ss_cold | met |
+| detector_mismatch | at most 15 % | 6.93 % | tt sample 5 | met |
+| phase_noise | at most -110 dBc/Hz | -113.0 dBc/Hz | tt | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -113.0 dBc/Hz | tt | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | met |
 | flow_violations | at most 0 | 0 | one run | met |
 | flow_setup_slow | at least 0 ns | 0.6043 ns | one run | met |
@@ -58,7 +58,7 @@ Open items, unmet figures among them, are listed in `signoff/pending`, which CI 
 
 The project needs `signoff`, the project's sign-off command, which judges every bench against the specification's limits and runs the DRC, LVS and extraction of the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice (45), Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`, or `python3`), Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and GNU make. The Python packages (numpy, scipy, scikit-rf, cocotb, pytest and matplotlib for the plots) are installed from PyPI into `build/venv` by the Makefile.
 
-The main job runs the whole IP at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, and prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
+The main job builds the venv and the coil, draws and extracts the core, bank and tail, and runs the whole IP once at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, with no mismatch sample. It prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
 
     make run
 
@@ -78,7 +78,7 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make plots` | the datasheet's plots from a sign-off run (`SPEC_RUN` names its spec folder) |
 | `make layout_plots` | the three layout pictures |
 
-`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores.
+`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most four simulations at once (`JOBS`); the run of commit 6211cde spent 11,775 CPU seconds (datasheet section 8).
 
 ## 4 Ports
 
@@ -95,7 +95,7 @@ The pins of `sullcvco` and `sullcvco_bandcheck` are listed in section 2 of the d
 | flow/ | the band check's stock OpenROAD flow script, settings and constraints |
 | mk/ | make fragments for the model records, the detector record and the band check |
 | layout/ | `draw.py`, which draws the core, bank and tail with klayout.db, `fingers.py`, which merges the extracted fingers, and `plot.py` for the layout pictures |
-| measure/ | frequency from zero crossings and the supply-step figures (numpy), run after the supply_step deck |
+| measure/ | frequency from zero crossings and the supply-step figures (numpy), run after the supply_step deck, and the command benches `startup_margin` and `amplitude_steady` |
 | coil/ | the coil tool (numpy, scikit-rf) |
 | tests/ | unit tests; `cases/` holds their inputs and the band tables, `faults/` the planted faults |
 | signoff/ | sign-off configurations (the VCO, and the drawn core, bank and tail), the locked limits and the pending list |

@@ -6,7 +6,7 @@ sullcvco is a 2.4 GHz complementary LC VCO for the core PLL of a processor, on S
 
 The tank coil is a 5 nH single-layer spiral outside the drawn core. It is simulated as its full lumped network (L, Rs and Cp, with Cox, Rsi and Csi at each port), never as an ideal L with a Q of wL/R. Its differential Q is near 6 at 2.4 GHz and its self-resonance lies near 5.16 GHz.
 
-Every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink hang on the mirror gate behind a 500 kOhm and 40 pF filter returned to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps squegging, and the off dump switch's gate is driven from the tail node. The PMOS pair's n-well sits at 0.71 of the tail node, a forward body bias that lowers its threshold by about 0.14 V at slow, cold and 1.62 V (doc/headroom.md). No junction on the tank returns to vdd. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable.
+Every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink hang on the mirror gate behind a 500 kOhm and 40 pF filter returned to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging) at 0.55 of the nominal current and above, and the off dump switch's gate is driven from the tail node. The PMOS pair's n-well sits at 0.71 of the tail node, a forward body bias that lowers its Vsg by about 0.12 V at 0.8 mA a side at slow, cold and 1.62 V (doc/headroom.md). No junction on the tank returns to vdd. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable.
 
 The blocks are connected as shown below. Each is one hand-written SPICE subcircuit in `cells/`, and the band check is SystemVerilog in `rtl/`.
 
@@ -63,7 +63,7 @@ The band check, `sullcvco_bandcheck`, has the pins below. Its inputs other than 
 
 ## 3 Operating conditions
 
-The IP is specified over the conditions below. Every figure of section 4 holds over them at the corners named there.
+The IP is specified over the conditions below. Every row of section 4 but amplitude_steady holds over them at the corners named there.
 
 | condition | range |
 |---|---|
@@ -75,33 +75,33 @@ The IP is specified over the conditions below. Every figure of section 4 holds o
 | loads | clk and div16 20 fF, tclk 1 pF, ana 10 pF and 1 MOhm |
 | ref_clk | 50 MHz |
 
-Below about 0.48 of the nominal reference current the core squegs, so iref must not be lowered to set the amplitude (doc/failures.md section 9.1). With iref off the filter needs about 100 us to restart, and the bias lines reach their values about 100 us after power-up.
+At 0.4 of the nominal core current the core squegs at ss_cold and, on the extracted blocks, at tt; it runs steady at 0.55 of nominal and above at every corner (section 4.2), so iref must not be lowered below about 0.55 of nominal to set the amplitude. With iref off the filter needs tens of microseconds to restart (its 500 kOhm and 40 pF make 20 us), and the bias start-up bench reads the bias lines 199 us after power-up (section 4.5).
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 43788a8 on 2026-12-25, with an empty HOME, which took 2819 s on 8 cores and ended SIGNOFF PASS for sullcvco, sullcvco_core, sullcvco_bank and sullcvco_tail. In that run the core, the bank and the tail are simulated from their extracted netlists (Magic, capacitance only, fingers merged) and the coil, detector, buffer, divider and test mux from their schematics, which carry junction areas and estimated wire loads. The tables of sections 4.1 and 4.7 to 4.10 are printed from it by `doc/tables.py`, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. The commits after it change the documents, the model's record script and the records, none of which the run reads.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 6211cde on 2026-12-26, with an empty HOME. It took 3357 s on 8 cores with at most four simulations at once and 11,775 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for sullcvco_core, sullcvco_bank and sullcvco_tail. In that run the core, the bank and the tail are simulated from their extracted netlists (Magic, capacitance only, fingers merged) and the coil, detector, buffer, divider and test mux from their schematics, which carry junction areas and estimated wire loads. The tables of sections 4.1 to 4.10 and 8 are printed from it by `doc/tables.py`, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. The commits after it change the documents, the table script and the wording of signoff/pending, none of which changes a figure of the run.
 
 ### 4.1 Rows of the specification
 
-The table below gives every row of the specification, its limit, its worst value over the corners that the row names, where that value lies, and what it comes from. Transistor rows run the whole IP or its blocks with the core, bank and tail extracted from their layout (Magic, capacitance only, fingers merged) and the coil, detector, buffer, divider and test mux as schematics with junction areas and estimated wire loads. Model rows compare the model, whose parameters come from block simulations in the same run, with those transistors.
+The table below gives every row of the specification, its limit, its worst value over the corners that the row names, where that value lies, and what it comes from. Transistor rows run the whole IP or its blocks with the core, bank and tail extracted from their layout and the other blocks as schematics. Model rows compare the model, whose parameters come from block simulations in the same run, with those transistors.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| range_low | at most 2.28 GHz | 2.245 GHz | ff_cold | transistors, core, bank and tail extracted | met |
-| range_high | at least 2.52 GHz | 2.724 GHz | ss_hot | transistors, core, bank and tail extracted | met |
+| range_low | at most 2.28 GHz | 2.238 GHz | ff_cold | transistors, core, bank and tail extracted | met |
+| range_high | at least 2.52 GHz | 2.702 GHz | ss_hot | transistors, core, bank and tail extracted | met |
 | band_overlap | at least 0 MHz | 20.6 MHz | tt | transistors, core, bank and tail extracted | met |
-| startup | at least 0.6 V | 0.909 V | ss_hot | transistors, core, bank and tail extracted | met |
-| pushing | at most 40 MHz/V | 17.2 MHz/V | ff_cold | transistors, core, bank and tail extracted | met |
-| pushing_stretch | at most 15 MHz/V | 17.2 MHz/V | ff_cold | transistors, core, bank and tail extracted | missed (stretch) |
-| supply_current | at most 6 mA | 3.33 mA | tt | transistors, core, bank and tail extracted | met |
-| centre_typical | 2.364 to 2.436 GHz | 2.4021 GHz | tt | transistors, core, bank and tail extracted | met |
-| function | 15.99 to 16.01 | 16.0000 | every corner, codes 8 and 0 | transistors, core, bank and tail extracted | met |
-| function_mismatch | 15.99 to 16.01 | 16.0000 | tt sample 7 | transistors, core, bank and tail extracted | met |
-| model_frequency | at most 1.5 % | 0.338 % | ss_hot | model against the transistors | met |
-| detector | at most 15 % | 2.36 % | tt | model against the transistors | met |
-| detector_mismatch | at most 15 % | 5.59 % | tt sample 8 | model against the transistors | met |
-| phase_noise | at most -110 dBc/Hz | -112.3 dBc/Hz | tt | model, an estimate | met |
-| phase_noise_stretch | at most -116 dBc/Hz | -112.3 dBc/Hz | tt | model, an estimate | missed (stretch) |
+| startup | at least 0.6 V | 0.872 V | ss_hot | transistors, core, bank and tail extracted | met |
+| pushing | at most 40 MHz/V | 7.5 MHz/V | ff_cold | transistors, core, bank and tail extracted | met |
+| pushing_stretch | at most 15 MHz/V | 7.5 MHz/V | ff_cold | transistors, core, bank and tail extracted | met (stretch) |
+| supply_current | at most 6 mA | 3.26 mA | tt | transistors, core, bank and tail extracted | met |
+| centre_typical | 2.364 to 2.436 GHz | 2.3910 GHz | tt | transistors, core, bank and tail extracted | met |
+| function | 15.99 to 16.01 | 15.9999 | every corner, codes 8 and 0 | transistors, core, bank and tail extracted | met |
+| function_mismatch | 15.99 to 16.01 | 15.9999 | tt sample 9 | transistors, core, bank and tail extracted | met |
+| model_frequency | at most 1.5 % | 0.569 % | ss_cold | model against the transistors | met |
+| detector | at most 15 % | 4.45 % | ss_cold | model against the transistors | met |
+| detector_mismatch | at most 15 % | 6.93 % | tt sample 5 | model against the transistors | met |
+| phase_noise | at most -110 dBc/Hz | -113.0 dBc/Hz | tt | model, an estimate | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -113.0 dBc/Hz | tt | model, an estimate | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | RTL in Icarus against the model | met |
 | flow_violations | at most 0 | 0 | one run | routed block, sky130hd | met |
 | flow_setup_slow | at least 0 ns | 0.6043 ns | one run | routed block, slow Liberty | met |
@@ -109,31 +109,39 @@ The table below gives every row of the specification, its limit, its worst value
 | flow_setup_fast | at least 0 ns | 3.6395 ns | one run | routed block, fast Liberty | met |
 | flow_hold_fast | at least 0 ns | 0.0890 ns | one run | routed block, fast Liberty | met |
 
-Every binding row is met. The two stretch rows are missed: pushing at ff_cold, where the tail current still follows the supply at the cascode's knee, and the phase-noise estimate, where Leeson's term alone is -114.3 dBc/Hz. The detector row is judged over the amplitudes that the IP reaches, which at ss_cold and ff_cold do not go down to 0.5 V (section 4.8). These three items and the two misses at the crossings of section 7 stand in signoff/pending with their figures.
+Every binding row is met, and so is the pushing stretch (7.5 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -114.0 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.39 to 1.46 V, which cover 0.5 to 1.2 V at every corner (section 4.8). The missed stretch, the open own row amplitude_steady and the two misses at the crossings of section 7 stand in signoff/pending with their figures.
 
 ### 4.2 Own rows
 
-The design's own rows hold the design review's tests to a limit. They are listed below. The extracted figures come from the run of section 4, and the schematic figures from `signoff sim signoff/sullcvco.toml BENCH --schematic --samples 0` on a clean clone of commit e4fc905, whose circuits equal those of the run.
+The design's own rows hold the design review's tests to a limit. They are listed below with their worst value in the run of section 4, on the extracted core, bank and tail.
 
-| row | figure | limit | schematic | extracted | where |
+| row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| supply_step | largest deviation of the 1 ns mean frequency after 100 mV steps with 200 ps edges, per volt | at most 40 MHz/V | 36.2 | 27.9 | ff_cold |
-| tuning_drift | first against last ten cycles of each counting window | at most 0.5 MHz | 0.30 | 0.35 | ss_cold |
-| bands_drift | the same in the bands bench | at most 0.5 MHz | 0.41 | 0.16 | tt |
-| pushing_drift | the same in the pushing bench | at most 0.5 MHz | 0.14 | 0.20 | ss_cold |
-| top_drift | the same in the top bench | at most 0.5 MHz | 0.45 | 0.35 | ss_cold |
-| tail_headroom | tail Vsd over Vdsat at 1.62 V | at least 50 mV | 81 | 89 | ss_cold |
-| bank_unit_q | Q of the admittance that the eight MSB units add at 2.4 GHz | at least 25 | 33.3 | 26.7 | ss_hot |
-| tail_settling | tail current at 200 ns against settled | at most 2 % | 0.63 | 0.85 | ss_cold |
-| startup_mismatch | startup row, 10 samples | at least 0.6 V | not run | 1.092 | tt |
-| bank_step_order | least capacitance step between codes, 10 samples | at least 0 fF | not run | 24.0 | tt |
-| bank_step_overlap | varactor range at code 8 less the largest step, 10 samples | at least 0 fF | not run | 21.8 | tt |
-| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.29 | 0.38 | ss_hot |
-| bias_tail | tail current after the ramp | 1.4 to 1.8 mA | 1.504 | 1.503 | ss_cold |
-| bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 826 | 710 | ss_hot |
-| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.271 | 1.207 | ss_hot |
-| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 51.4 | 51.4 | ss_hot |
-| divider_top_range | f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input | 15.99 to 16.01 | 16.00 | 16.00 | every corner |
+| startup_margin | core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V | at least 2 | 2.37 | ss_hot | met |
+| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.381 % | ss_cold | met |
+| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 74.85 % | ss_cold | missed |
+| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 9.1 MHz/V | ff_cold | met |
+| tail_headroom | tail Vsd over Vdsat in the oscillation at 1.62 V | at least 50 mV | 62.4 mV | ff_cold | met |
+| tuning_drift | first against last ten cycles of each counting window | at most 0.5 MHz | 0.26 MHz | ss_cold | met |
+| bands_drift | the same in the bands bench | at most 0.5 MHz | 0.25 MHz | tt | met |
+| pushing_drift | the same in the pushing bench | at most 0.5 MHz | 0.23 MHz | ss_cold | met |
+| top_drift | the same in the top bench | at most 0.5 MHz | 0.25 MHz | ss_cold | met |
+| bank_unit_q | Q of the admittance that the eight MSB units add at 2.4 GHz | at least 25 | 26.7 | ss_hot | met |
+| tail_settling | tail current at 200 ns against settled | at most 2 % | 0.57 % | ss_cold | met |
+| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.057 V | tt sample 8 | met |
+| bank_step_order | least capacitance step between codes, 10 samples | at least 0 fF | 24.0 fF | tt sample 5 | met |
+| bank_step_overlap | varactor range at code 8 less the largest step, 10 samples | at least 0 fF | 21.8 fF | tt sample 7 | met |
+| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.18 % | ss_hot | met |
+| bias_tail | tail current after the ramp | 1.4 to 1.8 mA | 1.521 mA | ss_cold | met |
+| bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 668 Ohm | ss_hot | met |
+| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.159 V | ss_hot | met |
+| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 51.1 mV | ss_hot | met |
+| detector_span_low | lowest amplitude at which the detector row is judged | at most 0.5 V | 0.440 V | tt | met |
+| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.270 V | ss_hot | met |
+| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.08 % | ss_hot | met |
+| divider_top_range | f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input | 15.99 to 16.01 | 16.0000 | tt | met |
+
+amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (74.8 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (12.7 %, peaks between 0.50 and 0.64 V). It holds within 0.5 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
 
 ### 4.3 Figures at each corner
 
@@ -141,37 +149,41 @@ The main figures of every transistor bench on the extracted blocks are given bel
 
 | figure | bench | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f at code 15, vtune 1.2 V | tuning | GHz | 2.173 | 2.110 | 2.089 | 2.245 |
-| f at code 0, vtune 0.2 V | tuning | GHz | 2.746 | 2.738 | 2.724 | 2.760 |
-| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -20.0 | -8.2 | -29.4 | -15.0 |
-| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -77.1 | -63.7 | -82.8 | -73.1 |
-| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -46.4 | -67.9 | -30.4 | -56.1 |
-| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.126 | 1.219 | 0.909 | 1.235 |
-| time to 0.6 V after en | startup | ns | 8.9 | 26.1 | 13.5 | 6.3 |
-| tail current at 200 ns | startup | mA | 1.589 | 1.557 | 1.598 | 1.571 |
-| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.4036, 2.4022, 2.4010 | 2.3590, 2.3568, 2.3556 | 2.3323, 2.3318, 2.3314 | 2.4632, 2.4601, 2.4575 |
-| pushing, steepest segment | pushing | MHz/V | 7.9 | 12.4 | 3.2 | 17.2 |
-| tail Vsd over Vdsat at 1.62 V | pushing | mV | 127 | 89 | 173 | 97 |
-| f0, code 8, vtune 0.7 V | top | GHz | 2.4021 | 2.3593 | 2.3323 | 2.4574 |
-| f0, code 0, vtune 0.2 V | top | GHz | 2.7456 | 2.7374 | 2.7232 | 2.7597 |
-| amplitude, code 8 | top | V | 1.218 | 1.320 | 1.043 | 1.293 |
-| supply current, test mode on | top | mA | 3.33 | 3.11 | 3.19 | 3.56 |
-| det, ref (and ana with tsel low), code 8 | top | V | 0.566, 0.332 | 0.619, 0.346 | 0.547, 0.374 | 0.565, 0.298 |
+| f at code 15, vtune 1.2 V | tuning | GHz | 2.166 | 2.103 | 2.082 | 2.238 |
+| f at code 0, vtune 0.2 V | tuning | GHz | 2.727 | 2.712 | 2.702 | 2.741 |
+| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -19.1 | -7.6 | -28.7 | -14.0 |
+| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -77.4 | -62.7 | -82.9 | -73.3 |
+| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -44.5 | -66.9 | -28.8 | -54.6 |
+| start-up margin, code 15, vtune 1.2 V | startup_margin |  | 3.61 | 2.75 | 2.37 | 4.67 |
+| loaded amplitude at 200 ns and settled | startup_margin | V | 0.562, 0.562 | 0.594, 0.592 | 0.283, 0.282 | 0.736, 0.735 |
+| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.088 | 1.196 | 0.872 | 1.195 |
+| time to 0.6 V after en | startup | ns | 16.0 | 18.5 | 24.0 | 13.2 |
+| tail current at 200 ns | startup | mA | 1.574 | 1.569 | 1.579 | 1.565 |
+| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.3918, 2.3911, 2.3905 | 2.3464, 2.3458, 2.3451 | 2.3207, 2.3205, 2.3202 | 2.4485, 2.4472, 2.4461 |
+| pushing, steepest segment | pushing | MHz/V | 4.0 | 4.1 | 1.6 | 7.5 |
+| tail Vsd over Vdsat at 1.62 V | pushing | mV | 83 | 74 | 105 | 62 |
+| f0, code 8, vtune 0.7 V | top | GHz | 2.3910 | 2.3465 | 2.3207 | 2.4460 |
+| f0, code 0, vtune 0.2 V | top | GHz | 2.7264 | 2.7119 | 2.7020 | 2.7409 |
+| amplitude, code 8 | top | V | 1.176 | 1.294 | 0.999 | 1.252 |
+| supply current, test mode on | top | mA | 3.26 | 3.09 | 3.12 | 3.48 |
+| det, ref, code 8 | top | V | 0.546, 0.336 | 0.604, 0.353 | 0.526, 0.378 | 0.550, 0.302 |
+| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 12.67, 0.13, 0.10, 0.08 | 74.85, 0.48, 0.16, 0.08 | 0.16, 0.14, 0.25, 0.14 | 0.07, 0.14, 0.05, 0.06 |
+| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.400, 1.298 | 0.359, 1.262 | 0.391, 1.298 | 0.403, 1.300 |
 | bank capacitance, code 0 and code 15, vtune 0.7 V | bank | fF | 259.2, 622.1 | 260.5, 686.8 | 280.9, 706.1 | 241.3, 547.8 |
 | step margin against the varactor at code 8 | bank | fF | 21.9 | 18.9 | 19.6 | 22.9 |
 
-The detector's output at the ana pin (det minus ref, both read at ana through its 10 pF and 1 MOhm load after 200 ns) is given below for each tank amplitude.
+The detector's output at the ana pin (det minus ref, each read at ana through the test mux into its 10 pF and 1 MOhm load, 190 to 200 ns after the tank is driven at the amplitude) is given below, from the detector_levels bench.
 
 | differential peak amplitude | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.50 V | 58.4 mV | 65.5 mV | 53.4 mV | 60.7 mV |
-| 0.75 V | 114.9 mV | 125.1 mV | 107.8 mV | 117.6 mV |
-| 1.00 V | 177.3 mV | 189.7 mV | 168.7 mV | 180.5 mV |
-| 1.20 V | 229.8 mV | 243.6 mV | 220.1 mV | 233.4 mV |
+| 0.50 V | 58.5 mV | 65.4 mV | 53.4 mV | 61.1 mV |
+| 0.75 V | 115.2 mV | 125.1 mV | 108.0 mV | 118.4 mV |
+| 1.00 V | 177.7 mV | 189.5 mV | 169.2 mV | 181.3 mV |
+| 1.20 V | 230.0 mV | 243.2 mV | 220.4 mV | 234.2 mV |
 
-The clock path divides by 16 from 2.1 to 3.1 GHz at every corner (`clock_path`). The buffer, divider and test mux draw 1.42 mA at 2.5 GHz at tt, and the duty cycle at clk is 52.3 %.
+The clock path divides by 16 at 2.1, 2.5, 2.9 and 3.1 GHz at every corner (`clock_path`). The buffer, divider and test mux draw 1.42 mA at 2.5 GHz at tt, and the duty cycle at clk is 52.3 % (51.6 to 54.2 % over the corners).
 
-The plot below shows the top bench at tt: the oscillation growing from the injected noise after en rises at 5 ns, tclk at f0/16, and the supply current. It is the sign-off deck of the run of section 4, rerun by `make plots`.
+The plot below shows the top bench at tt: the oscillation growing from the single start-up kick after en rises at 5 ns, tclk at f0/16, and the supply current. It is the sign-off deck of the run of section 4, rerun by `make plots`.
 
 ![Top bench at tt](top_tt.png)
 
@@ -181,11 +193,11 @@ The supply_step bench runs the whole IP at code 8, vtune 0.7 V, test mode on. Fr
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest 1 ns deviation per volt | MHz/V | 14.3 | 27.5 | 9.2 | 27.9 |
-| mean of the stepped levels per volt | MHz/V | -12.5 | -26.9 | -7.9 | -25.1 |
-| static pushing, steepest segment | MHz/V | 7.9 | 12.4 | 3.2 | 17.2 |
+| largest 1 ns deviation per volt | MHz/V | 7.8 | 8.9 | 6.8 | 9.1 |
+| mean of the stepped levels per volt | MHz/V | -1.7 | -3.9 | -0.7 | -4.4 |
+| static pushing, steepest segment | MHz/V | 4.0 | 4.1 | 1.6 | 7.5 |
 
-The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`. What is left after the repair is the tail current's own dependence on the supply, about 1 to 3 % for 100 mV, because at the low end of the supply the cascode has little headroom and the tail's drain follows the supply in part.
+The largest deviation is 9.1 MHz/V at ff_cold and 8.9 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
 
 ![1 ns mean frequency through the supply steps](supply_step.png)
 
@@ -195,30 +207,30 @@ The bias_startup bench ramps the supply from 0 to vdd in 1 us with en low and le
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest mirror error after the ramp | % | 0.07 | 0.37 | 0.38 | 0.01 |
-| tail current after the ramp | mA | 1.586 | 1.503 | 1.567 | 1.591 |
-| vbh, vbn | V | 1.276, 0.784 | 1.339, 0.813 | 1.322, 0.779 | 1.234, 0.782 |
-| net tank resistance with en low, code 0 | Ohm | 928 | 1147 | 710 | 1137 |
-| amplitude 100 to 120 ns after en, code 0 | V | 1.319 | 1.427 | 1.207 | 1.348 |
+| largest mirror error after the ramp | % | 0.04 | 0.18 | 0.18 | 0.00 |
+| tail current after the ramp | mA | 1.572 | 1.521 | 1.569 | 1.567 |
+| vbh, vbn | V | 1.279, 0.783 | 1.346, 0.814 | 1.326, 0.779 | 1.234, 0.781 |
+| net tank resistance with en low, code 0 | Ohm | 829 | 972 | 668 | 959 |
+| amplitude 100 to 120 ns after en, code 0 | V | 1.272 | 1.402 | 1.159 | 1.306 |
 
-The reference cascode conducts only once the 1 MOhm filter has pulled the mirror gate a threshold below vdd, about 12 us after the supply, so the bias lines and the tail reach their values some 100 us after power-up.
+The reference cascode conducts only once the filter has pulled the mirror gate a threshold below vdd, so the bias lines and the tail reach their values tens of microseconds after power-up: the filter's 500 kOhm and 40 pF alone make a time constant of 20 us. The bench reads them 199 us after the ramp.
 
 ### 4.6 Bands at tt
 
-The table below gives each band's edges at tt on the extracted blocks, with the varactor at 0.2 V (top) and 1.2 V (bottom).
+The table below gives each band's edges at tt on the extracted blocks, with the varactor at 0.2 V (top) and 1.2 V (bottom). Each band is counted over 25 cycles from 45 ns.
 
 | code | top (GHz) | bottom (GHz) | code | top (GHz) | bottom (GHz) |
 |---|---|---|---|---|---|
-| 0 | 2.7460 | 2.6648 | 8 | 2.4256 | 2.3676 |
-| 1 | 2.6993 | 2.6218 | 9 | 2.3928 | 2.3369 |
-| 2 | 2.6547 | 2.5806 | 10 | 2.3611 | 2.3073 |
-| 3 | 2.6121 | 2.5412 | 11 | 2.3306 | 2.2785 |
-| 4 | 2.5716 | 2.5037 | 12 | 2.3010 | 2.2508 |
-| 5 | 2.5328 | 2.4677 | 13 | 2.2727 | 2.2241 |
-| 6 | 2.4955 | 2.4329 | 14 | 2.2453 | 2.1982 |
-| 7 | 2.4597 | 2.3996 | 15 | 2.2188 | 2.1732 |
+| 0 | 2.7272 | 2.6469 | 8 | 2.4141 | 2.3567 |
+| 1 | 2.6816 | 2.6050 | 9 | 2.3819 | 2.3266 |
+| 2 | 2.6382 | 2.5650 | 10 | 2.3510 | 2.2975 |
+| 3 | 2.5966 | 2.5265 | 11 | 2.3209 | 2.2694 |
+| 4 | 2.5570 | 2.4898 | 12 | 2.2919 | 2.2421 |
+| 5 | 2.5191 | 2.4546 | 13 | 2.2641 | 2.2159 |
+| 6 | 2.4826 | 2.4206 | 14 | 2.2371 | 2.1904 |
+| 7 | 2.4476 | 2.3880 | 15 | 2.2111 | 2.1658 |
 
-The plot below shows the bands of the same run (markers) against the model at tt (lines), whose records are described in section 4.7. The grey band is 2.28 to 2.52 GHz.
+The plot below shows the bands of the same run (markers) against the model's records at tt (lines), which were made on the circuits before the redesign of the core and tail (section 4.7). The grey band is 2.28 to 2.52 GHz.
 
 ![Frequency against code and vtune at tt](bands.png)
 
@@ -228,17 +240,17 @@ The behavioural model in `model/` takes its parameters from block simulations th
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f at code 0, model / transistors (GHz) | 2.7042 / 2.7120 | 2.7075 / 2.7131 | 2.6729 / 2.6820 | 2.7252 / 2.7250 |
-| f at code 8, model / transistors (GHz) | 2.3976 / 2.4022 | 2.3569 / 2.3590 | 2.3270 / 2.3323 | 2.4555 / 2.4575 |
-| f at code 15, model / transistors (GHz) | 2.1969 / 2.2007 | 2.1371 / 2.1390 | 2.1081 / 2.1121 | 2.2735 / 2.2746 |
-| largest frequency error (%) | 0.287 | 0.206 | 0.338 | 0.082 |
-| amplitude at code 0, model / transistors (V) | 1.318 / 1.317 | 1.422 / 1.428 | 1.208 / 1.201 | 1.337 / 1.337 |
-| amplitude at code 8, model / transistors (V) | 1.220 / 1.218 | 1.313 / 1.320 | 1.047 / 1.043 | 1.283 / 1.292 |
-| amplitude at code 15, model / transistors (V) | 1.137 / 1.135 | 1.220 / 1.228 | 0.921 / 0.920 | 1.233 / 1.241 |
-| C_tank at codes 0, 8 and 15 (fF) | 489.0, 672.6, 836.0 | 489.1, 705.5, 898.2 | 501.2, 719.0, 914.0 | 480.3, 635.3, 772.2 |
-| Rp at code 8 (Ohm) | 540 | 583 | 428 | 637 |
+| f at code 0, model / transistors (GHz) | 2.6856 / 2.6936 | 2.6734 / 2.6887 | 2.6508 / 2.6615 | 2.7138 / 2.7129 |
+| f at code 8, model / transistors (GHz) | 2.3855 / 2.3911 | 2.3373 / 2.3464 | 2.3135 / 2.3207 | 2.4479 / 2.4461 |
+| f at code 15, model / transistors (GHz) | 2.1882 / 2.1934 | 2.1242 / 2.1316 | 2.0987 / 2.1048 | 2.2678 / 2.2668 |
+| largest frequency error (%) | 0.296 | 0.569 | 0.403 | 0.073 |
+| amplitude at code 0, model / transistors (V) | 1.271 / 1.270 | 1.426 / 1.402 | 1.171 / 1.151 | 1.280 / 1.307 |
+| amplitude at code 8, model / transistors (V) | 1.172 / 1.176 | 1.317 / 1.295 | 1.010 / 0.999 | 1.223 / 1.252 |
+| amplitude at code 15, model / transistors (V) | 1.088 / 1.097 | 1.225 / 1.205 | 0.890 / 0.884 | 1.171 / 1.203 |
+| C_tank at codes 0, 8 and 15 (fF) | 498.4, 681.3, 844.2 | 506.5, 720.6, 911.4 | 512.7, 729.5, 923.6 | 486.0, 640.4, 777.0 |
+| Rp at code 8 (Ohm) | 536 | 577 | 424 | 635 |
 
-The records that CI cannot afford come from the model and are listed below. Each file names its run in its first line, and all were made on commits 24fa0b0 and 485f639, whose model and circuits equal those of the run of section 4.
+The records that CI cannot afford come from the model and are listed below. Each file names its run in its first line. All were made on commits 24fa0b0 and 485f639, before the core and tail were redesigned for headroom (doc/headroom.md), and have not been made again since; their figures are those of the earlier circuits, and the table above is the comparison on the present ones.
 
 | record | make target | content |
 |---|---|---|
@@ -259,34 +271,34 @@ The model's records give every band at every corner, where the transistor bands 
 
 At code 8, vtune 0.7 V, typical process and 1.8 V, the model's frequency falls from 2.4067 GHz at -20 C to 2.3763 GHz at 105 C, about -0.24 MHz/C, as C_tank rises from 669 to 682 fF (the bank's part from 443 to 464 fF). The amplitude falls from 1.31 to 1.06 V over the same range as the coil's Rs rises and Rp falls from 612 to 450 Ohm.
 
-Against the supply at tt and code 8, the model's frequency falls from 2.3991 GHz at 1.62 V to 2.3964 GHz at 1.98 V, 7.5 MHz/V over the range and 9.3 MHz/V on its steepest segment, against 7.9 MHz/V from the pushing bench on the transistors.
+Against the supply at tt and code 8, the model's frequency falls from 2.3991 GHz at 1.62 V to 2.3964 GHz at 1.98 V, 7.5 MHz/V over the range and 9.3 MHz/V on its steepest segment, against 7.9 MHz/V from the pushing bench on the transistors of those commits; the pushing bench gives 4.0 MHz/V at tt on the present circuits (section 4.3).
 
 ### 4.8 Detector
 
-The model maps det minus ref to the tank amplitude through the followers' law. Its parameters come once a corner from block simulations of the nominal detector without mismatch (a DC sweep of the follower at the sink's bias, the bias node and the sink current, and the coupling from the tank to the gates), never from the replica, the transient or the transistor amplitude, so the map is a figure before trim. The same parameters serve every mismatch sample and the planted fault. The `detector` bench runs four transients of the whole IP at code 8, vtune 0.7 V, test mode on, each from its own operating point. It reads ref at ana with tsel high first, because ana starts near ref at the operating point, and then det with tsel low, each as the mean over the last 10 ns before the switch and before the end. The times were taken from runs twice as long, and the drift over the last 20 ns of each reading is printed.
+The model maps det minus ref to the tank amplitude through the followers' law. Its parameters come once a corner from block simulations of the nominal detector without mismatch (a DC sweep of the follower at the sink's bias, the bias node and the sink current, and the coupling from the tank to the gates), never from the replica, the transient or the transistor amplitude, so the map is a figure before trim. The same parameters serve every mismatch sample and the planted fault.
 
-The amplitude is set by the reference current and by a resistor across the tank, because below about 0.48 of the reference the core squegs (section 3). At ss_cold the core does not run with the tank loaded below about 800 Ohm, and at ff_cold heavier loads squeg, so the lowest amplitudes there are about 1.06 V and 0.71 V, and the row is judged over the range that the IP reaches. That gap is listed in signoff/pending. The table below gives the points of the run of section 4.
+The `detector` bench runs one transient of the whole IP a corner at code 8, vtune 0.7 V, test mode off, and sets the tank amplitude at four points in turn: it draws part of the core's current at the tail node, or pushes more in, so that vbh, vbn and the detector's own bias stay at their nominal values, and where a lower amplitude is needed it puts a resistor across the tank at the nominal current. det and ref are read together at the detector's outputs as their mean over the last 5 ns of each point, and the peaks of every tank cycle over the last 15 ns must lie within 2 % of their mean. Each point is held 30 to 65 ns. The reading at the ana pin, through the test mux and the pin's load, is the detector_levels bench's (section 4.3, own row detector_ana). The table below gives the points of the run of section 4; the lowest and highest amplitude of each corner are the own rows detector_span_low and detector_span_high.
 
-| corner | iref (x 50 uA) | load across the tank | amplitude (V) | det - ref at ana (mV) | model amplitude (V) | error (%) | drift of ref, det (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 330 Ohm | 0.500 | 60.7 | 0.512 | 2.36 | 0.9, 0.8 |
-| tt | 1 | 600 Ohm | 0.769 | 122.6 | 0.772 | 0.42 | 1.4, 2.0 |
-| tt | 1 | 1500 Ohm | 1.033 | 189.8 | 1.028 | 0.52 | 1.4, 3.3 |
-| tt | 1 | none | 1.230 | 243.8 | 1.223 | 0.60 | 1.1, 4.5 |
-| ss_cold | 1 | 1000 Ohm | 1.062 | 209.6 | 1.041 | 2.04 | 2.2, 1.5 |
-| ss_cold | 1 | 1500 Ohm | 1.167 | 238.5 | 1.141 | 2.18 | 1.8, 1.7 |
-| ss_cold | 1 | none | 1.373 | 300.6 | 1.352 | 1.52 | 1.5, 2.4 |
-| ss_cold | 1.3 | none | 1.481 | 318.3 | 1.456 | 1.67 | 0.7, 2.2 |
-| ss_hot | 1 | 420 Ohm | 0.466 | 47.7 | 0.475 | 2.03 | 0.6, 0.6 |
-| ss_hot | 1 | 850 Ohm | 0.749 | 107.7 | 0.744 | 0.59 | 0.9, 1.7 |
-| ss_hot | 1 | none | 1.066 | 185.8 | 1.047 | 1.83 | 0.9, 3.3 |
-| ss_hot | 1.3 | none | 1.228 | 213.6 | 1.204 | 1.90 | 0.6, 3.5 |
-| ff_cold | 1 | 450 Ohm | 0.707 | 108.9 | 0.705 | 0.37 | 1.1, 1.6 |
-| ff_cold | 1 | 600 Ohm | 0.839 | 141.5 | 0.834 | 0.65 | 1.2, 2.2 |
-| ff_cold | 1 | 1500 Ohm | 1.108 | 213.9 | 1.107 | 0.09 | 1.0, 3.8 |
-| ff_cold | 1 | none | 1.302 | 270.9 | 1.314 | 0.94 | 0.7, 5.2 |
+| corner | core current (x nominal) | load across the tank | amplitude (V) | peak spread (%) | det - ref (mV) | model amplitude (V) | error (%) | drift over 5 ns (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.980 | 310 Ohm | 0.440 | 0.22 | 47.0 | 0.445 | 1.25 | -0.70 |
+| tt | 1.283 | none | 1.336 | 0.10 | 272.7 | 1.324 | 0.90 | 4.46 |
+| tt | 0.688 | none | 0.952 | 0.16 | 164.5 | 0.932 | 2.04 | 0.86 |
+| tt | 0.489 | none | 0.720 | 0.05 | 107.3 | 0.710 | 1.33 | 0.23 |
+| ss_cold | 1.234 | none | 1.462 | 0.21 | 333.7 | 1.464 | 0.17 | 1.45 |
+| ss_cold | 0.775 | 330 Ohm | 0.403 | 0.19 | 44.2 | 0.402 | 0.27 | -1.35 |
+| ss_cold | 0.960 | 500 Ohm | 0.726 | 0.13 | 116.4 | 0.703 | 3.24 | 0.75 |
+| ss_cold | 0.588 | none | 0.978 | 0.49 | 179.4 | 0.935 | 4.45 | 0.54 |
+| ss_hot | 1.453 | none | 1.270 | 0.21 | 250.6 | 1.282 | 0.90 | 0.33 |
+| ss_hot | 0.882 | none | 0.930 | 0.20 | 148.1 | 0.904 | 2.77 | 0.80 |
+| ss_hot | 0.582 | none | 0.645 | 0.27 | 83.6 | 0.643 | 0.36 | -0.62 |
+| ss_hot | 0.399 | none | 0.393 | 0.12 | 34.3 | 0.402 | 2.33 | -0.37 |
+| ff_cold | 0.991 | 450 Ohm | 0.679 | 0.07 | 99.9 | 0.665 | 2.02 | 0.66 |
+| ff_cold | 0.984 | 280 Ohm | 0.439 | 0.08 | 48.8 | 0.440 | 0.12 | -0.42 |
+| ff_cold | 1.291 | none | 1.397 | 0.07 | 305.8 | 1.434 | 2.64 | 4.19 |
+| ff_cold | 0.696 | none | 1.054 | 0.28 | 197.4 | 1.043 | 1.03 | 0.94 |
 
-The plot below shows det minus ref at ana against the transistor amplitude and the error of the amplitude that the model infers from it, at every corner of the same run.
+The plot below shows det minus ref against the transistor amplitude and the error of the amplitude that the model infers from it, at every corner of the same run.
 
 ![Detector output and model error](detector.png)
 
@@ -294,22 +306,22 @@ The model's detector parameters of every run are given below. They are taken fro
 
 | run | coupling | gate bias (V) | ref (V) | sink (uA) | det - ref at 1 V (mV) | largest error (%) |
 |---|---|---|---|---|---|---|
-| ff cold | 0.76855 | 1.12211 | 0.29866 | 98.6789 | 184.991 | 0.94 |
-| ss cold | 0.81116 | 1.2183 | 0.34644 | 96.546 | 198.042 | 2.18 |
-| ss hot | 0.81645 | 1.20326 | 0.37109 | 98.6892 | 173.299 | 2.03 |
-| tt | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 2.36 |
-| tt sample 1 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 4.52 |
-| tt sample 10 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 2.49 |
-| tt sample 2 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 2.07 |
-| tt sample 3 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 1.81 |
-| tt sample 4 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 1.83 |
-| tt sample 5 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 1.35 |
-| tt sample 6 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 1.37 |
-| tt sample 7 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 3.24 |
-| tt sample 8 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 5.59 |
-| tt sample 9 | 0.79404 | 1.16123 | 0.33107 | 98.0386 | 182.397 | 1.95 |
+| ff cold | 0.76868 | 1.1229 | 0.30043 | 96.9409 | 185.812 | 2.64 |
+| ss cold | 0.81114 | 1.22483 | 0.35142 | 97.3135 | 197.777 | 4.45 |
+| ss hot | 0.81646 | 1.20654 | 0.3739 | 98.6257 | 173.386 | 2.77 |
+| tt | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.04 |
+| tt sample 1 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 3.44 |
+| tt sample 10 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.89 |
+| tt sample 2 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 1.66 |
+| tt sample 3 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 4.95 |
+| tt sample 4 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 5.81 |
+| tt sample 5 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 6.93 |
+| tt sample 6 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.46 |
+| tt sample 7 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 1.91 |
+| tt sample 8 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.46 |
+| tt sample 9 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 3.76 |
 
-`make detector_mismatch_record` extends the mismatch run to 100 draws of the tail and detector at tt from operating points, each mapped through the nominal law at the four tt amplitudes. The follower-to-replica offset has a mean of 0.15 mV and a sigma of 2.53 mV, and the largest error is 5.98 % at 0.5 V (mean 1.89 %), with no draw above 15 %. It shows the offset's effect alone, not the law's own error of up to 2.4 %.
+`make detector_mismatch_record` extends the mismatch run to 100 draws of the tail and detector at tt from operating points, each mapped through the nominal law at the four tt amplitudes. On commits 24fa0b0 and 485f639, before the redesign of the core and tail, the follower-to-replica offset had a mean of 0.15 mV and a sigma of 2.53 mV, and the largest error was 5.98 % at 0.5 V (mean 1.89 %), with no draw above 15 %. It shows the offset's effect alone, not the law's own error. It has not been run again on the present circuits.
 
 ### 4.9 Phase-noise estimate
 
@@ -317,18 +329,18 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | term | value |
 |---|---|
-| estimate at 1 MHz, Leeson and tail terms | -112.3 dBc/Hz |
-| Leeson's term | -114.3 dBc/Hz |
-| tail term | -116.6 dBc/Hz |
-| estimate with the coil's Q alone | -112.7 dBc/Hz |
-| noise factor F | 8.99 |
-| flicker corner fc | 482 kHz |
+| estimate at 1 MHz, Leeson and tail terms | -113.0 dBc/Hz |
+| Leeson's term | -114.0 dBc/Hz |
+| tail term | -119.5 dBc/Hz |
+| estimate with the coil's Q alone | -113.5 dBc/Hz |
+| noise factor F | 9.12 |
+| flicker corner fc | 426 kHz |
 | tank Q, coil with bank (coil alone) | 5.51 (5.96) |
-| Rp | 543 Ohm |
-| amplitude and Ps | 1.233 V, 1.40 mW |
-| f0 | 2.3971 GHz |
-| current-to-frequency gain | -50.3 MHz/mA |
-| tail current noise at 1 MHz | 41.5 pA/rtHz |
+| Rp | 540 Ohm |
+| amplitude and Ps | 1.178 V, 1.28 mW |
+| f0 | 2.3876 GHz |
+| current-to-frequency gain | -49.4 MHz/mA |
+| tail current noise at 1 MHz | 30.2 pA/rtHz |
 | filter resistor's noise against 4kTR | 0.99 |
 
 The plot below draws Leeson's term over offset from the printed F, Q, Ps and flicker corner, and the tail term as 1/df^2 through its 1 MHz value. The bars mark -110 and -116 dBc/Hz at 1 MHz.
@@ -337,7 +349,7 @@ The plot below draws Leeson's term over offset from the printed F, Q, Ps and fli
 
 ### 4.10 Test mode and band check
 
-With tm high, tclk carries f0/16 into its 1 pF pin load and ana carries det (tsel low) or ref (tsel high) through a transmission gate into 10 pF and 1 MOhm. With tm low, tclk is held low and ana is left open. The tester reads ref and then det at ana, each after it settles (the detector bench reads ref 110 to 250 ns after enable and det 110 to 150 ns after tsel falls, section 4.8), and maps det minus ref to the tank amplitude through the model. The supply_current row is taken with test mode on.
+With tm high, tclk carries f0/16 into its 1 pF pin load and ana carries det (tsel low) or ref (tsel high) through a transmission gate into 10 pF and 1 MOhm. With tm low, tclk is held low and ana is left open. The tester reads ref and then det at ana, each after it settles (over 100 ns on the pin's 10 pF after each switch of tsel; the detector_levels bench reads each 190 to 200 ns after it starts, section 4.3), and maps det minus ref to the tank amplitude through the model. The supply_current row is taken with test mode on.
 
 The band check, `sullcvco_bandcheck`, steps codes 0 to 15, waits 8 ref_clk cycles after each code and counts div16 over 4096 cycles through a free-running Gray counter sampled in the ref_clk domain, so a dead div16 reads 0 and nothing waits on it. doc/bandcheck.md gives its sequence, flags and thresholds. A sweep keeps busy high for 65,680 cycles (1.3136 ms at 50 MHz), and the count at 2.4 GHz is 12,288. With max_step 320, min_count 12,900 and ratio 10 (1.25) it passes the model's bands at tt, ss_cold and ff_cold and catches a doubled step at any code.
 
@@ -384,12 +396,12 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 
 | fault | planted slip | fails | result |
 |---|---|---|---|
-| bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | range_low | 2.383 GHz at ff_cold against at most 2.28 GHz |
+| bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | -72.7 fF at every one of the 10 samples at tt, against at least 0 fF |
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
-| detector_replica_width | the replica follower drawn as one 8 um finger, twice the followers' 4 um fingers | detector | 57.1 % at tt, 19.3 % at ss_cold, 100 % at ss_hot (det minus ref of -8.8 mV at 0.47 V), 27.6 % at ff_cold |
+| detector_replica_width | the replica follower drawn as one 8 um finger, twice the followers' 4 um fingers | detector | 100 % at tt, ss_cold and ss_hot (det minus ref of -3.1 mV at 0.44 V at tt), 72.8 % at ff_cold |
 | counter_order | the band check's order comparison inverted | counter_bench | 14 failing tests of 15 |
 
-Under detector_replica_width the bench printed the model's detector parameters of section 4.8 unchanged at every corner (at tt a coupling of 0.79404, a gate bias of 1.16123 V, a ref of 0.33107 V and a sink of 98.0386 uA), so the model does not absorb the fault.
+Under detector_replica_width the bench printed the model's detector parameters of section 4.8 unchanged at every corner (at tt a coupling of 0.79408, a gate bias of 1.16388 V, a ref of 0.33356 V and a sink of 97.6717 uA), so the model does not absorb the fault.
 
 ## 5 Coil
 
@@ -412,11 +424,11 @@ The core, the bank and the tail are drawn by `layout/draw.py` into build/gds. Ea
 
 | block | area | row | limit | worst | where |
 |---|---|---|---|---|---|
-| sullcvco_core | 458 um2 | core_gm, negative differential conductance at 2.4 GHz, 1.6 mA | at least 4 mS | 7.10 mS | ss_hot |
+| sullcvco_core | 1236 um2 | core_gm, negative differential conductance at 2.4 GHz, 1.6 mA | at least 4 mS | 6.85 mS | ss_hot |
 | sullcvco_bank | 12939 um2 | bank_low_end, differential capacitance at code 0, vtune 0.2 V | at most 370 fF | 255.4 fF | ss_hot |
-| sullcvco_tail | 33305 um2 | tail_current, into 1.3 V with 50 uA reference | 1.4 to 1.8 mA | 1.610 to 1.634 mA | every corner |
+| sullcvco_tail | 64593 um2 | tail_current, into 1.3 V with 50 uA reference | 1.4 to 1.8 mA | 1.609 to 1.621 mA | every corner |
 
-The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units.
+The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units. The core's well divider and its 0.5 pF MIM sit above the PMOS pair, symmetric about its centre line. In the tail the 40 pF filter MIM sits on the left with the 30 pF casc MIM under it, and the tail node's 2 pF MIM lies above the devices and its damped 16 pF MIM, with the 500 Ohm resistor, below them, all inside one substrate ring on vss. The layout pictures are drawn by `make layout_plots` from the GDS of commit 302bca7, whose `layout/draw.py` the run of section 4 used.
 
 ![Drawn core](layout_core.png)
 
@@ -461,24 +473,34 @@ The figures at each crossing are given below. The supply step now stays at or be
 
 ## 8 Simulation time
 
-Each ngspice run has one thread. The table below gives the wall time of each bench's runs in the run of section 4, from its run folder, and the CPU time that the command benches print for their own simulations. The whole CI run took 2819 s on 8 cores, of which the main configuration's spec check took 1933 s and its three planted faults 824 s. That is above the specification's aim of 30 minutes. The detector bench alone takes about a third of the spec check's CPU time, because the ana pin needs 220 to 400 ns of whole-IP transient to settle at each of four points, and it runs at 4 corners, 10 mismatch samples and 4 corners more under its fault.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it. Every ngspice run has one thread, and the sign-off runs at most four at once (`JOBS` in the Makefile): eight ngspice runs side by side took 21 % more CPU time each than four, because the cores share their caches and memory. The run of section 4 spent 11,775 CPU seconds in all.
 
-| bench | runs | seconds a run | CPU seconds a run |
-|---|---|---|---|
-| tuning | 4 corners | 312 to 375 | |
-| bands | tt (32 transients) | 779 | |
-| startup | 4 corners and 10 mismatch samples at tt | 122 to 139 | |
-| pushing | 4 corners | 121 to 145 | |
-| supply_step | 4 corners | 100 to 114 | |
-| top | 4 corners and 10 mismatch samples at tt | 240 to 313 | |
-| bank | 4 corners and 10 mismatch samples at tt | 1 | |
-| detector_levels | 4 corners (8 transients) | 110 to 113 | |
-| clock_path | 4 corners | 35 to 51 | |
-| bias_startup | 4 corners | 70 to 79 | |
-| model | 4 corners (3 transients in parallel and block runs) | 85 to 127 | 145 to 266 |
-| detector | 4 corners and 10 mismatch samples at tt | 310 to 502 | 298 to 473 |
-| phase_noise | tt | 54 | 53 |
-| counter | one run (15 cocotb tests in Icarus) | 31 | |
-| flow | one run (stock flow on 2 cores) | 212 | |
+The table below gives each bench's runs in that run, from their folders: the command file is written as a run starts and its log last as it ends, and with at most four runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 380 s for the rest; the rest and the model bench's parallel transients took the other 250 s of the run. The rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the three drawn blocks, the unit tests, the main command's run of the top bench at tt and the blocks' own sign-off runs.
+
+| bench | runs | seconds a run | seconds in all | allotment |
+|---|---|---|---|---|
+| amplitude_steady | 4 | 234 to 338 | 1153 | 1160 |
+| bands | 1 | 675 to 675 | 675 | 680 |
+| bank | 14 | 1 to 2 | 22 | 30 |
+| bias_startup | 4 | 53 to 59 | 225 | 230 |
+| clock_path | 4 | 46 to 74 | 239 | 240 |
+| counter | 1 | 65 to 65 | 65 | 70 |
+| detector | 14 | 112 to 151 | 1992 | 2000 |
+| detector_levels | 4 | 89 to 92 | 362 | 370 |
+| flow | 1 | 339 to 339 | 339 | 340 |
+| model | 4 | 124 to 146 | 532 | 540 |
+| phase_noise | 1 | 96 to 96 | 96 | 100 |
+| pushing | 4 | 92 to 100 | 383 | 390 |
+| startup | 14 | 49 to 83 | 1000 | 1000 |
+| startup_margin | 4 | 205 to 269 | 920 | 920 |
+| supply_step | 4 | 74 to 77 | 301 | 310 |
+| top | 14 | 91 to 107 | 1376 | 1380 |
+| tuning | 4 | 232 to 271 | 994 | 1000 |
+| fault bank_msb_four_units | 10 | 1 to 3 | 25 | 30 |
+| fault counter_order | 1 | 65 to 65 | 65 | 70 |
+| fault detector_replica_width | 4 | 108 to 227 | 760 | 760 |
+| all simulations |  |  | 11525 | 11620 |
+
+Against the run of commit 43788a8 (about 20,000 CPU seconds), the benches that read only the running oscillation start from one kick instead of a noise source, whose samples forced a time step every 10 ps; the detector bench sets its four amplitudes in one transient a corner at the tail node; the bank fault is aimed at the bank bench; and the benches that read only amplitudes and levels (startup, startup_margin, amplitude_steady, detector, detector_levels) take a 10 ps step, which moved their figures at tt by under 0.3 % of a value or 0.2 points of an error (each deck's comment gives its comparison). The frequency benches keep 5 ps, at which the trapezoidal rule reads the tank 0.05 % low. The counting windows of tuning, pushing, bands and the model bench start later than before (doc/failures.md section 10.10), which costs about 600 s.
 
 The core_noise bench, which gave the start-up kick's noise density, has no row and is not run by the sign-off.

@@ -51,7 +51,7 @@ At ss_cold the old cascode had 45 mV across it in the settled oscillation, so th
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/sullcvco.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic --samples 0` on the schematic of this redesign. The figures on the extracted blocks are in the datasheet.
+The figures below come from `signoff sim signoff/sullcvco.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic --samples 0` on the schematic of this redesign, before the layout was redrawn (runs made while the redesign was worked out, whose logs are not kept).
 
 | row | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -59,6 +59,18 @@ The figures below come from `signoff sim signoff/sullcvco.toml BENCH --corner tt
 | supply_step, MHz/V | 7.6 | 13.7 | 8.2 | 13.2 | at most 20 |
 | pushing, MHz/V | 5.9 | 7.2 | 2.8 | 10.6 | at most 15 (stretch) |
 | tail_headroom, mV | 82 | 72 | 104 | 62 | at least 50 |
+
+On the extracted core, bank and tail, the CI run of commit 6211cde (datasheet section 4) gives the figures below.
+
+| row | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| startup_margin | 3.61 | 2.75 | 2.37 | 4.67 | at least 2 |
+| startup_loaded, % | 0.064 | 0.381 | 0.207 | 0.089 | at most 10 |
+| supply_step, MHz/V | 7.8 | 8.9 | 6.8 | 9.1 | at most 20 |
+| pushing, MHz/V | 4.0 | 4.1 | 1.6 | 7.5 | at most 15 (stretch) |
+| tail_headroom, mV | 83 | 74 | 105 | 62 | at least 50 |
+
+At ss_hot the margin is set by the hot coil's loss, not by the stack. The supply_step row at the six crossings of the ranges is in the datasheet's section 7.
 
 ## 6 A regulator for the core
 
