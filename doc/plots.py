@@ -137,6 +137,17 @@ def supply_step_plot(spec_folder, output):
 # ----------------------------------------------------------------------------
 # Figures that a bench printed
 # ----------------------------------------------------------------------------
+def printed_log(log):
+    """The 'name = number' lines of one log."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
 def printed(folder):
     """The 'name = number' lines of a run's log, deck or command."""
     for name in ("run.log", "command.log"):
@@ -145,12 +156,7 @@ def printed(folder):
             break
     else:
         raise SystemExit(f"error: no run.log or command.log in {folder}")
-    values = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
+    values = printed_log(log)
     if not values:
         raise SystemExit(f"error: {log} holds no figure")
     return values

@@ -9,7 +9,6 @@ the spec folder of a sign-off run and the counter's results file.
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from benches.counter.results import read_results  # noqa: E402
-from plots import printed  # noqa: E402
+from plots import printed, printed_log  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TRANSISTORS = "transistors, core, bank and tail extracted"
@@ -78,67 +77,6 @@ def status(name, value, low, high):
     return f"{word} (stretch)" if name in STRETCH else word
 
 
-def spec_table(spec_folder):
-    path = spec_folder / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"error: {path} not found")
-    values = {}
-    for row in csv.DictReader(path.open()):
-        values.setdefault(row["row"], []).append(row)
-    rows = []
-    for name, rule, low, high, limit, form, source in ROWS:
-        found = worst(values.get(name, []), rule, low, high, name)
-        value = float(found["value"])
-        where = "one run" if name in ONE_RUN else found["where"]
-        if name == "function":
-            where = "every corner, codes 8 and 0"
-        rows.append((name, limit, form.format(value), where, source,
-                     status(name, value, low, high)))
-    return table(("row", "limit", "worst", "where", "from", "status"), rows)
-
-
-# ----------------------------------------------------------------------------
-# Own rows
-# ----------------------------------------------------------------------------
-# name, which value is worst, limit as written, format, what it is
-OWN_ROWS = [
-    ("startup_margin",     "min", "at least 2",        "{:.2f}",       "core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V"),
-    ("startup_loaded",     "max", "at most 10 %",      "{:.3f} %",     "tank's loss doubled: amplitude at 200 ns against settled"),
-    ("amplitude_steady",   "max", "at most 2 %",       "{:.2f} %",     "spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal"),
-    ("supply_step",        "max", "at most 20 MHz/V",  "{:.1f} MHz/V", "largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt"),
-    ("tail_headroom",      "min", "at least 50 mV",    "{:.1f} mV",    "tail Vsd over Vdsat in the oscillation at 1.62 V"),
-    ("tuning_drift",       "max", "at most 0.5 MHz",   "{:.2f} MHz",   "first against last ten cycles of each counting window"),
-    ("bands_drift",        "max", "at most 0.5 MHz",   "{:.2f} MHz",   "the same in the bands bench"),
-    ("pushing_drift",      "max", "at most 0.5 MHz",   "{:.2f} MHz",   "the same in the pushing bench"),
-    ("top_drift",          "max", "at most 0.5 MHz",   "{:.2f} MHz",   "the same in the top bench"),
-    ("bank_unit_q",        "min", "at least 25",       "{:.1f}",       "Q of the admittance that the eight MSB units add at 2.4 GHz"),
-    ("tail_settling",      "max", "at most 2 %",       "{:.2f} %",     "tail current at 200 ns against settled"),
-    ("startup_mismatch",   "min", "at least 0.6 V",    "{:.3f} V",     "startup row, 10 mismatch samples at tt"),
-    ("bank_step_order",    "min", "at least 0 fF",     "{:.1f} fF",    "least capacitance step between codes, 10 samples"),
-    ("bank_step_overlap",  "min", "at least 0 fF",     "{:.1f} fF",    "varactor range at code 8 less the largest step, 10 samples"),
-    ("bias_ramp",          "max", "at most 1 %",       "{:.2f} %",     "mirror currents after a 1 us supply ramp against the DC solution"),
-    ("bias_tail",          "far", "1.4 to 1.8 mA",     "{:.3f} mA",    "tail current after the ramp"),
-    ("bias_standby",       "min", "at least 0 Ohm",    "{:.0f} Ohm",   "net tank resistance with en low, code 0"),
-    ("bias_enable",        "min", "at least 0.6 V",    "{:.3f} V",     "amplitude 100 to 120 ns after enable from the ramped state"),
-    ("detector_rise",      "min", "at least 1 mV",     "{:.1f} mV",    "least rise of det minus ref at ana, 0.5 to 1.2 V"),
-    ("detector_span_low",  "max", "at most 0.5 V",     "{:.3f} V",     "lowest amplitude at which the detector row is judged"),
-    ("detector_span_high", "min", "at least 1.2 V",    "{:.3f} V",     "highest amplitude at which the detector row is judged"),
-    ("detector_ana",       "max", "at most 3 %",       "{:.2f} %",     "det minus ref at ana against the same at the detector's outputs"),
-    ("divider_top_range",  "far", "15.99 to 16.01",    "{:.4f}",       "f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input"),
-]
-OWN_LIMITS = {"startup_margin": (2, None), "startup_loaded": (None, 10),
-              "amplitude_steady": (None, 2), "supply_step": (None, 20),
-              "tail_headroom": (50, None), "tuning_drift": (None, 0.5),
-              "bands_drift": (None, 0.5), "pushing_drift": (None, 0.5),
-              "top_drift": (None, 0.5), "bank_unit_q": (25, None), "tail_settling": (None, 2),
-              "startup_mismatch": (0.6, None), "bank_step_order": (0, None),
-              "bank_step_overlap": (0, None), "bias_ramp": (None, 1),
-              "bias_tail": (1.4, 1.8), "bias_standby": (0, None), "bias_enable": (0.6, None),
-              "detector_rise": (1, None), "detector_span_low": (None, 0.5),
-              "detector_span_high": (1.2, None), "detector_ana": (None, 3),
-              "divider_top_range": (15.99, 16.01)}
-
-
 def read_values(spec_folder):
     path = spec_folder / "values.csv"
     if not path.is_file():
@@ -149,15 +87,62 @@ def read_values(spec_folder):
     return values
 
 
+def judged(values, name, rule, low, high):
+    """The worst value of a row, where it lies and whether it is met."""
+    found = worst(values.get(name, []), rule, low, high, name)
+    value = float(found["value"])
+    return value, found["where"], status(name, value, low, high)
+
+
+def spec_table(spec_folder):
+    values = read_values(spec_folder)
+    rows = []
+    for name, rule, low, high, limit, form, source in ROWS:
+        value, where, verdict = judged(values, name, rule, low, high)
+        where = "one run" if name in ONE_RUN else where
+        if name == "function":
+            where = "every corner, codes 8 and 0"
+        rows.append((name, limit, form.format(value), where, source, verdict))
+    return table(("row", "limit", "worst", "where", "from", "status"), rows)
+
+
+# ----------------------------------------------------------------------------
+# Own rows
+# ----------------------------------------------------------------------------
+# name, which value is worst, least, greatest, limit as written, format, what it is
+OWN_ROWS = [
+    ("startup_margin",     "min", 2,     None,  "at least 2",       "{:.2f}",       "core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V"),
+    ("startup_loaded",     "max", None,  10,    "at most 10 %",     "{:.3f} %",     "tank's loss doubled: amplitude at 200 ns against settled"),
+    ("amplitude_steady",   "max", None,  2,     "at most 2 %",      "{:.2f} %",     "spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal"),
+    ("supply_step",        "max", None,  20,    "at most 20 MHz/V", "{:.1f} MHz/V", "largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt"),
+    ("tail_headroom",      "min", 50,    None,  "at least 50 mV",   "{:.1f} mV",    "tail Vsd over Vdsat in the oscillation at 1.62 V"),
+    ("tuning_drift",       "max", None,  0.5,   "at most 0.5 MHz",  "{:.2f} MHz",   "first against last ten cycles of each counting window"),
+    ("bands_drift",        "max", None,  0.5,   "at most 0.5 MHz",  "{:.2f} MHz",   "the same in the bands bench"),
+    ("pushing_drift",      "max", None,  0.5,   "at most 0.5 MHz",  "{:.2f} MHz",   "the same in the pushing bench"),
+    ("top_drift",          "max", None,  0.5,   "at most 0.5 MHz",  "{:.2f} MHz",   "the same in the top bench"),
+    ("bank_unit_q",        "min", 25,    None,  "at least 25",      "{:.1f}",       "Q of the admittance that the eight MSB units add at 2.4 GHz"),
+    ("tail_settling",      "max", None,  2,     "at most 2 %",      "{:.2f} %",     "tail current at 200 ns against settled"),
+    ("startup_mismatch",   "min", 0.6,   None,  "at least 0.6 V",   "{:.3f} V",     "startup row, 10 mismatch samples at tt"),
+    ("bank_step_order",    "min", 0,     None,  "at least 0 fF",    "{:.1f} fF",    "least capacitance step between codes, 10 samples"),
+    ("bank_step_overlap",  "min", 0,     None,  "at least 0 fF",    "{:.1f} fF",    "varactor range at code 8 less the largest step, 10 samples"),
+    ("bias_ramp",          "max", None,  1,     "at most 1 %",      "{:.2f} %",     "mirror currents after a 1 us supply ramp against the DC solution"),
+    ("bias_tail",          "far", 1.4,   1.8,   "1.4 to 1.8 mA",    "{:.3f} mA",    "tail current after the ramp"),
+    ("bias_standby",       "min", 0,     None,  "at least 0 Ohm",   "{:.0f} Ohm",   "net tank resistance with en low, code 0"),
+    ("bias_enable",        "min", 0.6,   None,  "at least 0.6 V",   "{:.3f} V",     "amplitude 100 to 120 ns after enable from the ramped state"),
+    ("detector_rise",      "min", 1,     None,  "at least 1 mV",    "{:.1f} mV",    "least rise of det minus ref at ana, 0.5 to 1.2 V"),
+    ("detector_span_low",  "max", None,  0.5,   "at most 0.5 V",    "{:.3f} V",     "lowest amplitude at which the detector row is judged"),
+    ("detector_span_high", "min", 1.2,   None,  "at least 1.2 V",   "{:.3f} V",     "highest amplitude at which the detector row is judged"),
+    ("detector_ana",       "max", None,  3,     "at most 3 %",      "{:.2f} %",     "det minus ref at ana against the same at the detector's outputs"),
+    ("divider_top_range",  "far", 15.99, 16.01, "15.99 to 16.01",   "{:.4f}",       "f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input"),
+]
+
+
 def own_table(spec_folder):
     values = read_values(spec_folder)
     rows = []
-    for name, rule, limit, form, about in OWN_ROWS:
-        low, high = OWN_LIMITS[name]
-        found = worst(values.get(name, []), rule, low, high, name)
-        value = float(found["value"])
-        rows.append((name, about, limit, form.format(value), found["where"],
-                     status(name, value, low, high)))
+    for name, rule, low, high, limit, form, about in OWN_ROWS:
+        value, where, verdict = judged(values, name, rule, low, high)
+        rows.append((name, about, limit, form.format(value), where, verdict))
     return table(("row", "figure", "limit", "worst", "where", "status"), rows)
 
 
@@ -173,21 +158,11 @@ def runs_of(spec_folder, bench):
         values = {}
         for name in ("run.log", "command.log", "post.log"):
             if (folder / name).is_file():
-                values.update(printed_file(folder / name))
+                values.update(printed_log(folder / name))
         if not values:
             raise SystemExit(f"error: {folder} holds no figure")
         runs[corner] = values
     return runs
-
-
-def printed_file(log):
-    values = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return values
 
 
 def corner_table(spec_folder):
