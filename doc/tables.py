@@ -2,13 +2,16 @@
 # tables.py  -  datasheet tables from a sign-off run
 # ----------------------------------------------------------------------------
 """Prints the tables of the datasheet's sections 4.1 to 4.10 and 8 from
-the spec folder of a sign-off run and the counter's results file.
+the spec folder of a sign-off run and the counter's results file, and that
+of section 7 from the spec folder of make crossings.
 
-    build/venv/bin/python doc/tables.py build/signoff/sullcvco/spec build/counter
+    build/venv/bin/python doc/tables.py build/signoff/sullcvco/spec build/counter \
+        --crossings build/crossings/spec
 """
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -311,6 +314,59 @@ def time_table(spec_folder):
 
 
 # ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+CROSSINGS = ("xc_ss_cold", "xc_ff_hot", "xc_ss_cold_low_rc", "xc_ss_hot_low_rc",
+             "xc_ff_cold_high_rc", "xc_ff_hot_low_rc")
+
+
+def crossing_values(folder, name):
+    """Every value that a run printed under a name, from its deck and its
+    post-processing step; none where the run printed none."""
+    values = []
+    for log in ("run.log", "post.log"):
+        if (folder / log).is_file():
+            text = (folder / log).read_text()
+            for match in re.finditer(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE):
+                try:
+                    values.append(float(match.group(1)))
+                except ValueError:
+                    continue
+    return values
+
+
+def crossings_table(crossings_folder):
+    # figure, unit, benches, printed name, format, how several values combine
+    entries = [
+        ("f at code 15, vtune 1.2 V", "GHz", ("tuning",), "f_low_ghz", "{:.3f}", min),
+        ("f at code 0, vtune 0.2 V", "GHz", ("tuning",), "f_high_ghz", "{:.3f}", max),
+        ("largest drift in a counting window", "MHz", ("tuning", "pushing"), "drift_mhz", "{:.2f}", max),
+        ("amplitude 200 ns after en", "V", ("startup",), "amp_200ns_v", "{:.3f}", min),
+        ("tail current error at 200 ns", "%", ("startup",), "tail_error_pct", "{:.2f}", max),
+        ("static pushing", "MHz/V", ("pushing",), "mhz_per_v", "{:.1f}", max),
+        ("tail Vsd over Vdsat at 1.62 V", "mV", ("pushing",), "tail_margin_mv", "{:.0f}", min),
+        ("supply step", "MHz/V", ("supply_step",), "mhz_per_v", "{:.1f}", max),
+        ("bank step margin at code 8", "fF", ("bank",), "step_margin_ff", "{:.1f}", min),
+        ("Q of the eight MSB units", "", ("bank",), "q_unit_on", "{:.1f}", min),
+        ("least rise of det minus ref at ana", "mV", ("detector_levels",), "ana_step_min_mv", "{:.1f}", min),
+        ("f0 over tclk at 2.9 GHz", "", ("clock_path",), "ratio_2g9", "{:.2f}", max),
+        ("f0 over tclk at 3.1 GHz", "", ("clock_path",), "ratio_3g1", "{:.2f}", max),
+        ("largest mirror error after the ramp", "%", ("bias_startup",), "bias_error_pct", "{:.2f}", max),
+        ("net tank resistance with en low", "Ohm", ("bias_startup",), "standby_rp_ohm", "{:.0f}", min),
+        ("amplitude after en from the ramp", "V", ("bias_startup",), "amp_after_en_v", "{:.3f}", min),
+    ]
+    rows = []
+    for label, unit, benches, name, form, combine in entries:
+        cells = []
+        for crossing in CROSSINGS:
+            values = [value for bench in benches
+                      for value in crossing_values(crossings_folder / bench / crossing, name)]
+            cells.append(form.format(combine(values)) if values else "no value")
+        rows.append([label, unit] + cells)
+    return table(("figure", "unit") + CROSSINGS, rows)
+
+
+# ----------------------------------------------------------------------------
 # Model, detector and phase noise
 # ----------------------------------------------------------------------------
 def model_table(spec_folder):
@@ -412,6 +468,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("spec", type=Path, help="spec folder of a sign-off run")
     parser.add_argument("counter", type=Path, help="run folder of make counter")
+    parser.add_argument("--crossings", type=Path,
+                        help="spec folder of make crossings, for the table of section 7")
     args = parser.parse_args()
     for title, text in (
             ("4.1 rows", spec_table(args.spec)),
@@ -429,6 +487,8 @@ def main():
             ("4.10 flow", flow_table(args.spec)),
             ("8 simulation time", time_table(args.spec))):
         print(f"## {title}\n\n{text}\n")
+    if args.crossings:
+        print(f"## 7 crossings\n\n{crossings_table(args.crossings)}\n")
 
 
 if __name__ == "__main__":

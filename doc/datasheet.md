@@ -109,7 +109,7 @@ The table below gives every row of the specification, its limit, its worst value
 | flow_setup_fast | at least 0 ns | 3.6395 ns | one run | routed block, fast Liberty | met |
 | flow_hold_fast | at least 0 ns | 0.0890 ns | one run | routed block, fast Liberty | met |
 
-Every binding row is met, and so is the pushing stretch (7.5 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -114.0 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.39 to 1.46 V, which cover 0.5 to 1.2 V at every corner (section 4.8). The missed stretch, the open own row amplitude_steady and the two misses at the crossings of section 7 stand in signoff/pending with their figures.
+Every binding row is met, and so is the pushing stretch (7.5 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -114.0 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.39 to 1.46 V, which cover 0.5 to 1.2 V at every corner (section 4.8). The missed stretch, the open own row amplitude_steady and the miss at one crossing of section 7 stand in signoff/pending with their figures.
 
 ### 4.2 Own rows
 
@@ -438,7 +438,7 @@ The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and t
 
 ## 7 Crossings
 
-`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on commit 1b18ede, the redesigned core and tail with the drawn blocks extracted, on 2026-12-26, and took 33 minutes on 8 cores shared with other runs. The crossings are listed below.
+`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on commit 6211cde, the circuits and benches of the run of section 4, on 2026-12-26, and took 10 minutes on 8 cores. The crossings are listed below.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -449,26 +449,26 @@ The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and t
 | xc_ff_cold_high_rc | ff | 1.98 V | -20 C | high |
 | xc_ff_hot_low_rc | ff | 1.62 V | 105 C | low |
 
-The figures at each crossing are given below. The supply step now stays at or below 14.9 MHz/V at every crossing, against 42.9 MHz/V at xc_ss_cold_low_rc before the redesign, and range_low keeps 1.2 % of margin there. Two rows miss at one crossing each. At xc_ff_hot the tuning bench's window at code 0 drifts 0.66 MHz against the design's own 0.5 MHz, and at xc_ss_cold_low_rc the clock path still does not divide the 3.1 GHz test signal, although it divides at 2.9 GHz, above the VCO's top of 2.755 GHz at that crossing. Both stand in `signoff/pending`.
+The figures at each crossing are given below, printed by `doc/tables.py` with `--crossings build/crossings/spec`. The supply step stays at or below 14.6 MHz/V at every crossing, against 42.9 MHz/V at xc_ss_cold_low_rc before the redesign, and range_low keeps 1.2 % of margin there (2.252 GHz). With the counting windows from 70 ns the largest drift is 0.25 MHz at xc_ff_hot, where the run on commit 1b18ede, counting from 55 ns, gave 0.66 MHz. One row misses at one crossing: at xc_ss_cold_low_rc the clock path still does not divide the 3.1 GHz test signal (no value), although it divides at 2.9 GHz, above the VCO's top of 2.753 GHz at that crossing. It stands in `signoff/pending`.
 
 | figure | unit | xc_ss_cold | xc_ff_hot | xc_ss_cold_low_rc | xc_ss_hot_low_rc | xc_ff_cold_high_rc | xc_ff_hot_low_rc |
 |---|---|---|---|---|---|---|---|
-| f at code 15, vtune 1.2 V | GHz | 2.177 | 2.152 | 2.253 | 2.235 | 2.092 | 2.228 |
-| f at code 0, vtune 0.2 V | GHz | 2.733 | 2.717 | 2.755 | 2.743 | 2.704 | 2.736 |
-| largest drift in a counting window | MHz | 0.41 | 0.66 | 0.23 | 0.16 | 0.45 | 0.38 |
-| amplitude 200 ns after en | V | 1.230 | 0.830 | 1.264 | 0.960 | 1.136 | 0.869 |
-| tail current error at 200 ns | % | 0.62 | 0.01 | 0.66 | 0.17 | 0.02 | 0.00 |
-| static pushing | MHz/V | 4.3 | 2.5 | 4.6 | 1.9 | 6.4 | 2.8 |
-| tail Vsd over Vdsat at 1.62 V | mV | 73 | 91 | 73 | 104 | 63 | 91 |
-| supply step | MHz/V | 11.6 | 5.5 | 14.9 | 5.6 | 7.4 | 6.0 |
+| f at code 15, vtune 1.2 V | GHz | 2.177 | 2.152 | 2.252 | 2.235 | 2.091 | 2.228 |
+| f at code 0, vtune 0.2 V | GHz | 2.732 | 2.715 | 2.753 | 2.742 | 2.702 | 2.734 |
+| largest drift in a counting window | MHz | 0.17 | 0.25 | 0.10 | 0.07 | 0.18 | 0.14 |
+| amplitude 200 ns after en | V | 1.234 | 0.833 | 1.269 | 0.964 | 1.138 | 0.872 |
+| tail current error at 200 ns | % | 0.61 | 0.01 | 0.65 | 0.17 | 0.02 | 0.00 |
+| static pushing | MHz/V | 4.4 | 2.6 | 4.7 | 1.9 | 6.6 | 2.9 |
+| tail Vsd over Vdsat at 1.62 V | mV | 73 | 91 | 72 | 104 | 63 | 91 |
+| supply step | MHz/V | 11.2 | 5.7 | 14.6 | 6.0 | 8.3 | 5.2 |
 | bank step margin at code 8 | fF | 22.0 | 18.9 | 24.5 | 25.1 | 17.2 | 21.4 |
 | Q of the eight MSB units |  | 48.9 | 31.3 | 65.2 | 38.8 | 78.7 | 38.5 |
-| least rise of det minus ref at ana | mV | 53.4 | 50.9 | 52.8 | 49.9 | 54.0 | 50.2 |
+| least rise of det minus ref at ana | mV | 53.2 | 50.7 | 52.6 | 49.8 | 53.8 | 50.1 |
 | f0 over tclk at 2.9 GHz |  | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 |
-| f0 over tclk at 3.1 GHz |  | 16.00 | 16.00 | no division | 16.00 | 16.00 | 16.00 |
+| f0 over tclk at 3.1 GHz |  | 16.00 | 16.00 | no value | 16.00 | 16.00 | 16.00 |
 | largest mirror error after the ramp | % | 0.03 | 0.07 | 0.00 | 0.00 | 0.34 | 0.01 |
 | net tank resistance with en low | Ohm | 957 | 671 | 933 | 667 | 988 | 671 |
-| amplitude after en from the ramp | V | 1.398 | 1.043 | 1.397 | 1.158 | 1.303 | 1.045 |
+| amplitude after en from the ramp | V | 1.402 | 1.047 | 1.401 | 1.163 | 1.307 | 1.048 |
 
 
 ## 8 Simulation time
