@@ -219,7 +219,9 @@ unless the row says otherwise.
        row covered only part of 0.5 to 1.2 V there and at ff_cold.
      - serious
      - The tail node's 8 pF was the cause; it is now 2 pF direct and
-       16 pF behind 500 Ohm.
+       16 pF behind 500 Ohm. The core still squegs at 0.4 of the current
+       at ss_cold and, extracted, at tt; it holds at 0.55 and above
+       everywhere (open in signoff/pending, doc/failures.md 10.9).
      - ``amplitude_steady`` at 0.4, 0.55 and 1.3 of the current (own row,
        at most 2 %), and the detector bench's points spanning 0.5 to
        1.2 V (``detector.amp_low_v``, ``detector.amp_high_v``), every
