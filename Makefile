@@ -5,11 +5,13 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Simulations at once: the machine's cores, at most four. Eight ngspice runs
-# at once on an 8-core machine took 21 % more CPU time each than four at
-# once (the top bench at tt: 104 s against 86 s, four and eight copies run
-# side by side), and CI's CPU budget is set for a machine of two cores.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# Simulations at once: the machine's cores, at most three. On an 8-core
+# machine each copy of the top bench at tt took 76 CPU seconds with two
+# copies side by side, 81 s with three, 87 s with four and 104 s with
+# eight, as the runs share the caches and memory, and CI's CPU budget is
+# set for a machine of two cores. Four at once left the CI run of commit
+# 2d1de24 at 12,005 CPU seconds.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
 .PHONY: all venv coil layout layout_plots extract crossings run plots test pytest signoff clean
 

@@ -245,7 +245,7 @@ unless the row says otherwise.
        counts over four tclk periods, the detector bench runs its four
        amplitudes in one transient a corner, and the bank MSB fault is
        aimed at the bank bench. The benches that read only amplitudes
-       and levels take a 10 ps step, and CI runs at most four
+       and levels take a 10 ps step, and CI runs at most three
        simulations at once. Every corner and sample is kept.
      - .ci/run prints the CPU sum of its simulations and fails above
        12,000 s; the datasheet's simulation-time table

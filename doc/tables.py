@@ -263,7 +263,7 @@ def bands_table(spec_folder):
 # Simulation time
 # ----------------------------------------------------------------------------
 # Each run's time is from its folder: the command file is written as the run
-# starts and its log last as it ends. With at most four runs at once on 8
+# starts and its log last as it ends. With three or four runs at once on 8
 # cores this wall time is close to the run's CPU time. The allotments share
 # CI's 12,000 CPU seconds among the benches and faults, and leave 380 s for
 # the builds, the unit tests, the main command and the blocks' own runs.

@@ -473,7 +473,7 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it. Every ngspice run has one thread, and the sign-off runs at most four at once (`JOBS` in the Makefile): eight ngspice runs side by side took 21 % more CPU time each than four, because the cores share their caches and memory. The run of section 4 spent 11,775 CPU seconds in all.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it. Every ngspice run has one thread, and the sign-off runs at most three at once (`JOBS` in the Makefile). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory. The run of section 4 ran four at once and spent 11,775 CPU seconds in all; a later clean-clone run of commit 2d1de24, whose simulations are the same, spent 12,005 s, five over the budget, so three are run at once since.
 
 The table below gives each bench's runs in that run, from their folders: the command file is written as a run starts and its log last as it ends, and with at most four runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 380 s for the rest; the rest and the model bench's parallel transients took the other 250 s of the run. The rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the three drawn blocks, the unit tests, the main command's run of the top bench at tt and the blocks' own sign-off runs.
 
