@@ -271,7 +271,7 @@ ALLOTMENT = {
     "tuning": 1000, "bands": 680, "pushing": 390, "supply_step": 310,
     "startup": 1000, "top": 1380, "bank": 30, "detector_levels": 370,
     "clock_path": 240, "bias_startup": 230, "model": 540, "detector": 2000,
-    "phase_noise": 100, "startup_margin": 920, "amplitude_steady": 1160,
+    "phase_noise": 100, "startup_margin": 950, "amplitude_steady": 1130,
     "counter": 70, "flow": 340, "fault bank_msb_four_units": 30,
     "fault counter_order": 70, "fault detector_replica_width": 760,
 }

@@ -78,7 +78,7 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make plots` | the datasheet's plots from a sign-off run (`SPEC_RUN` names its spec folder) |
 | `make layout_plots` | the three layout pictures |
 
-`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once (`JOBS`). With four at once the run of commit 6211cde spent 11,775 CPU seconds and that of 2d1de24 12,005 (datasheet section 8).
+`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once (`JOBS`). With four at once the run of commit 6211cde spent 11,775 CPU seconds and that of 2d1de24 12,005; with three, the clean-clone run of commit 2765f80 spent 10,893 CPU seconds in 4008 s on 8 cores and passed (datasheet section 8).
 
 ## 4 Ports
 

@@ -473,33 +473,33 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it. Every ngspice run has one thread, and the sign-off runs at most three at once (`JOBS` in the Makefile). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory. The run of section 4 ran four at once and spent 11,775 CPU seconds in all; a later clean-clone run of commit 2d1de24, whose simulations are the same, spent 12,005 s, five over the budget, so three are run at once since.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it. Every ngspice run has one thread, and the sign-off runs at most three at once (`JOBS` in the Makefile). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory. The run of section 4 ran four at once and spent 11,775 CPU seconds in all; a later clean-clone run of commit 2d1de24, whose simulations are the same, spent 12,005 s, five over the budget, so three are run at once since: the clean-clone run of commit 2765f80, with three at once, spent 10,893 CPU seconds in 4008 s and passed, with the figures of section 4 unchanged in its rows' worst values.
 
-The table below gives each bench's runs in that run, from their folders: the command file is written as a run starts and its log last as it ends, and with at most four runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 380 s for the rest; the rest and the model bench's parallel transients took the other 250 s of the run. The rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the three drawn blocks, the unit tests, the main command's run of the top bench at tt and the blocks' own sign-off runs.
+The table below gives each bench's runs in the clean-clone run of commit 2765f80, three at once, whose rows' worst values equal those of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 380 s for the rest; the rest and the model bench's parallel transients took the other 250 s of the run. The rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the three drawn blocks, the unit tests, the main command's run of the top bench at tt and the blocks' own sign-off runs.
 
 | bench | runs | seconds a run | seconds in all | allotment |
 |---|---|---|---|---|
-| amplitude_steady | 4 | 234 to 338 | 1153 | 1160 |
-| bands | 1 | 675 to 675 | 675 | 680 |
-| bank | 14 | 1 to 2 | 22 | 30 |
-| bias_startup | 4 | 53 to 59 | 225 | 230 |
-| clock_path | 4 | 46 to 74 | 239 | 240 |
-| counter | 1 | 65 to 65 | 65 | 70 |
-| detector | 14 | 112 to 151 | 1992 | 2000 |
-| detector_levels | 4 | 89 to 92 | 362 | 370 |
-| flow | 1 | 339 to 339 | 339 | 340 |
-| model | 4 | 124 to 146 | 532 | 540 |
-| phase_noise | 1 | 96 to 96 | 96 | 100 |
-| pushing | 4 | 92 to 100 | 383 | 390 |
-| startup | 14 | 49 to 83 | 1000 | 1000 |
-| startup_margin | 4 | 205 to 269 | 920 | 920 |
-| supply_step | 4 | 74 to 77 | 301 | 310 |
-| top | 14 | 91 to 107 | 1376 | 1380 |
-| tuning | 4 | 232 to 271 | 994 | 1000 |
-| fault bank_msb_four_units | 10 | 1 to 3 | 25 | 30 |
-| fault counter_order | 1 | 65 to 65 | 65 | 70 |
-| fault detector_replica_width | 4 | 108 to 227 | 760 | 760 |
-| all simulations |  |  | 11525 | 11620 |
+| amplitude_steady | 4 | 177 to 259 | 914 | 1130 |
+| bands | 1 | 620 to 620 | 620 | 680 |
+| bank | 14 | 1 to 2 | 20 | 30 |
+| bias_startup | 4 | 46 to 53 | 198 | 230 |
+| clock_path | 4 | 46 to 67 | 231 | 240 |
+| counter | 1 | 62 to 62 | 62 | 70 |
+| detector | 14 | 99 to 146 | 1851 | 2000 |
+| detector_levels | 4 | 82 to 86 | 335 | 370 |
+| flow | 1 | 334 to 334 | 334 | 340 |
+| model | 4 | 109 to 132 | 470 | 540 |
+| phase_noise | 1 | 83 to 83 | 83 | 100 |
+| pushing | 4 | 82 to 89 | 343 | 390 |
+| startup | 14 | 47 to 78 | 972 | 1000 |
+| startup_margin | 4 | 207 to 277 | 929 | 950 |
+| supply_step | 4 | 69 to 76 | 284 | 310 |
+| top | 14 | 85 to 96 | 1258 | 1380 |
+| tuning | 4 | 217 to 249 | 923 | 1000 |
+| fault bank_msb_four_units | 10 | 1 to 3 | 23 | 30 |
+| fault counter_order | 1 | 61 to 61 | 61 | 70 |
+| fault detector_replica_width | 4 | 117 to 216 | 724 | 760 |
+| all simulations |  |  | 10636 | 11620 |
 
 Against the run of commit 43788a8 (about 20,000 CPU seconds), the benches that read only the running oscillation start from one kick instead of a noise source, whose samples forced a time step every 10 ps; the detector bench sets its four amplitudes in one transient a corner at the tail node; the bank fault is aimed at the bank bench; and the benches that read only amplitudes and levels (startup, startup_margin, amplitude_steady, detector, detector_levels) take a 10 ps step, which moved their figures at tt by under 0.3 % of a value or 0.2 points of an error (each deck's comment gives its comparison). The frequency benches keep 5 ps, at which the trapezoidal rule reads the tank 0.05 % low. The counting windows of tuning, pushing, bands and the model bench start later than before (doc/failures.md section 10.10), which costs about 600 s.
 

@@ -228,4 +228,4 @@ The cycle follows the tail node's own capacitance, which the core drives only we
 The clean-clone CI run of commit 6d75d4c failed tuning_drift (0.58 MHz at ss_cold), pushing_drift (0.52 MHz at ss_cold) and bands_drift (0.77 MHz at tt, at code 0; the drift changed sign near code 6). Scratch runs of the whole IP on the schematic cells at code 0, vtune 0.2 V, counting 5 ns windows from 15 to 75 ns, found the frequency settling with the tail node and the envelope, with a time constant near 13 ns at tt and 20 ns at ss_cold. The well divider was not the cause: with the well driven by an ideal source at 0.71 of the tail node, or with the divider's resistors halved, the frequency settled the same way, and so it did with vbh held by 10 nF. Without the tail node's 16 pF behind 500 Ohm the amplitude settled within 15 ns, but that branch damps the squegging and takes the supply edges' charge (10.6). The design was kept and the benches now count settled cycles, as the architecture asks: tuning, pushing and the model bench from 70 ns in place of 55 ns, the bands bench from 45 ns in place of 28 ns. On the extracted blocks, tuning_drift is then 0.26 MHz and pushing_drift 0.23 MHz at ss_cold, and bands_drift 0.25 MHz at tt (signoff sim of tuning and pushing at ss_cold and of bands at tt with the new windows, run before they were committed). The clean-clone CI run of commit 6211cde gives the same worst values at every corner, and `make crossings` on that commit gives at most 0.25 MHz at the six crossings (0.66 MHz at xc_ff_hot from 55 ns).
 
 ### 10.11 CI above its CPU budget
-The CI run of commit 6d75d4c spent 13,946 CPU seconds on the machine that runs CI for the project (15,504 on a clean clone here) against 12,000. Four copies of the top bench at tt run side by side took 86 CPU seconds each and eight copies 104 s, so the sign-off's eight runs at once cost about a fifth more than four; and the benches that read only amplitudes and levels ran at 5 ps, where 10 ps moves their figures at tt by under 0.3 % of a value and saves a fifth of their time. The sign-off now runs at most four simulations at once and those benches take 10 ps. The clean-clone CI run of commit 6211cde spent 11,775 CPU seconds, including the later counting windows of section 10.10. A second clean-clone run, of commit 2d1de24, whose simulations equal those of 6211cde, spent 12,005 CPU seconds and failed the budget by 5 s. Three copies side by side take 7 % less CPU time each than four (81 against 87 s), so the sign-off now runs at most three simulations at once.
+The CI run of commit 6d75d4c spent 13,946 CPU seconds on the machine that runs CI for the project (15,504 on a clean clone here) against 12,000. Four copies of the top bench at tt run side by side took 86 CPU seconds each and eight copies 104 s, so the sign-off's eight runs at once cost about a fifth more than four; and the benches that read only amplitudes and levels ran at 5 ps, where 10 ps moves their figures at tt by under 0.3 % of a value and saves a fifth of their time. The sign-off now runs at most four simulations at once and those benches take 10 ps. The clean-clone CI run of commit 6211cde spent 11,775 CPU seconds, including the later counting windows of section 10.10. A second clean-clone run, of commit 2d1de24, whose simulations equal those of 6211cde, spent 12,005 CPU seconds and failed the budget by 5 s. Three copies side by side take 7 % less CPU time each than four (81 against 87 s), so the sign-off now runs at most three simulations at once; the clean-clone CI run of commit 2765f80 then spent 10,893 CPU seconds in 4008 s.
