@@ -137,15 +137,20 @@ def supply_step_plot(spec_folder, output):
 # ----------------------------------------------------------------------------
 # Figures that a bench printed
 # ----------------------------------------------------------------------------
-def printed_log(log):
-    """The 'name = number' lines of one log."""
+def printed_all(log):
+    """Every 'name = number' line of one log, as {name: [values in order]}."""
     values = {}
     for match in re.finditer(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", log.read_text(), re.MULTILINE):
         try:
-            values[match.group(1)] = float(match.group(2))
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
         except ValueError:
             continue
     return values
+
+
+def printed_log(log):
+    """The 'name = number' lines of one log, the last value of each name."""
+    return {name: found[-1] for name, found in printed_all(log).items()}
 
 
 def printed(folder):

@@ -11,7 +11,6 @@ of section 7 from the spec folder of make crossings.
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from benches.counter.results import read_results  # noqa: E402
-from plots import printed, printed_log  # noqa: E402
+from plots import printed, printed_all, printed_log  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TRANSISTORS = "transistors, core, bank and tail extracted"
@@ -285,30 +284,26 @@ def run_seconds(folder):
     return None
 
 
+def timed_runs(folders):
+    seconds = [run_seconds(run) for run in sorted(folders) if run.is_dir()]
+    return [value for value in seconds if value is not None]
+
+
 def time_table(spec_folder):
-    rows = []
-    total = 0.0
-    for bench in sorted(folder for folder in spec_folder.iterdir() if folder.is_dir()):
-        seconds = [run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
-        seconds = [value for value in seconds if value is not None]
-        if not seconds:
-            continue
-        total += sum(seconds)
-        allotted = ALLOTMENT.get(bench.name)
-        rows.append((bench.name, len(seconds), f"{min(seconds):.0f} to {max(seconds):.0f}",
-                     f"{sum(seconds):.0f}", "" if allotted is None else f"{allotted}"))
-    faults = spec_folder.parent / "faults"
-    for fault in sorted(folder for folder in faults.iterdir() if folder.is_dir()):
-        seconds = [run_seconds(run) for run in sorted((fault / "run" / "spec").glob("*/*"))
-                   if run.is_dir()]
-        seconds = [value for value in seconds if value is not None]
-        if not seconds:
-            raise SystemExit(f"error: fault {fault.name} has no timed run")
-        total += sum(seconds)
-        allotted = ALLOTMENT.get(f"fault {fault.name}")
-        rows.append((f"fault {fault.name}", len(seconds),
-                     f"{min(seconds):.0f} to {max(seconds):.0f}", f"{sum(seconds):.0f}",
-                     "" if allotted is None else f"{allotted}"))
+    # a bench's runs lie in spec/BENCH/RUN, a fault's in faults/FAULT/run/spec/BENCH/RUN
+    timed = [(bench.name, timed_runs(bench.iterdir()))
+             for bench in sorted(spec_folder.iterdir()) if bench.is_dir()]
+    timed = [(name, seconds) for name, seconds in timed if seconds]
+    for fault in sorted((spec_folder.parent / "faults").iterdir()):
+        if fault.is_dir():
+            seconds = timed_runs((fault / "run" / "spec").glob("*/*"))
+            if not seconds:
+                raise SystemExit(f"error: fault {fault.name} has no timed run")
+            timed.append((f"fault {fault.name}", seconds))
+    rows = [(name, len(seconds), f"{min(seconds):.0f} to {max(seconds):.0f}",
+             f"{sum(seconds):.0f}", ALLOTMENT.get(name, ""))
+            for name, seconds in timed]
+    total = sum(sum(seconds) for _, seconds in timed)
     rows.append(("all simulations", "", "", f"{total:.0f}", f"{sum(ALLOTMENT.values())}"))
     return table(("bench", "runs", "seconds a run", "seconds in all", "allotment"), rows)
 
@@ -323,16 +318,8 @@ CROSSINGS = ("xc_ss_cold", "xc_ff_hot", "xc_ss_cold_low_rc", "xc_ss_hot_low_rc",
 def crossing_values(folder, name):
     """Every value that a run printed under a name, from its deck and its
     post-processing step; none where the run printed none."""
-    values = []
-    for log in ("run.log", "post.log"):
-        if (folder / log).is_file():
-            text = (folder / log).read_text()
-            for match in re.finditer(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE):
-                try:
-                    values.append(float(match.group(1)))
-                except ValueError:
-                    continue
-    return values
+    return [value for log in ("run.log", "post.log") if (folder / log).is_file()
+            for value in printed_all(folder / log).get(name, [])]
 
 
 def crossings_table(crossings_folder):
