@@ -43,11 +43,13 @@ DRAWN  := sullcvco_core sullcvco_bank sullcvco_tail
 GDS    := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-layout:
-	$(PYTHON_EXE) layout/draw.py build/gds
+LAYOUT_SOURCES := $(filter-out layout/fingers.py layout/plot.py,$(wildcard layout/*.py))
 
-$(GDS) &: layout/draw.py
-	$(PYTHON_EXE) layout/draw.py build/gds
+layout:
+	$(PYTHON_EXE) -m layout.draw build/gds
+
+$(GDS) &: $(LAYOUT_SOURCES)
+	$(PYTHON_EXE) -m layout.draw build/gds
 
 layout_plots: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
