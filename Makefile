@@ -46,10 +46,10 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 LAYOUT_SOURCES := $(filter-out layout/fingers.py layout/plot.py,$(wildcard layout/*.py))
 
 layout:
-	$(PYTHON_EXE) -m layout.draw build/gds
+	$(PYTHON_EXE) -m layout.draw build/gds $(DRAWN)
 
 $(GDS) &: $(LAYOUT_SOURCES)
-	$(PYTHON_EXE) -m layout.draw build/gds
+	$(PYTHON_EXE) -m layout.draw build/gds $(DRAWN)
 
 layout_plots: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc

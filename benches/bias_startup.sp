@@ -19,18 +19,18 @@ set num_threads=1
 * Ramp and 200 us of settling, tail current in the dump branch
 * ----------------------------------------------------------------------------
 save v(vdd)
-save @m.xdut.xtail.xref.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xtail.xvbhp.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xtail.xvbnp.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xtail.xcbp.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmacro.xtail.xref.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmacro.xtail.xvbhp.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmacro.xtail.xvbnp.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmacro.xtail.xcbp.msky130_fd_pr__pfet_01v8[id]
 tran 100n 200u
 
-let itail = abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])*4
-let iunit = abs(@m.xdut.xtail.xref.msky130_fd_pr__pfet_01v8[id])
-let ivbh = abs(@m.xdut.xtail.xvbhp.msky130_fd_pr__pfet_01v8[id])
-let ivbn = abs(@m.xdut.xtail.xvbnp.msky130_fd_pr__pfet_01v8[id])
-let icasc = abs(@m.xdut.xtail.xcbp.msky130_fd_pr__pfet_01v8[id])
+let itail = abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])*4
+let iunit = abs(@m.xdut.xmacro.xtail.xref.msky130_fd_pr__pfet_01v8[id])
+let ivbh = abs(@m.xdut.xmacro.xtail.xvbhp.msky130_fd_pr__pfet_01v8[id])
+let ivbn = abs(@m.xdut.xmacro.xtail.xvbnp.msky130_fd_pr__pfet_01v8[id])
+let icasc = abs(@m.xdut.xmacro.xtail.xcbp.msky130_fd_pr__pfet_01v8[id])
 set ramped = ( )
 foreach name itail iunit ivbh ivbn icasc
   let value = -1
@@ -54,13 +54,13 @@ alterparam ten=5n
 alterparam qkick=1f
 reset
 op
-let itail = abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])*4
+let itail = abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])*4
 let dc = vector(5)
 let dc[0] = itail
-let dc[1] = abs(@m.xdut.xtail.xref.msky130_fd_pr__pfet_01v8[id])
-let dc[2] = abs(@m.xdut.xtail.xvbhp.msky130_fd_pr__pfet_01v8[id])
-let dc[3] = abs(@m.xdut.xtail.xvbnp.msky130_fd_pr__pfet_01v8[id])
-let dc[4] = abs(@m.xdut.xtail.xcbp.msky130_fd_pr__pfet_01v8[id])
+let dc[1] = abs(@m.xdut.xmacro.xtail.xref.msky130_fd_pr__pfet_01v8[id])
+let dc[2] = abs(@m.xdut.xmacro.xtail.xvbhp.msky130_fd_pr__pfet_01v8[id])
+let dc[3] = abs(@m.xdut.xmacro.xtail.xvbnp.msky130_fd_pr__pfet_01v8[id])
+let dc[4] = abs(@m.xdut.xmacro.xtail.xcbp.msky130_fd_pr__pfet_01v8[id])
 compose ramp values $ramped
 let error = abs(ramp - dc)/dc*100
 let bias_error_pct = vecmax(error)
@@ -69,8 +69,8 @@ let ref_unit_ua = dc[1]*1e6
 let vbh_mirror_ua = dc[2]*1e6
 let vbn_mirror_ua = dc[3]*1e6
 let cascode_bias_ua = dc[4]*1e6
-let vbh_v = v(xdut.vbh)
-let vbn_v = v(xdut.vbn)
+let vbh_v = v(xdut.xmacro.vbh)
+let vbn_v = v(xdut.xmacro.vbn)
 print bias_error_pct tail_op_ma ref_unit_ua vbh_mirror_ua vbn_mirror_ua cascode_bias_ua vbh_v vbn_v
 
 * ----------------------------------------------------------------------------

@@ -38,9 +38,9 @@ xmbn  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 
 * ----------------------------------------------------------------------------
 * Clock path
 * ----------------------------------------------------------------------------
-xbuf  tankp tankn vddbuf clk vbn vddbuf 0           sullcvco_buffer
-xdiv  clk vdddiv div16 divt vdddiv 0                sullcvco_divider
-xtest det ref divt tm tsel ana tclk vddtst 0        sullcvco_test
+xbuf  tankp tankn vddbuf 0 clk vbn vddbuf 0         sullcvco_buffer
+xdiv  clk vdddiv 0 div16 divt vdddiv 0              sullcvco_divider
+xtest det ref divt tm tsel 0 ana tclk vddtst 0      sullcvco_test
 
 * ----------------------------------------------------------------------------
 * Test pins and loads

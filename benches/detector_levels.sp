@@ -11,9 +11,9 @@ sullcvco detector output against tank amplitude
 * en is held low: the tail current then flows in the dump branch, which sits
 * at the core's tail voltage, so vbh and vbn are those of the running VCO.
 vsupply vdd 0 {vsup}
-xtail   vdd 0 iref en tail vbh vbn                 sullcvco_tail
+xtail   vdd 0 iref en 0 vdd vdd 0 0 cbias tail vbh vbn sullcvco_tail
 xdet    tankp tankn det ref vbh vbn vdd 0          sullcvco_detector
-xtest   det ref divt tm tsel ana tclk vdd 0        sullcvco_test
+xtest   det ref divt tm tsel 0 ana tclk vdd 0      sullcvco_test
 
 iiref   iref 0 50u
 riref   iref 0 1meg

@@ -5,10 +5,12 @@
 *   vsup     supply, V (normally {vdd} of the corner)
 *   code     bank code, 0 to 15
 *   vt       vtune, V
-*   ten      en rising edge, s
+*   ten      en rising edge, s (en falls tenw later and repeats every tenp)
 *   tmode    tm level, 0 or 1
 *   tselect  tsel level, 0 or 1
 *   iscale   iref as a share of 50 uA
+* pd starts at pdstart (0 or 1) and changes level at tpd, tpd2, tpd3 and
+* tpd4, which default to beyond any run.
 * A deck that steps or ramps the supply sets vfrom, vto, tstep, tedge and
 * tlevel after the .include, because the last .param of a name wins, one
 * that enables late sets tkick, and one that starts from a single kick sets
@@ -21,8 +23,9 @@
 * steady at vsup unless a deck says otherwise: from tstep the supply
 * alternates between vfrom and vto every tlevel, with edges of tedge
 .param vfrom={vsup} vto={vsup} tstep=1 tedge=200p tlevel=1 tkick=0
+.param pdstart=0 tpd=1 tpd2=2 tpd3=3 tpd4=4 tenw=1 tenp=2
 vsupply vdd 0 pulse({vfrom} {vto} {tstep} {tedge} {tedge} {tlevel-tedge} {2*tlevel})
-xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
+xdut vdd 0 iref en pd code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
 
 * ----------------------------------------------------------------------------
 * Reference current, drawn out of the pin
@@ -36,7 +39,11 @@ ciref  iref 0 1p
 * ----------------------------------------------------------------------------
 * Control pins, 1 kOhm drivers with 100 ps edges
 * ----------------------------------------------------------------------------
-ven    en_s    0 pulse(0 {vsup} {ten} 100p 100p 1 2)
+ven    en_s    0 pulse(0 {vsup} {ten} 100p 100p {tenw} {tenp})
+vpd    pd_s    0 pwl(0 {vsup*pdstart} {tpd} {vsup*pdstart} {tpd+100p} {vsup*(1-pdstart)}
++                   {tpd2} {vsup*(1-pdstart)} {tpd2+100p} {vsup*pdstart}
++                   {tpd3} {vsup*pdstart} {tpd3+100p} {vsup*(1-pdstart)}
++                   {tpd4} {vsup*(1-pdstart)} {tpd4+100p} {vsup*pdstart})
 vcode0 code0_s 0 {vsup*(code-2*floor(code/2))}
 vcode1 code1_s 0 {vsup*(floor(code/2)-2*floor(code/4))}
 vcode2 code2_s 0 {vsup*(floor(code/4)-2*floor(code/8))}
@@ -44,6 +51,7 @@ vcode3 code3_s 0 {vsup*floor(code/8)}
 vtm    tm_s    0 {vsup*tmode}
 vtsel  tsel_s  0 {vsup*tselect}
 ren    en_s    en    1k
+rpd    pd_s    pd    1k
 rcode0 code0_s code0 1k
 rcode1 code1_s code1 1k
 rcode2 code2_s code2 1k

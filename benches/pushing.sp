@@ -27,8 +27,8 @@ set freqs = ( )
 foreach supply 1.62 1.80 1.98
   alterparam vsup=$supply
   reset
-  save v(xdut.tankp) v(xdut.tankn) v(xdut.xtail.drain)
-  save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
+  save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.drain)
+  save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
   tran 5p 91n 0 5p
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
@@ -52,8 +52,8 @@ foreach supply 1.62 1.80 1.98
   set freqs = ( $freqs "$&fmhz" )
 
   if $supply = 1.62
-    let vsd = $supply - v(xdut.xtail.drain)
-    let vdsat_tail = abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+    let vsd = $supply - v(xdut.xmacro.xtail.drain)
+    let vdsat_tail = abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
     let vsd_avg = -1
     let vdsat_avg = -1
     meas tran vsd_avg avg vsd from=70n to=91n

@@ -19,9 +19,9 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Code 15 at the varactor's high-capacitance end has the lowest Rp and the
 * most switches on, so it gives the lowest amplitude.
-save v(xdut.tankp) v(xdut.tankn) v(xdut.xtail.gate) v(iref)
-save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm]
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.gate) v(iref)
+save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm]
 * Only amplitudes and currents are read, so the step is 10 ps: at tt it
 * gave 1.0880 V at 200 ns against 1.0884 V at 5 ps, for a fifth less time.
 tran 10p 205n 0 10p
@@ -59,9 +59,9 @@ end
 * reference here: at ss_cold the core's balance point needs more than
 * 1.62 V, so that run starts with the tail in triode and kicks the gate
 * itself.
-let itail = 4*abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])
-let gmtail = 4*abs(@m.xdut.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm])
-let offset = v(iref) - v(xdut.xtail.gate)
+let itail = 4*abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])
+let gmtail = 4*abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm])
+let offset = v(iref) - v(xdut.xmacro.xtail.gate)
 let itail_avg = -1
 let gm_avg = -1
 let offset_avg = 0

@@ -18,7 +18,7 @@ iiref   iref 0 50u
 riref   iref 0 1meg
 ciref   iref 0 1p
 
-xtail   vdd 0 iref en tail vbh vbn sullcvco_tail
+xtail   vdd 0 iref en 0 vdd vdd 0 0 cbias tail vbh vbn sullcvco_tail
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ sullcvco top level in test mode
 * Gear at a 5 ps step reads the tank up to 0.2 % low in frequency, the
 * trapezoidal rule 0.05 %.
 .options method=trap
-.save v(xdut.tankp) v(xdut.tankn) v(tclk) v(ana) v(xdut.det) v(xdut.ref) i(vsupply)
+.save v(xdut.tankp) v(xdut.tankn) v(tclk) v(ana) v(xdut.xmacro.det) v(xdut.xmacro.ref) i(vsupply)
 .tran 5p 125n 0 5p
 
 .control
@@ -33,8 +33,8 @@ meas tran tn when vd=0 rise=61 td=ta
 let drift_mhz = abs(10/(t10 - t0) - 10/(tn - t50))/1e6
 meas tran vpp pp vd from=ta to=tb
 meas tran iavg avg i(vsupply) from=ta to=tb
-meas tran det avg v(xdut.det) from=ta to=tb
-meas tran ref avg v(xdut.ref) from=ta to=tb
+meas tran det avg v(xdut.xmacro.det) from=ta to=tb
+meas tran ref avg v(xdut.xmacro.ref) from=ta to=tb
 meas tran ana avg v(ana) from=ta to=tb
 let f0_ghz = 60/(tn - t0)/1e9
 let ftclk_mhz = 4/(tb - ta)/1e6

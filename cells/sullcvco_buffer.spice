@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * sullcvco_buffer.spice  -  CML-to-CMOS clock buffer
 * ----------------------------------------------------------------------------
-.subckt sullcvco_buffer tankp tankn en clk vbn vdd vss
+.subckt sullcvco_buffer tankp tankn en pd clk vbn vdd vss
 
 * ----------------------------------------------------------------------------
 * Input coupling and gate bias
@@ -10,8 +10,10 @@
 xcp   tankp gp   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcn   tankn gn   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* Gates sit at 0.74 vdd, so the tail keeps 0.25 V at 1.62 V and ss.
-xrb1  vdd   vcm  vss sky130_fd_pr__res_high_po w=0.35 l=52
+* Gates sit at 0.74 vdd, so the tail keeps 0.25 V at 1.62 V and ss. The
+* divider's 3 uA is cut in power-down, where vcm and the gates fall to vss.
+xpbh  vddb  pd   vdd vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xrb1  vddb  vcm  vss sky130_fd_pr__res_high_po w=0.35 l=52
 xrb2  vcm   vss  vss sky130_fd_pr__res_high_po w=0.35 l=148
 xcb   vcm   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrgp  vcm   gp   vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -42,10 +44,16 @@ xrfn  in    sn   vss sky130_fd_pr__res_high_po w=0.35 l=50
 * The first two inverters use lvt nfets. With standard nfets the two
 * thresholds add up to nearly 1.62 V at ss_cold, and the self-biased stage
 * has too little gain at 3 GHz.
-xp1p  sp    ip   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xp1p  sp    ip   vdd1 vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
 xn1p  sp    ip   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp1n  sn    in   vdd vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
+xp1n  sn    in   vdd1 vdd sky130_fd_pr__pfet_01v8     w=6   l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58 ps=13.16
 xn1n  sn    in   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Self-biased at mid-rail, the two inverters draw their crowbar current
+* even with en low. In power-down the header opens and sp and sn settle
+* low, so tp and tn rest high and clk low whatever en is. Four times an
+* inverter's pfet, so the shared header drops a few millivolts.
+xph   vdd1  pd   vdd vdd sky130_fd_pr__pfet_01v8     w=24  l=0.15 nf=4 ad=3.48  as=4.35  pd=25.16 ps=31.45
 
 * Second stages, NANDs with en, so tp rests high and clk low while the
 * core is off. With no tank signal the self-biased inverters sit at

@@ -1,21 +1,25 @@
 * ----------------------------------------------------------------------------
 * sullcvco_tail.spice  -  tail mirror, enable steering and bias lines
 * ----------------------------------------------------------------------------
-.subckt sullcvco_tail vdd vss iref en tail vbh vbn
+.subckt sullcvco_tail vdd vss iref en pd pdb d0 d0b byp cbias tail vbh vbn
 
 * ----------------------------------------------------------------------------
 * Reference and mirror filter
 * ----------------------------------------------------------------------------
 * The reference unit is cascoded like the tail so that both drains sit at the
-* same voltage. Uncascoded, the 1:32 ratio came out about 20 % low.
-xref   refd  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
-xrefc  iref  casc  refd refd sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
+* same voltage. Uncascoded, the 1:32 ratio came out about 20 % low. The pin
+* reaches the diode through a switch that is open in power-down and early
+* in the restart, while a clamp holds the pin at vss.
+xsref  iref  d0    irefi vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
+xclmp  iref  d0b   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
+xref   refd  irefi vdd  vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
+xrefc  irefi casc  refd refd sky130_fd_pr__pfet_01v8 w=80  l=0.25 nf=8  ad=13.6   as=13.6   pd=82.72   ps=82.72
 
 * 500 kOhm and 40 pF, corner near 7 kHz with the mirror gates. The cap
 * returns to vdd so that the filtered gate follows the supply, and its
 * size keeps the gate within 0.2 mV of a 100 mV edge against the mirror
 * devices' overlap to their drains.
-xrfilt iref  gate  vss       sky130_fd_pr__res_high_po w=0.35 l=502
+xrfilt irefi gate  vss       sky130_fd_pr__res_high_po w=0.35 l=502
 xcfilt gate  vdd             sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 
 * ----------------------------------------------------------------------------
@@ -38,12 +42,15 @@ xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108
 xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
 
 * Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
-* 0.15 V at any supply. The small replica runs at a high current density.
+* 0.15 V at any supply. The header opens in power-down, when casc is held
+* at vss, because casc restarts from below and no cascode then starves
+* the reference diode. The small replica runs at a high current density.
 * At L = 1 it gives the tail at least 50 mV over Vdsat at ff_cold and
 * 1.62 V while leaving the cascode 0.1 V at ss_cold, where L = 0.5 gave
 * ff_cold only 33 mV. Its 30 pF to vdd holds the gate on the supply
 * through an edge.
-xcascd casc  casc  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4.5 l=1    nf=1  ad=1.53   as=1.53   pd=9.68    ps=9.68
+xcascd casc  casc  vddr vdd  sky130_fd_pr__pfet_01v8 w=4.5 l=1    nf=1  ad=1.53   as=1.53   pd=9.68    ps=9.68
+xcasch vddr  pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=2  ad=1.16   as=2.32   pd=9.16    ps=18.32
 xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
@@ -118,5 +125,20 @@ xvbhr  vbh   shunt vss       sky130_fd_pr__res_high_po w=0.35 l=22.12
 xvbhs  vbh   shunt vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5  nf=2  ad=1.7    as=3.4    pd=10.68   ps=21.36
 xvbhk  shunt vbn   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 xcvbh  vbh   vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ----------------------------------------------------------------------------
+* Power-down and restart
+* ----------------------------------------------------------------------------
+* In power-down the filtered gate is pulled to vdd and casc to vss, so every
+* mirror and cascode is off and no line draws current. sullcvco_restart
+* sequences the restart: the pin stays clamped while d0 is low, its start
+* current sets cbias so that casc comes up first, and byp bypasses the
+* filter resistor so that the gate settles on the reference diode in
+* microseconds rather than the filter's 20 us. The bypass is lvt because
+* the reference node sits near 0.85 V at ss_hot, where an nfet_01v8 with
+* its body on vss barely turns on.
+xoffg  gate  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
+xoffc  casc  pd    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
+xbyps  irefi byp   gate vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16  as=2.32   pd=9.16    ps=18.32
 
 .ends sullcvco_tail

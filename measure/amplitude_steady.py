@@ -30,7 +30,7 @@ DECK = """sullcvco steady amplitude at {share:g} of the nominal core current
 .options method=gear maxord=2
 
 {harness}
-ibench xdut.tail 0 dc {drawn:.6e}
+ibench xdut.xmacro.tail 0 dc {drawn:.6e}
 
 .control
 set num_threads=1

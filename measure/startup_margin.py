@@ -33,7 +33,7 @@ set num_threads=1
 ac lin {points} {start:g} {stop:g}
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let ytotal = 1/vd
-let ycore = (i(v.xdut.vcorep) - i(v.xdut.vcoren))/2/vd
+let ycore = (i(v.xdut.xmacro.vcorep) - i(v.xdut.xmacro.vcoren))/2/vd
 let gtotal = real(ytotal)
 let btotal = imag(ytotal)
 let gcore = real(ycore)

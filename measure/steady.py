@@ -13,7 +13,7 @@ from .waveform import MeasureError, rising_crossings
 # A zero-volt source in the core's tail lead tells the core's own current
 # from the bench's current at the tail node.
 PROBE = "vcoretail"
-CORE_CURRENT = f"i(v.xdut.{PROBE})"
+CORE_CURRENT = f"i(v.xdut.xmacro.{PROBE})"
 
 
 def probed_tail(text):

@@ -123,12 +123,12 @@ def run_deck(ip, points):
 .options method=gear maxord=2
 
 {harness}
-ibench xdut.tail 0 dc 0
+ibench xdut.xmacro.tail 0 dc 0
 {load}
 
 .control
 set num_threads=1
-save v(xdut.tankp) v(xdut.tankn) v(xdut.det) v(xdut.ref) {CORE_CURRENT}
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.det) v(xdut.xmacro.ref) {CORE_CURRENT}
 {stops}
 * levels and amplitudes only: at a 10 ps step the errors at tt moved by
 * under 0.2 points from a 5 ps step, for a fifth less time
@@ -142,8 +142,8 @@ end
 echo "inom = $&inom"
 {steps}
 let vd = v(xdut.tankp) - v(xdut.tankn)
-let det_out = v(xdut.det)
-let ref_out = v(xdut.ref)
+let det_out = v(xdut.xmacro.det)
+let ref_out = v(xdut.xmacro.ref)
 let icore = {CORE_CURRENT}
 set wr_singlescale
 set wr_vecnames

@@ -61,7 +61,7 @@ itest  xdut.tankp xdut.tankn dc 0 ac 1
 op
 let tank_p = v(xdut.tankp)
 let tank_n = v(xdut.tankn)
-let tail_v = v(xdut.tail)
+let tail_v = v(xdut.xmacro.tail)
 print tank_p tank_n tail_v
 noise v(xdut.tankp,xdut.tankn) itest lin 1 {frequency:.9g} {frequency:.9g}
 setplot noise1
@@ -112,7 +112,7 @@ ciref  iref 0 1p
 ven    en_s 0 {vdd}
 ren    en_s en 1k
 vtail  tail 0 {tail:.6f}
-xtail  vdd 0 iref en tail vbh vbn sullcvco_tail
+xtail  vdd 0 iref en 0 vdd vdd 0 0 cbias tail vbh vbn sullcvco_tail
 htail  out 0 vtail 1
 
 .control

@@ -236,7 +236,7 @@ def bias_deck(header, netlist, vdd):
 .include {netlist}
 {spice.OPTIONS}
 vsupply vdd 0 {vdd}
-xtail  vdd 0 iref en tail vbh vbn                sullcvco_tail
+xtail  vdd 0 iref en 0 vdd vdd 0 0 cbias tail vbh vbn sullcvco_tail
 xdet   tankp tankn det ref vbh vbn vdd 0         {CELL}
 iiref  iref 0 dc {REFERENCE}
 riref  iref 0 1meg
@@ -340,7 +340,7 @@ def offsets_deck(header, netlist, vdd, count):
     """count copies of the tail and detector, each copy its own sample,
     the tank still at its common mode."""
     copies = "\n".join(
-        f"xtail{index} vdd 0 iref{index} 0 tail{index} vbh{index} vbn{index} sullcvco_tail\n"
+        f"xtail{index} vdd 0 iref{index} 0 0 vdd vdd 0 0 cbias{index} tail{index} vbh{index} vbn{index} sullcvco_tail\n"
         f"iiref{index} iref{index} 0 dc {REFERENCE}\n"
         f"rtail{index} tail{index} 0 100k\n"
         f"xdet{index} tank tank det{index} ref{index} vbh{index} vbn{index} vdd 0 {CELL}"

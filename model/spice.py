@@ -104,7 +104,7 @@ def printed(log, names):
     return values
 
 
-def upper_levels(names=("sullcvco_divider", "sullcvco")):
+def upper_levels(names=("sullcvco_macro", "sullcvco_tracks", "sullcvco")):
     """The levels above the leaf blocks, from cells/, without their own
     .include lines: the leaves come from the sign-off netlist instead,
     drawn or schematic as the run asks."""

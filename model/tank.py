@@ -171,10 +171,10 @@ vtail   tail   0 1
 vtank   tank   0 0.6
 vvt     vtune  0 0.7
 rcode   code   0 1k
-xtail   vdd 0 iref en tail vbh vbn                 sullcvco_tail
+xtail   vdd 0 iref en 0 vdd vdd 0 0 cbias tail vbh vbn sullcvco_tail
 xbank   tank tank code code code code vtune vbh 0  sullcvco_bank
 xdet    tank tank det ref vbh vbn vdd 0            sullcvco_detector
-xbuf    tank tank en clk vbn vdd 0                 sullcvco_buffer
+xbuf    tank tank en 0 clk vbn vdd 0               sullcvco_buffer
 cclk    clk    0 20f
 """
     control = f"""
@@ -592,7 +592,7 @@ vcm     cm     0 0.6
 vp      tankp  cm dc 0 ac 0.5
 vn      tankn  cm dc 0 ac 0.5 180
 xdet    tankp tankn det ref vbh vbn vdd 0  sullcvco_detector
-xbuf    tankp tankn en clk vbn vdd 0       sullcvco_buffer
+xbuf    tankp tankn en 0 clk vbn vdd 0     sullcvco_buffer
 cclk    clk    0 20f
 """
     command, grid = sweep_command(FREQUENCY)
