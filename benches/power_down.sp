@@ -71,6 +71,11 @@ let tail_error = 100*abs(tail_share - 1)
 let t_settle = -1
 meas tran t_settle when tail_error=2 cross=last from=2u to=22u
 let restart_us = 1e6*(t_settle - 2u)
+* still outside the band at the end counts as never settled
+meas tran tail_end find tail_share at=21.9u
+if abs(tail_end - 1) > 0.02
+  let restart_us = 99
+end
 print casc_lead_ns restart_peak_pct restart_us
 
 * enable after the restart, amplitude over the last two cycles at 200 ns

@@ -30,8 +30,6 @@ xmt   tail  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=80 l=1    nf=16 ad=11.6 as=1
 * loads, about 2.6 kOhm for 1 V peak-to-peak
 xrlp  vdd   outp vss sky130_fd_pr__res_high_po w=1 l=6
 xrln  vdd   outn vss sky130_fd_pr__res_high_po w=1 l=6
-cwop  outp  vss  3f   $ wire estimate
-cwon  outn  vss  3f   $ wire estimate
 
 * ----------------------------------------------------------------------------
 * CMOS stages
@@ -72,6 +70,5 @@ xn2ne n2n   en   vss vss sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 
 * clk driver, 20 fF pin and the divider's first stage
 xp3   clk   tp   vdd vdd sky130_fd_pr__pfet_01v8     w=12  l=0.15 nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
 xn3   clk   tp   vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=2 ad=0.58  as=1.16  pd=4.58  ps=9.16
-cwclk clk   vss  5f   $ wire estimate
 
 .ends sullcvco_buffer

@@ -9,10 +9,11 @@ xpdn   pdb   pd    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29 
 * ----------------------------------------------------------------------------
 * Delay chain
 * ----------------------------------------------------------------------------
-* Three RC delays on pdb, reset in power-down. The first two, 1 MOhm and
-* 2 pF, take about 1.4 us each; the last is three times as long, so that
-* casc has settled again after the start current stops and before the
-* bypass opens. The first inverters are long, so the crowbar current of the
+* Three RC delays on pdb, reset in power-down, on 2 pF each. The first two,
+* of 1 MOhm, take about 1.4 us: casc comes up to its level during the
+* first, and the start current is held while the gate settles during the
+* second. The last, of 3 MOhm, lets casc settle again after the start
+* current stops and before the bypass opens. The first inverters are long, so the crowbar current of the
 * slow edge stays small.
 xrd0   pdb   n0    vss       sky130_fd_pr__res_high_po w=0.35 l=1000
 xcd0   n0    vss             sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -42,15 +42,15 @@ xcasc1 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108
 xcasc2 steer casc  drain drain sky130_fd_pr__pfet_01v8 w=640 l=0.25 nf=64 ad=108.8  as=110.5  pd=661.76  ps=672.1
 
 * Cascode gate one replica Vsg below vdd, so the tail Vsd stays near
-* 0.15 V at any supply. The header opens in power-down, when casc is held
-* at vss, because casc restarts from below and no cascode then starves
-* the reference diode. The small replica runs at a high current density.
+* 0.15 V at any supply. The header opens in power-down, where casc is held
+* at vss, so that casc restarts from below and comes up through the
+* replica within a microsecond. The small replica runs at a high current density.
 * At L = 1 it gives the tail at least 50 mV over Vdsat at ff_cold and
 * 1.62 V while leaving the cascode 0.1 V at ss_cold, where L = 0.5 gave
 * ff_cold only 33 mV. Its 30 pF to vdd holds the gate on the supply
 * through an edge.
 xcascd casc  casc  vddr vdd  sky130_fd_pr__pfet_01v8 w=4.5 l=1    nf=1  ad=1.53   as=1.53   pd=9.68    ps=9.68
-xcasch vddr  pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=2  ad=1.16   as=2.32   pd=9.16    ps=18.32
+xcasch vddr  pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
 xcasck casc  cbias vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=1    nf=1  ad=1.7    as=1.7    pd=10.68   ps=10.68
 xccasc casc  vdd             sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
@@ -132,12 +132,13 @@ xcvbh  vbh   vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * In power-down the filtered gate is pulled to vdd and casc to vss, so every
 * mirror and cascode is off and no line draws current. sullcvco_restart
 * sequences the restart: the pin stays clamped while d0 is low, its start
-* current sets cbias so that casc comes up first, and byp bypasses the
+* current sets cbias so that casc comes up to its level first, and byp
+* bypasses the
 * filter resistor so that the gate settles on the reference diode in
 * microseconds rather than the filter's 20 us. The bypass is lvt because
 * the reference node sits near 0.85 V at ss_hot, where an nfet_01v8 with
 * its body on vss barely turns on.
-xoffg  gate  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
+xoffg  gate  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xoffc  casc  pd    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xbyps  irefi byp   gate vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16  as=2.32   pd=9.16    ps=18.32
 

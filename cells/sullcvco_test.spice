@@ -37,11 +37,10 @@ xnri  selr  selrb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 * ----------------------------------------------------------------------------
 * Near 1 V at ss_cold and 1.62 V both devices sit close to threshold with
 * body bias, so the gates are sized for 780 Ohm there.
-xtnd  det   seld  ana vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
-xtpd  det   seldb ana vdd sky130_fd_pr__pfet_01v8     w=320 l=0.15 nf=32 ad=46.4 as=49.3  pd=329.28 ps=349.86
-xtnr  ref   selr  ana vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
-xtpr  ref   selrb ana vdd sky130_fd_pr__pfet_01v8     w=320 l=0.15 nf=32 ad=46.4 as=49.3  pd=329.28 ps=349.86
-cwana ana   vss   20f  $ wire estimate
+xtnd  det   seld  ana vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=27.2 as=28.9  pd=170.88 ps=181.56
+xtpd  det   seldb ana vdd sky130_fd_pr__pfet_01v8     w=320 l=0.15 nf=32 ad=54.4 as=57.8  pd=330.88 ps=351.56
+xtnr  ref   selr  ana vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=27.2 as=28.9  pd=170.88 ps=181.56
+xtpr  ref   selrb ana vdd sky130_fd_pr__pfet_01v8     w=320 l=0.15 nf=32 ad=54.4 as=57.8  pd=330.88 ps=351.56
 
 * ----------------------------------------------------------------------------
 * Test clock, tm and divt
@@ -58,6 +57,5 @@ xnc2  tc2   tc1   vss vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.
 * pin driver, 1 pF
 xpc3  tclk  tc2   vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 xnc3  tclk  tc2   vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-cwtclk tclk vss   10f  $ wire estimate
 
 .ends sullcvco_test

@@ -204,7 +204,6 @@ def tail(layout):
     ring = (CASCD_X - 0.6 - TAP, top - 4.5 - RING_HEAD - TAP, CASCD_X + 2 * SD + 1.0 + 0.6 + TAP, top + RING_HEAD + TAP)
     tap_ring(sheet, *ring, "n")
     sheet.box("nwell", ring[0] - 0.18, ring[1] - 0.18, ring[2] + 0.18, ring[3] + 0.18)
-    sheet.box("m1", source - 0.145, ring[1] + TAP - 0.1, source + 0.145, top - 4.4)
     sheet.box("m1", ring[0], ring[3] - TAP, ring[0] + 0.5, ring_m[1] + TAP)
     sheet.box("m2", gate - 0.2, top + 0.27, gate + 0.2, CASC_LINE[1])
     sheet.box("via1", gate - 0.075, top + 0.445, gate + 0.075, top + 0.595)
@@ -297,8 +296,7 @@ def tail(layout):
     sheet.stack(legs[0] - 0.25, pad[0], legs[0] + 0.25, pad[1], "m1", "m2")
     sheet.box("m2", IREF_X[0], pad[0], legs[0] + 0.25, pad[1])
     refc_drain = span(small["refc"]["drain"])
-    strap(sheet, *IREF_X, refc_drain[0], pad[1], [refc_drain, pad] + mirror_irefs)
-    sheet.label("m3", "iref", sum(IREF_X) / 2, (pad[0] + TOP_BAR) / 2)
+    strap(sheet, *IREF_X, refc_drain[0], SWITCH_Y + 3.8, [refc_drain, pad] + mirror_irefs)
     sheet.stack(legs[1] - 0.25, pad[0], legs[1] + 0.25, pad[1], "m1", "m4")
     sheet.box("m4", plate[2] - 1.0, pad[0], legs[1] + 0.25, pad[1])
 
@@ -344,4 +342,123 @@ def tail(layout):
     sheet.cuts("via3", vbh_x[0] + 0.09, vbh_line[0] + 0.09, vbh_x[1] - 0.09, vbh_line[1] - 0.09, 0.2, 0.2)
     sheet.label("m3", "vbh", sum(vbh_x) / 2, -1.0)
     sheet.label("m1", "vss", RING[0] + TAP / 2, FILTER / 2)
+
+    # cbias out to the right edge, under the bias band
+    exit_y = (-1.4, -0.9)
+    sheet.box("m2", cbias_x - 0.2, exit_y[0], cbias_x + 0.2, strip[1])
+    sheet.box("m2", cbias_x - 0.2, exit_y[0], RING[2], exit_y[1])
+    sheet.label("m2", "cbias", RING[2] - 0.2, sum(exit_y) / 2)
+
+    reference_switches(sheet, legs)
+    gate_pull_up(sheet)
+    casc_switches(sheet, source)
     return sheet
+
+
+# ----------------------------------------------------------------------------
+# Tail: power-down switches
+# ----------------------------------------------------------------------------
+# Above the serpentine: the filter bypass between its two ends, the pin's
+# series switch and its clamp, over a substrate tap joined to the ring.
+# Their gates and the pin leave through the top of the ring.
+SWITCH_Y = 130.0
+
+
+def reference_switches(sheet, legs):
+    top = RING[3]
+    tap_bar(sheet, 103.5, SWITCH_Y - 1.6, 115.0, SWITCH_Y - 1.19, "p")
+    sheet.box("m1", 103.5, SWITCH_Y - 1.6, 103.9, top - TAP)
+
+    # bypass, lvt, sources on the gate node and its drain on irefi
+    bypass = Row(sheet, 106.0, SWITCH_Y, 4.0, 0.15, "A", "n", lvt=True, dummies=False)
+    buses = level_buses(bypass, {"gate": (0.2, 1.6), "irefi": (2.4, 3.8)}, {"s": "gate", "A": "irefi"})
+    sheet.box("m4", 106.3, 100.0 + FILTER_LEG + 0.25, 107.0, SWITCH_Y + 1.6)
+    sheet.stack(106.3, SWITCH_Y + 0.2, 107.0, SWITCH_Y + 1.6, "m2", "m4")
+    irefi = (SWITCH_Y + 2.4, SWITCH_Y + 3.8)
+    sheet.box("m2", IREF_X[0], irefi[0], 110.9, irefi[1])
+    sheet.cuts("via2", IREF_X[0] + 0.085, irefi[0] + 0.085, IREF_X[1] - 0.085, irefi[1] - 0.085, 0.2, 0.2)
+    low, high = gate_bus(bypass, True, bypass.x0, bypass.x1)
+    sheet.box("m2", 106.45, low, 106.85, top)
+    sheet.label("m2", "byp", 106.65, top - 0.2)
+
+    # series switch, irefi on its source, the pin on its drain
+    source, drain, gate = single(sheet, 110.0, SWITCH_Y, 4.0, 0.15, "n")
+    sheet.cuts("via1", source - 0.075, irefi[0] + 0.085, source + 0.075, irefi[1] - 0.085, 0.15, 0.17)
+    sheet.box("m2", gate - 0.2, SWITCH_Y + 4.27, gate + 0.2, top)
+    sheet.box("via1", gate - 0.075, SWITCH_Y + 4.445, gate + 0.075, SWITCH_Y + 4.595)
+    sheet.label("m2", "d0", gate, top - 0.2)
+
+    # clamp, vss on its source
+    clamp = single(sheet, 113.0, SWITCH_Y, 2.0, 0.15, "n")
+    sheet.box("m1", clamp[0] - 0.145, SWITCH_Y - 1.6, clamp[0] + 0.145, SWITCH_Y + 0.1)
+    sheet.box("m2", clamp[2] - 0.2, SWITCH_Y + 2.27, clamp[2] + 0.2, top)
+    sheet.box("via1", clamp[2] - 0.075, SWITCH_Y + 2.445, clamp[2] + 0.075, SWITCH_Y + 2.595)
+    sheet.label("m2", "d0b", clamp[2], top - 0.2)
+
+    # the pin, both drains, up through the ring on m3
+    pin = (SWITCH_Y + 0.3, SWITCH_Y + 0.9)
+    sheet.box("m2", drain - 0.2, pin[0], clamp[1] + 0.2, pin[1])
+    for x in (drain, clamp[1]):
+        sheet.box("via1", x - 0.075, pin[0] + 0.225, x + 0.075, pin[0] + 0.375)
+    sheet.box("m3", 114.3, pin[0], 114.9, top)
+    sheet.box("m2", clamp[1] - 0.2, pin[0], 114.9, pin[1])
+    sheet.cuts("via2", 114.3 + 0.085, pin[0] + 0.085, 114.9 - 0.085, pin[1] - 0.085, 0.2, 0.2)
+    sheet.label("m3", "iref", 114.6, top - 0.2)
+
+
+# Between the filter MIM and the casc MIM: the gate node's pull-up in an
+# n-well on vdd, its drain up into the filter's top plate, pdb out to the
+# left edge.
+PULL_Y = -4.3
+
+
+def gate_pull_up(sheet):
+    sheet.box("nwell", 28.3, PULL_Y - 0.6, 31.6, PULL_Y + 2.6)
+    tap_bar(sheet, 28.8, PULL_Y, 28.8 + TAP, PULL_Y + 2.0, "n")
+    sheet.stack(28.8, PULL_Y + 0.1, 28.8 + TAP, PULL_Y + 0.9, "m1", "m3")
+    sheet.box("m3", 28.8, PULL_Y + 0.1, 28.8 + TAP, 0.0)
+    source, drain, gate = single(sheet, 30.0, PULL_Y, 2.0, 0.15, "p")
+    sheet.box("m1", 29.0, PULL_Y + 0.04, source + 0.145, PULL_Y + 0.5)
+    sheet.stack(drain - 0.2, PULL_Y + 0.6, drain + 0.2, PULL_Y + 1.4, "m1", "m4")
+    sheet.box("m4", drain - 0.3, PULL_Y + 0.6, drain + 0.3, 0.6)
+    pad = (PULL_Y + 2.27, PULL_Y + 2.77)
+    sheet.box("m2", RING[0], pad[0], gate + 0.2, pad[1])
+    sheet.box("via1", gate - 0.075, pad[0] + 0.175, gate + 0.075, pad[0] + 0.325)
+    sheet.label("m2", "pdb", RING[0] + 0.2, sum(pad) / 2)
+
+
+# Under the bias band: the casc pull-down, its drain up onto the casc line,
+# and the replica's header in an n-well on vdd, its drain up to the
+# replica's source as vddr. pd joins both gates on m1 and leaves to the
+# left edge on m2.
+def casc_switches(sheet, replica_source):
+    gates = (-1.13, -0.63)
+
+    # pull-down, over a tap of its own
+    source, drain, gate = single(sheet, 106.0, -3.4, 2.0, 0.15, "n")
+    tap_bar(sheet, 105.6, -5.2, 106.9, -4.79, "p")
+    sheet.box("m1", source - 0.145, -5.2, source + 0.145, -3.3)
+    sheet.box("m1", 104.9, -5.2, 105.7, -4.79)
+    sheet.box("m1", 104.9, -5.2, 105.3, 0.1)
+    sheet.stack(drain - 0.2, -2.1, drain + 0.2, -1.5, "m1", "m4")
+
+    # header, flipped so that its source faces its tap
+    well_x = (113.6, 116.4)
+    sheet.box("nwell", well_x[0], -5.6, well_x[1], -1.2)
+    vdd_side, vddr, header_gate = single(sheet, 114.0, -5.4, 4.0, 0.15, "p", flip=True)
+    tap_bar(sheet, 115.5, -5.4, 115.5 + TAP, -1.4, "n")
+    sheet.box("m1", vdd_side - 0.145, -5.36, 115.6, -4.9)
+    sheet.stack(115.5, -4.4, 115.5 + TAP, -3.8, "m1", "m3")
+    sheet.box("m3", 99.3, -4.4, 115.5 + TAP, -3.8)
+    sheet.box("m3", 99.3, -4.4, 99.9, 0.0)
+
+    # vddr up to the replica's source
+    sheet.box("m2", vddr - 0.17, -4.5, replica_source + 0.19, 9.8)
+    sheet.cuts("via1", vddr - 0.075, -4.4, vddr + 0.075, -1.6, 0.15, 0.17)
+    sheet.cuts("via1", replica_source - 0.075, 8.5, replica_source + 0.075, 9.7, 0.15, 0.17)
+
+    # pd
+    sheet.box("m1", gate - 0.145, gates[0], header_gate + 0.145, gates[1])
+    sheet.box("m2", RING[0], gates[0], gate + 0.2, gates[1])
+    sheet.box("via1", gate - 0.075, gates[0] + 0.175, gate + 0.075, gates[0] + 0.325)
+    sheet.label("m2", "pd", RING[0] + 0.2, sum(gates) / 2)
