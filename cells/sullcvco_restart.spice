@@ -40,7 +40,8 @@ xb2p   d2    d2b   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58 
 xb2n   d2    d2b   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ----------------------------------------------------------------------------
-* Start current into cbias, about 25 uA while pd and d1 are both low
+* Start current into cbias, about 6 uA at tt while pd and d1 are both low,
+* near the nominal cbias current
 * ----------------------------------------------------------------------------
 xst1   st1   pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xst2   st2   d1    st1  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58

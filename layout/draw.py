@@ -17,6 +17,7 @@ BLOCKS = {
     "sullcvco_divider":  ("layout.divider", "divider"),
     "sullcvco_buffer":   ("layout.buffer", "buffer"),
     "sullcvco_test":     ("layout.test", "test"),
+    "sullcvco_restart":  ("layout.restart", "restart"),
     "sullcvco_macro":    ("layout.macro", "macro"),
 }
 
