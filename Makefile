@@ -39,9 +39,13 @@ coil: $(PYTHON)
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= python3
 
-DRAWN  := sullcvco_core sullcvco_bank sullcvco_tail
+# Leaves of the main configuration, then the cells drawn for their own
+# configurations only: the TSPC stage, which the divider places, and the macro.
+LEAVES := sullcvco_core sullcvco_bank sullcvco_tail sullcvco_restart sullcvco_detector \
+          sullcvco_buffer sullcvco_divider sullcvco_test
+DRAWN  := $(LEAVES) sullcvco_tspc
 GDS    := $(DRAWN:%=build/gds/%.gds)
-MERGED := $(DRAWN:%=build/merged/%.spice)
+MERGED := $(LEAVES:%=build/merged/%.spice)
 
 LAYOUT_SOURCES := $(filter-out layout/fingers.py layout/plot.py,$(wildcard layout/*.py))
 

@@ -2,20 +2,21 @@ sullcvco pd and en in every order
 * ----------------------------------------------------------------------------
 * power_order.sp  -  pd and en changed in every order, core running
 * ----------------------------------------------------------------------------
-.param vsup={vdd} code=8 vt=0.7 ten=1.9u tmode=1 tselect=0 iscale=1
+.param vsup={vdd} code=8 vt=0.7 ten=1.95u tmode=1 tselect=0 iscale=1
 .include harness.inc
 
-* Event order (us): en rises with pd high (1.9), pd falls with en high (2),
-* pd rises with en high (4.3), en falls with pd high (4.4), pd falls and en
-* rises together (4.9), pd rises and en falls together (7.4).
-.param pdstart=1 tpd=2u tpd2=4.3u tpd3=4.9u tpd4=7.4u tenw=2.5u tenp=3u
+* Event order (us): en rises with pd high (1.95), pd falls with en high (2),
+* pd rises with en high (4.15), en falls with pd high (4.25), pd falls and
+* en rises together (4.6), pd rises and en falls together (6.9). The core
+* starts some 1.9 us after pd falls, when the restart brings the tail up.
+.param pdstart=1 tpd=2u tpd2=4.15u tpd3=4.6u tpd4=6.9u tenw=2.3u tenp=2.65u tkick=1
 
 * The core starts whenever its tail current is up, so 10 fC kicks across
 * the tank every 50 ns stand in for the noise; each is about 1 % of the
 * running tank's charge.
 iqtrain xdut.tankp xdut.tankn dc 0 pulse(0 100u 0 10p 10p 80p 50n)
 
-.options method=gear maxord=2
+.options method=gear maxord=2 trtol=20
 
 .control
 set num_threads=1
@@ -26,34 +27,57 @@ set num_threads=1
 * The step is left to the truncation error: about 50 ns while the core is
 * idle and near 8 ps while it runs.
 save i(vsupply) v(xdut.tankp) v(xdut.tankn) v(clk) v(div16) v(tclk) v(ana)
-tran 1n 7.85u 0 50n
+tran 1n 7.3u 0 50n
 let idd = -i(vsupply)
 let vd = v(xdut.tankp) - v(xdut.tankn)
 
-* states after each event, each figure over the 100 ns before the next
+* States after each event, each over the 100 ns before the next: the core
+* running after pd falls with en high, alone or with en, and everything
+* off after pd rises, alone or with en, and while en rises with pd high.
+let on_amp_min = 1e3
+let off_amp_max = 0
+let off_idd_max = 0
+let off_outputs_max = 0
 set names = ( en_up pd_down pd_up together_on together_off )
-set starts = ( 1.95u 4.2u 4.8u 7.3u 7.75u )
-set ends = ( 2.0u 4.3u 4.9u 7.4u 7.85u )
+set running = ( 0 1 0 1 0 )
+set starts = ( 1.96u 4.05u 4.5u 6.8u 7.2u )
+set ends = ( 2.0u 4.15u 4.6u 6.9u 7.3u )
 foreach name $names
   let from = $starts[1]
   let to = $ends[1]
+  let on = $running[1]
   shift starts
   shift ends
+  shift running
   let vpp = -1
   let iavg = -1
-  let outs = -1
   meas tran vpp pp vd from=$&from to=$&to
   meas tran iavg avg idd from=$&from to=$&to
   meas tran clkmax max v(clk) from=$&from to=$&to
   meas tran divmax max v(div16) from=$&from to=$&to
   meas tran tclkmax max v(tclk) from=$&from to=$&to
+  if vpp < 0
+    echo "error: no amplitude in state $name"
+    quit 1
+  end
   let amp = vpp/2
-  let idd_ma = 1e3*iavg
-  let clk_mv = 1e3*max(clkmax, max(divmax, tclkmax))
+  let outputs = 1e3*max(clkmax, max(divmax, tclkmax))
   echo "amp_{$name}_v = $&amp"
+  let idd_ma = 1e3*iavg
   echo "idd_{$name}_ma = $&idd_ma"
-  echo "outputs_{$name}_mv = $&clk_mv"
+  if on > 0
+    let on_amp_min = min(on_amp_min, amp)
+  else
+    let off_amp_max = max(off_amp_max, amp)
+    let off_idd_max = max(off_idd_max, abs(iavg))
+    let off_outputs_max = max(off_outputs_max, outputs)
+  end
 end
+let on_amp_min_v = on_amp_min
+let off_amp_max_v = off_amp_max
+let off_idd_max_ua = 1e6*off_idd_max
+let off_outputs_max_mv = off_outputs_max
+print on_amp_min_v off_amp_max_v off_idd_max_ua off_outputs_max_mv
 
 * ----------------------------------------------------------------------------
 * Supply current averaged over 10 ns
