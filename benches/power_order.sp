@@ -2,14 +2,15 @@ sullcvco pd and en in every order
 * ----------------------------------------------------------------------------
 * power_order.sp  -  pd and en changed in every order, core running
 * ----------------------------------------------------------------------------
-.param vsup={vdd} code=8 vt=0.7 ten=1.95u tmode=1 tselect=0 iscale=1
+.param vsup={vdd} code=8 vt=0.7 ten=1.9u tmode=1 tselect=0 iscale=1
 .include harness.inc
 
-* Event order (us): en rises with pd high (1.95), pd falls with en high (2),
-* pd rises with en high (4.15), en falls with pd high (4.25), pd falls and
-* en rises together (4.6), pd rises and en falls together (6.9). The core
-* starts some 1.9 us after pd falls, when the restart brings the tail up.
-.param pdstart=1 tpd=2u tpd2=4.15u tpd3=4.6u tpd4=6.9u tenw=2.3u tenp=2.65u tkick=1
+* Event order (us): en rises with pd high (1.9), pd falls with en high (2),
+* pd rises with en high (4.05), en falls with pd high (4.1), pd falls and
+* en rises together (4.6), pd rises and en falls together (6.8). The core
+* starts some 1.85 us after pd falls, when the restart brings the tail up,
+* and each running state is cut short after 0.2 to 0.35 us to save time.
+.param pdstart=1 tpd=2u tpd2=4.05u tpd3=4.6u tpd4=6.8u tenw=2.2u tenp=2.7u tkick=1
 
 * The core starts whenever its tail current is up, so 10 fC kicks across
 * the tank every 50 ns stand in for the noise; each is about 1 % of the
@@ -24,10 +25,11 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * One run through every order
 * ----------------------------------------------------------------------------
-* The step is left to the truncation error: about 50 ns while the core is
-* idle and near 8 ps while it runs.
+* The step is left to the truncation error, loosened here because only
+* states and currents are read: about 50 ns while the core is idle. At
+* tt the running amplitude came 1 % below its figure at the default.
 save i(vsupply) v(xdut.tankp) v(xdut.tankn) v(clk) v(div16) v(tclk) v(ana)
-tran 1n 7.3u 0 50n
+tran 1n 7.2u 0 50n
 let idd = -i(vsupply)
 let vd = v(xdut.tankp) - v(xdut.tankn)
 
@@ -40,8 +42,8 @@ let off_idd_max = 0
 let off_outputs_max = 0
 set names = ( en_up pd_down pd_up together_on together_off )
 set running = ( 0 1 0 1 0 )
-set starts = ( 1.96u 4.05u 4.5u 6.8u 7.2u )
-set ends = ( 2.0u 4.15u 4.6u 6.9u 7.3u )
+set starts = ( 1.96u 3.95u 4.5u 6.7u 7.1u )
+set ends = ( 2.0u 4.05u 4.6u 6.8u 7.2u )
 foreach name $names
   let from = $starts[1]
   let to = $ends[1]
