@@ -43,9 +43,9 @@ PYTHON_EXE ?= python3
 # configurations only: the TSPC stage, which the divider places, and the macro.
 LEAVES := sullcvco_core sullcvco_bank sullcvco_tail sullcvco_restart sullcvco_detector \
           sullcvco_buffer sullcvco_divider sullcvco_test
-DRAWN  := $(LEAVES) sullcvco_tspc
+DRAWN  := $(LEAVES) sullcvco_tspc sullcvco_macro
 GDS    := $(DRAWN:%=build/gds/%.gds)
-MERGED := $(LEAVES:%=build/merged/%.spice)
+MERGED := $(LEAVES:%=build/merged/%.spice) build/merged/sullcvco_macro.spice
 
 LAYOUT_SOURCES := $(filter-out layout/fingers.py layout/plot.py,$(wildcard layout/*.py))
 
@@ -65,6 +65,15 @@ extract: $(MERGED)
 build/merged/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/fingers.py
 	signoff extract signoff/$*.toml $*
 	python3 layout/fingers.py build/extracted/$*.spice cells/$*.spice $@
+
+# The macro's configuration signs off on this merged netlist, and signoff
+# extract holds a configuration's own netlist to the layout before it
+# extracts, so Magic's netlist is taken through a copy without that key.
+build/merged/sullcvco_macro.spice: build/gds/sullcvco_macro.gds cells/sullcvco_macro.spice \
+                                   signoff/sullcvco_macro.toml layout/fingers.py
+	sed '/^\[\[cell\]\]/,/^extracted/d' signoff/sullcvco_macro.toml > build/macro_extract.toml
+	signoff extract build/macro_extract.toml sullcvco_macro
+	python3 layout/fingers.py build/extracted/sullcvco_macro.spice cells/sullcvco_macro.spice $@
 
 # ----------------------------------------------------------------------------
 # Main job: whole IP at typical, code 8, test mode on

@@ -71,12 +71,4 @@ xrvn  gaten vss   vss             sky130_fd_pr__res_high_po w=0.35 l=9.07
 xvarp vtune gatep vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
 xvarn vtune gaten vtune vbh       sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=27.2 as=27.2 pd=170.88 ps=170.88
 
-* ----------------------------------------------------------------------------
-* Centring capacitors
-* ----------------------------------------------------------------------------
-* The drawn bank's wiring now supplies most of the fixed capacitance, so
-* these MIMs only trim the band.
-xcfp  tankp vss                   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcfn  tankn vss                   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
 .ends sullcvco_bank

@@ -107,7 +107,7 @@ COLUMN_X   = 127.0
 COLUMN_W   = 30.0
 VARACTOR_PATTERN = "AbbAbAAbAbbAbAAb"
 COUPLING   = 23.3
-CENTRING   = 4.0
+CENTRING   = 4.0      # room left where the centring MIMs were
 
 
 def bank(layout):
@@ -223,14 +223,10 @@ def bank(layout):
     sheet.box("m1", width + TAP, centre_y - 5.0, resistor_x[0] + 0.145, centre_y - 4.5)
     sheet.box("m1", resistor_x[1] - 0.145, centre_y + 4.5, ring[2], centre_y + 5.0)
 
-    # centring MIMs, bottom plates up or down onto the ring
-    centring = []
-    for sign, y in ((1, centre_y + 10.0 + COUPLING + 1.5), (-1, centre_y - 10.0 - COUPLING - 1.5 - CENTRING)):
-        centring.append(mim(sheet, centre_x - CENTRING / 2, y, CENTRING, CENTRING))
-        edge = ring[3] - TAP if sign > 0 else ring[1]
-        plate = y + CENTRING if sign > 0 else y
-        sheet.box("m3", centre_x - 2.0, min(plate, edge), centre_x + 2.0, max(plate, edge + TAP))
-        sheet.stack(centre_x - 2.0, edge, centre_x + 2.0, edge + TAP, "m1", "m3")
+    # The tank strips run past the coupling MIMs towards the ring, where the
+    # macro's tracks land on them. The macro's tank wiring now supplies the
+    # fixed capacitance that centring MIMs once gave.
+    strip_ends = (centre_y + 10.0 + COUPLING + 1.3 + CENTRING, centre_y - 10.0 - COUPLING - 1.3 - CENTRING)
 
     # tank buses on m5, down the middle of the fixed MIMs' top plates
     first = UNIT_W + UNIT_CAPM_X[0] + UNIT_MIM / 2 - strip / 2
@@ -238,9 +234,9 @@ def bank(layout):
     tankn = (first + UNIT_CAPM_X[1] - UNIT_CAPM_X[0], tankn_y, centre_x + strip / 2, tankn_y + strip)
     sheet.box("m5", *tankp)
     sheet.box("m5", *tankn)
-    sheet.box("m5", centre_x - strip / 2, upper[1], centre_x + strip / 2, centring[0][3])
-    sheet.box("m5", centre_x - strip / 2, centring[1][1], centre_x + strip / 2, lower[3])
-    for plate in (upper, lower, *centring):
+    sheet.box("m5", centre_x - strip / 2, upper[1], centre_x + strip / 2, strip_ends[0])
+    sheet.box("m5", centre_x - strip / 2, strip_ends[1], centre_x + strip / 2, lower[3])
+    for plate in (upper, lower):
         mim_via4(sheet, plate)
 
     # ports

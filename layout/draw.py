@@ -30,6 +30,9 @@ def write(name, folder):
     top = block(layout)
     path = Path(folder) / f"{top.cell.name}.gds"
     layout.write(str(path))
+    if name == "sullcvco_macro":
+        from layout.macro import tracks_netlist
+        (Path(folder) / "sullcvco_tracks.spice").write_text(tracks_netlist())
     return path
 
 

@@ -36,12 +36,18 @@ RIGHT  = 188.0         # right edge, where the other pins leave
 BOTTOM = -402.0
 LEFT   = -306.0
 
-# tank tracks on m5, mirror images about the core's centre line at x = 8.5
-TANKP_X = (-6.01, -2.01)
-TANKN_X = (19.01, 23.01)
-TANKN_WIDE = (19.01, 27.01)     # below the core, down to the bank's tankn bus
-TANKP_LINE = (-13.0, -9.5)      # m4 feed to the buffer and the detector
-TANKN_LINE = (-7.0, -3.0)       # m5 feed
+# Tank tracks on m5, mirror images about the core's centre line at x = 8.5
+# from the pins to the rails. Below the core tankp drops to the bank's
+# tankp strip and tankn, wider, to the bank's tankn bus.
+TANKP_X = (-10.01, -2.01)
+TANKN_X = (19.01, 27.01)
+TANKN_WIDE = (19.01, 31.01)
+TANKN_BUS = (-83.03, -77.03)    # the bank's tankn bus carried out to the track
+RAIL_Y = 7.5                    # middle of the via stacks onto the core's rails
+BANK_TANKP_Y = -18.43           # top of the bank's tankp strip
+TANKP_LINE = (-12.0, -10.5)     # m4 feed to the buffer and the detector
+TANKN_LINE = (-5.5, -4.0)       # m5 feed
+M5_SHEET = 0.0275               # Ohm a square, nominal
 
 
 def riser(sheet, x, y, lower, upper):
@@ -99,30 +105,34 @@ def macro(layout):
 # ----------------------------------------------------------------------------
 def tank(sheet):
     # tracks from the pins down the core's rails, onto the rails by via3 and via4
-    sheet.box("m5", *TANKP_X[:1], -19.0, *TANKP_X[1:], TOP)
-    sheet.box("m5", *TANKN_X[:1], 0.0, *TANKN_X[1:], TOP)
-    sheet.box("m5", *TANKN_WIDE[:1], -81.03, *TANKN_WIDE[1:], 0.5)
+    sheet.box("m5", TANKP_X[0], BANK_TANKP_Y - 0.57, TANKP_X[1], TOP)
+    sheet.box("m5", TANKN_X[0], 0.0, TANKN_X[1], TOP)
+    sheet.box("m5", TANKN_WIDE[0], TANKN_BUS[0], TANKN_WIDE[1], 0.5)
     for x1 in (-4.01, 19.01):
         sheet.stack(x1, 2.0, x1 + 2.0, 13.0, "m3", "m5")
 
     # the bank's tankn bus out to its track
-    sheet.box("m5", -2.01, -81.03, TANKN_WIDE[1], -79.03)
+    sheet.box("m5", -2.01, TANKN_BUS[0], TANKN_WIDE[1], TANKN_BUS[1])
 
-    # feeds in the channel: tankp on m4 under the tankn track, tankn on m5
+    # Feeds in the channel, tankp on m4 under the tankn track and tankn on
+    # m5, narrow and no longer than they must be: they carry only the
+    # buffer's and the detector's input current, and every square micron
+    # of them is tank capacitance.
     sheet.box("m4", TANKP_X[0], TANKP_LINE[0], 72.0, TANKP_LINE[1])
-    sheet.stack(TANKP_X[0], TANKP_LINE[0], TANKP_X[1], TANKP_LINE[1], "m4", "m5")
-    sheet.box("m5", TANKN_X[0], TANKN_LINE[0], 181.0, TANKN_LINE[1])
+    sheet.stack(TANKP_X[1] - 1.6, TANKP_LINE[0] - 0.05, TANKP_X[1], TANKP_LINE[1] + 0.05, "m4", "m5")
+    sheet.box("m5", TANKN_X[0], TANKN_LINE[0], 135.0, TANKN_LINE[1])
 
     # buffer inputs, tankp straight down on m4, tankn down on m5 over it
-    sheet.box("m4", 45.96, -16.5, 48.56, TANKP_LINE[1])
-    sheet.box("m5", 51.2, -15.8, 54.3, TANKN_LINE[1])
-    sheet.stack(51.2, -17.0, 54.3, -14.0, "m4", "m5")
+    sheet.box("m4", 46.76, -16.5, 47.76, TANKP_LINE[1])
+    sheet.box("m5", 52.0, -15.8, 53.6, TANKN_LINE[1])
+    sheet.stack(52.0, -17.0, 53.6, -14.4, "m4", "m5")
 
-    # detector inputs, at its left and right edges
-    sheet.box("m4", 68.5, -24.0, 72.0, TANKP_LINE[1])
-    sheet.box("m4", 68.5, -24.0, 75.0, -19.0)
-    sheet.box("m5", 177.5, -22.0, 181.0, TANKN_LINE[1])
-    sheet.stack(175.0, -24.0, 181.0, -19.5, "m4", "m5")
+    # detector inputs, tankp at its left edge, tankn from above at the inner
+    # end of its input bus
+    sheet.box("m4", 70.5, -22.0, 71.5, TANKP_LINE[1])
+    sheet.box("m4", 70.5, -22.0, 75.0, -21.0)
+    sheet.box("m5", 133.2, -21.5, 134.8, TANKN_LINE[1])
+    sheet.stack(133.2, -22.5, 134.8, -19.9, "m4", "m5")
 
     # the coil's pins
     sheet.label("m5", "tankp", sum(TANKP_X) / 2, TOP - 1.0)
@@ -404,3 +414,39 @@ def supplies(sheet):
     sheet.stack(66.1, test_y - 0.5, 66.7, test_y + 0.5, "m3", "m4")
     sheet.box("m4", 66.1, test_y - 0.5, test_x + 2.0, test_y + 0.5)
     sheet.stack(test_x + 1.0, test_y - 0.5, test_x + 2.0, test_y + 0.5, "m3", "m4")
+
+
+# ----------------------------------------------------------------------------
+# Tank track resistance
+# ----------------------------------------------------------------------------
+# Extraction is capacitance only, so the tracks' squares are counted here
+# along the current's path, pin to rail and rail to the bank, and written
+# as the kit's m5 resistor between the coil and each pin. All of the coil's
+# current is taken through both legs, which overstates the rail-to-bank
+# leg by the core's share.
+def track_squares():
+    width_p = TANKP_X[1] - TANKP_X[0]
+    width_n = TANKN_X[1] - TANKN_X[0]
+    width_wide = TANKN_WIDE[1] - TANKN_WIDE[0]
+    width_bus = TANKN_BUS[1] - TANKN_BUS[0]
+    tankp = (TOP - RAIL_Y) / width_p + (RAIL_Y - BANK_TANKP_Y) / width_p
+    bus_y = sum(TANKN_BUS) / 2
+    tankn = ((TOP - RAIL_Y) / width_n + RAIL_Y / width_n + (0.0 - bus_y) / width_wide
+             + (sum(TANKN_WIDE) / 2 + 2.01) / width_bus)
+    return tankp, tankn
+
+
+def tracks_netlist():
+    tankp, tankn = track_squares()
+    width = TANKP_X[1] - TANKP_X[0]
+    lines = ["* " + "-" * 76,
+             "* sullcvco_tracks.spice  -  tank track resistance, macro pins to coil",
+             "* " + "-" * 76,
+             "* Generated by layout/macro.py from the drawn tracks; do not edit.",
+             f"* tankp {tankp:.2f} squares, tankn {tankn:.2f} squares of m5, about "
+             f"{M5_SHEET * tankp:.3f} and {M5_SHEET * tankn:.3f} Ohm at the nominal sheet",
+             ".subckt sullcvco_tracks tankp tankn coilp coiln",
+             f"rtrackp tankp coilp sky130_fd_pr__res_generic_m5 w={width:g} l={width * tankp:.3f}",
+             f"rtrackn tankn coiln sky130_fd_pr__res_generic_m5 w={width:g} l={width * tankn:.3f}",
+             ".ends sullcvco_tracks"]
+    return "\n".join(lines) + "\n"
