@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # 2d1de24 at 12,005 CPU seconds.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: all venv coil layout layout_plots extract crossings run plots test pytest signoff clean
+.PHONY: all venv coil layout layout_plots extract lef crossings run plots test pytest signoff clean
 
 all: coil
 
@@ -75,6 +75,16 @@ build/merged/sullcvco_macro.spice: build/gds/sullcvco_macro.gds cells/sullcvco_m
 	signoff extract build/macro_extract.toml sullcvco_macro
 	python3 layout/fingers.py build/extracted/sullcvco_macro.spice cells/sullcvco_macro.spice $@
 
+# LEF abstract of the macro, by Magic, into build/lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: build/lef/sullcvco_macro.lef
+
+build/lef/sullcvco_macro.lef: build/gds/sullcvco_macro.gds layout/lef.tcl
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/magic.log 2>&1
+	test -s $@
+
 # ----------------------------------------------------------------------------
 # Main job: whole IP at typical, code 8, test mode on
 # ----------------------------------------------------------------------------
@@ -95,7 +105,7 @@ plots: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: coil extract
+signoff: coil extract lef
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

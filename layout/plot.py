@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 PICTURES = {"sullcvco_core": "layout_core.png", "sullcvco_bank": "layout_bank.png",
+            "sullcvco_macro": "layout_macro.png",
             "sullcvco_tail": "layout_tail.png"}
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SIZE = 800        # pixels along the longer side
