@@ -237,7 +237,7 @@ def main():
                              f".noise against 4kTR = {thermal:.3g}, so its noise is missing")
 
         # tank at the carrier
-        coil = complex(tank.coil_admittance(carrier, temperature)[0])
+        coil = complex(tank.tank_coil_admittance(carrier, temperature)[0])
         bank = complex(tank.bank_admittance(setup, CODE, VTUNE, carrier)[0])
         q = noise.tank_q(coil, bank)
         q_coil = noise.tank_q(coil)

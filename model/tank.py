@@ -16,6 +16,11 @@ from coil.netlist import read_subcircuit
 from . import spice
 
 COIL = spice.ROOT / "cells" / "sullcvco_coil.spice"
+TRACKS = spice.ROOT / "cells" / "sullcvco_tracks.spice"
+
+# the kit's m5 resistor (sky130_fd_pr__res_generic_m5): sheet at 30 C and tc1
+M5_SHEET = 0.0275
+M5_TC1 = 3.5e-3
 
 # ----------------------------------------------------------------------------
 # Grids
@@ -133,6 +138,34 @@ def coil_admittance(frequency, temperature):
         raise ModelError(f"no coil cell {COIL}")
     network = coil_network(str(COIL), COIL.stat().st_mtime_ns)
     return differential(admittance(network, frequency, temperature))
+
+
+def track_resistance(temperature, path=TRACKS):
+    """Series resistance of the tankp and tankn tracks together, Ohm, from
+    the squares that the drawing gives each resistor of the tracks cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no tracks cell {path}")
+    squares = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][:1] not in ("r", "R"):
+            continue
+        try:
+            values = dict(word.split("=", 1) for word in words[4:])
+            squares.append(float(values["l"]) / float(values["w"]))
+        except (KeyError, ValueError):
+            raise ModelError(f"unreadable track resistor: {line}") from None
+    if len(squares) != 2:
+        raise ModelError(f"{path} has {len(squares)} track resistors, not 2")
+    return sum(squares) * M5_SHEET * (1 + M5_TC1 * (temperature - 30.0))
+
+
+def tank_coil_admittance(frequency, temperature):
+    """Differential admittance that the drawn IP's tank pins see: the coil
+    in series with both tracks."""
+    coil = coil_admittance(frequency, temperature)
+    return 1 / (1 / coil + track_resistance(temperature))
 
 
 # ----------------------------------------------------------------------------
@@ -718,7 +751,7 @@ class Tank:
         the bank, loads and core taken above the fundamental as their
         capacitance there, beside the coil's full admittance."""
         currents = [self.core.at("harmonics", amplitude, column) for column in range(len(ORDERS))]
-        shunts = [coil_admittance(order * frequency, self.setup.temperature)[0]
+        shunts = [tank_coil_admittance(order * frequency, self.setup.temperature)[0]
                   + 2j * np.pi * order * frequency * capacitance for order in ORDERS]
         return harmonic_susceptance(currents, shunts, ORDERS, amplitude)
 
@@ -735,7 +768,7 @@ class Tank:
             c_large = c_varactor + c_core + c_harmonic
 
             def susceptance(f):
-                shunt = coil_admittance(f, temperature)[0] + self.bank_at(code, vtune, f) \
+                shunt = tank_coil_admittance(f, temperature)[0] + self.bank_at(code, vtune, f) \
                     + self.loads_at(f)
                 return shunt.imag + 2 * np.pi * f * c_large
 
@@ -743,7 +776,7 @@ class Tank:
             frequency = solve_frequency(susceptance, FREQUENCY[0], FREQUENCY[-1])
             omega = 2 * np.pi * frequency
             shunt = self.bank_at(code, vtune, frequency) + self.loads_at(frequency)
-            total = coil_admittance(frequency, temperature)[0] + shunt
+            total = tank_coil_admittance(frequency, temperature)[0] + shunt
             rp = 1 / total.real
             i_tail = self.core.at("i_tail", amplitude)
             switching = 4 / np.pi * i_tail * rp

@@ -9,7 +9,8 @@ from model.check_frequency import count
 from model.records import corner_setting, overlap_mhz, read_run
 from model.tank import (CoreSwing, ModelError, coil_admittance, cycle_capacitance,
                         gate_average, harmonic_susceptance, phases, read_points, read_table,
-                        solve_frequency, swing_average, worst_error)
+                        solve_frequency, swing_average, tank_coil_admittance,
+                        track_resistance, worst_error)
 
 L = 5e-9
 C = 1e-12
@@ -56,6 +57,40 @@ def test_coil_admittance_is_inductive_below_its_self_resonance():
     low, high = coil_admittance([1e9, 8e9], 27.0)
     assert low.imag < 0 < high.imag
     assert low.real > 0
+
+
+TRACKS = """.subckt sullcvco_tracks tankp tankn coilp coiln
+rtrackp tankp coilp sky130_fd_pr__res_generic_m5 w=8 l=80
+rtrackn tankn coiln sky130_fd_pr__res_generic_m5 w=4 l=20
+.ends sullcvco_tracks
+"""
+
+
+def test_track_resistance_counts_squares_at_the_sheet(tmp_path):
+    # 10 + 5 squares of 27.5 mOhm at 30 C, and tc1 of 3.5e-3 at 105 C
+    path = tmp_path / "tracks.spice"
+    path.write_text(TRACKS)
+    assert track_resistance(30.0, path) == pytest.approx(0.4125, rel=1e-9)
+    assert track_resistance(105.0, path) == pytest.approx(0.4125 * 1.2625, rel=1e-9)
+
+
+def test_track_resistance_refuses_a_garbled_cell(tmp_path):
+    path = tmp_path / "tracks.spice"
+    path.write_text(TRACKS.replace("l=20", "l=twenty"))
+    with pytest.raises(ModelError):
+        track_resistance(27.0, path)
+    path.write_text(TRACKS.replace("rtrackn", "* rtrackn"))
+    with pytest.raises(ModelError):
+        track_resistance(27.0, path)
+    with pytest.raises(ModelError):
+        track_resistance(27.0, tmp_path / "missing.spice")
+
+
+def test_tracks_sit_in_series_with_the_coil():
+    coil = coil_admittance([2.4e9], 27.0)[0]
+    tank = tank_coil_admittance([2.4e9], 27.0)[0]
+    assert 1 / tank - 1 / coil == pytest.approx(track_resistance(27.0), rel=1e-9)
+    assert tank.real > coil.real
 
 
 def test_harmonic_susceptance_of_one_harmonic():
