@@ -249,3 +249,37 @@ unless the row says otherwise.
        simulations at once. Every corner and sample is kept.
      - .ci/run prints the CPU sum of its simulations and fails above
        12,000 s; the datasheet's simulation-time table
+   * - P-3
+     - The 12,000 CPU-second cap against what drawing the other blocks,
+       the leaf configurations, the drawn IP and the power-down benches
+       add; a restart simulated with the core oscillating costs 0.5 to
+       1 CPU s a simulated ns.
+     - serious
+     - The restart runs with the core idle and the step left to the
+       truncation error (about 50 ns), so 22 us of bias cost less than
+       the 200 ns of oscillation after it; the orders of pd and en with
+       the core running are changed at tt only, each running state cut
+       to 0.2 to 0.35 us; the leaf configurations run one short bench
+       each.
+     - .ci/run's CPU sum (at most 12,000 s); the datasheet's
+       simulation-time table with the allotments of ``power_down``,
+       ``power_order`` and the blocks' own runs
+   * - P-4
+     - pd high with the bench reference drawing 50 uA either draws ten
+       times the 5 uA row or collapses the pin; with the filter resistor
+       shorted on pd falling, the gate falls at 2 V/us with nothing to
+       stop it and the tail may pass several times 1.6 mA; a spike check
+       against the average current fails on the clock drivers' peaks.
+     - serious
+     - A series switch and a clamp hold the iref pin at vss in
+       power-down, the gate and casc are pulled off with the replica's
+       header open, and sullcvco_restart sequences the restart from
+       three RC delays: cbias and casc first, then the reference diode
+       with the filter bypassed, then the start current off, then the
+       bypass open. The spike limit is a 10 ns average.
+     - ``power_down.idd_pd_ua`` (at most 5 uA at tt),
+       ``power_down.casc_lead_ns`` (at least 0), ``power_down.restart_us``
+       (at most 20 us), ``power_down.restart_peak_pct`` (at most 110 %),
+       ``power_down.amp_restart_v`` (at least 0.6 V), every corner;
+       ``power_order.idd_10ns_max_ma`` (at most 6 mA) and the state
+       rows of ``power_order`` at tt

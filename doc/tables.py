@@ -211,6 +211,26 @@ def corner_table(spec_folder):
     return table(("figure", "bench", "unit") + CORNERS, rows)
 
 
+def power_table(spec_folder):
+    top = runs_of(spec_folder, "top")
+    down = runs_of(spec_folder, "power_down")
+
+    def row(label, bench, unit, runs, text):
+        return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
+
+    rows = [
+        row("supply current, enabled, test mode on", "top", "mA", top, lambda r: f"{r['idd_test_ma']:.2f}"),
+        row("supply current, en low", "power_down", "mA", down, lambda r: f"{r['idd_standby_ma']:.2f}"),
+        row("supply current, pd high", "power_down", "uA", down, lambda r: f"{r['idd_pd_ua']:.3f}"),
+        row("casc valid ahead of the tail", "power_down", "ns", down, lambda r: f"{r['casc_lead_ns']:.0f}"),
+        row("tail within 2 % after pd falls", "power_down", "us", down, lambda r: f"{r['restart_us']:.2f}"),
+        row("highest tail current in the restart", "power_down", "%", down, lambda r: f"{r['restart_peak_pct']:.1f}"),
+        row("amplitude 200 ns after en, after the restart", "power_down", "V", down,
+            lambda r: f"{r['amp_restart_v']:.3f}"),
+    ]
+    return table(("figure", "bench", "unit") + CORNERS, rows)
+
+
 def ana_table(spec_folder):
     runs = runs_of(spec_folder, "detector_levels")
     rows = []
@@ -463,6 +483,7 @@ def main():
             ("4.2 own rows", own_table(args.spec)),
             ("4.3 corners", corner_table(args.spec)),
             ("4.3 ana", ana_table(args.spec)),
+            ("4.11 power-down", power_table(args.spec)),
             ("4.4 supply steps", step_table(args.spec)),
             ("4.5 bias", bias_table(args.spec)),
             ("4.6 bands", bands_table(args.spec)),
