@@ -229,3 +229,40 @@ The clean-clone CI run of commit 6d75d4c failed tuning_drift (0.58 MHz at ss_col
 
 ### 10.11 CI above its CPU budget
 The CI run of commit 6d75d4c spent 13,946 CPU seconds on the machine that runs CI for the project (15,504 on a clean clone here) against 12,000. Four copies of the top bench at tt run side by side took 86 CPU seconds each and eight copies 104 s, so the sign-off's eight runs at once cost about a fifth more than four; and the benches that read only amplitudes and levels ran at 5 ps, where 10 ps moves their figures at tt by under 0.3 % of a value and saves a fifth of their time. The sign-off now runs at most four simulations at once and those benches take 10 ps. The clean-clone CI run of commit 6211cde spent 11,775 CPU seconds, including the later counting windows of section 10.10. A second clean-clone run, of commit 2d1de24, whose simulations equal those of 6211cde, spent 12,005 CPU seconds and failed the budget by 5 s. Three copies side by side take 7 % less CPU time each than four (81 against 87 s), so the sign-off now runs at most three simulations at once; the clean-clone CI run of commit 2765f80 then spent 10,893 CPU seconds in 4008 s.
+
+## 11 Power-down, the drawn blocks and the macro
+
+The power-down figures come from `signoff sim ... power_down --schematic` runs at each locked corner while the restart was designed, the blocks' from their own configurations, and the macro's from `signoff run signoff/sullcvco_macro.toml`; none of their run folders was kept.
+
+### 11.1 Filter bypass off at ss_hot
+The first bypass across the filter resistor was an nfet_01v8 gated to vdd. At ss_hot the reference node sits near 0.85 V, and with its body on vss the nfet's threshold reached the 0.77 V of gate drive it had, so the gate fell at 0.15 V/us and the tail reached 13 % of its current 20 us after pd fell. The bypass is now an nfet_01v8_lvt, and the tail settles in 3.1 us there.
+
+### 11.2 Cascode starved while the gate fell
+With casc held at vdd in power-down and a start current pulling it down, casc fell at 0.24 V/us at ss_cold, where it must travel 1.25 V. The reference reached its diode before casc, its cascode starved it, and the gate fell past its point: the tail peaked at 159 % of its settled current. casc is now held at vss, with the replica's source cut by a header, so it comes up through the replica from below within a microsecond, and the pin reaches the diode only when the first delay ends.
+
+### 11.3 Tail still settling 20 us after pd fell
+When the start current stopped, casc rose by some 0.2 V with a time constant near 0.6 us at ff_cold, and the bypass opened 0.8 us later, before casc had settled. The gate then moved the last millivolt through the filter's 20 us, and the tail sat 1 to 3 % low for tens of microseconds. The last delay is now three times the others, and the start current was cut from twice to about the nominal cbias current, which also keeps casc within 0.1 V of its level ahead of the tail (at twice it lay 0.25 V low until the start current stopped).
+
+### 11.4 Kick damped away at large steps
+With the step left to the truncation error, the 1 fC enable kick died out at ss_hot and the core never started in the power-down bench. Holding the step at 5 ps with a pulse source's edges from en on cost seven minutes a run. A 10 fC kick starts the core at the error-controlled step, whose amplitude at 200 ns came 0.3 % below that of the 5 ps run.
+
+### 11.5 Order bench at 2 ps steps
+The first order bench ran 25 CPU minutes for 3.5 us at tt, at steps of 0.4 to 5 ps throughout, because harness.inc's seeded noise source is active unless a deck sets tkick, and its samples set a breakpoint every 10 ps. The bench now sets tkick past its end and puts 10 fC kicks across the tank every 50 ns.
+
+### 11.6 Divider's second stage divided by 3 at ss_cold
+On the first extraction of the divider, sidewall coupling between full-height m1 source and drain stripes at the 0.49 um pitch, and between b and q across a diffusion break, added about 40 ps to each stage's output rise, so stage 2's high phase shrank to 176 ps and it missed clocks. The stripes and supplies are now wired on li and xnh sits between the b and q drains; the extra delay fell to about 22 ps.
+
+### 11.7 Buffer duty cycle 74 % at ss_cold
+The first drawn buffer gave 74 % duty at ss_cold against 51.6 % on the schematic, from Miller coupling between stage inputs and outputs in the wiring of the self-biased chain. The chain was rebuilt with its drain risers beside their columns, the feedback resistor split so that its ends land on the ip and sp risers and the pair's output buses swapped, which gives 57.1 %.
+
+### 11.8 Pull-down reached vss through the substrate
+The casc pull-down first drawn in the tail had its source only on a local substrate tap, and LVS refused a device that reaches its net through the substrate. Its source is now joined on m1 to the bias band's tap bar.
+
+### 11.9 Macro's centre band 0.4 % low
+On the macro's extraction the centre band at tt came at 2.3535 GHz, against 2.3815 GHz on the blocks' extractions joined by ideal wires and the 2.364 GHz floor of centre_typical. The macro's tracks and feeds add about 34 fF on tankn and 16 fF on tankp. Narrowing and shortening the feeds moved it by less than 0.1 MHz, so the bank's two 4 um centring MIMs were removed: the macro now gives 2.3804 GHz.
+
+### 11.10 Macro pins missed by a route
+The macro's first LVS left byp and cbias unjoined. The restart's byp pin is L-shaped and the route was aimed at the wide part of its bounding box, and the start route had no via down onto its pin. Both are aimed at the pins' metal now.
+
+### 11.11 Stale netlist stopped the macro's extraction
+`signoff extract` holds a configuration's own netlist (`extracted`) to the layout before it extracts, so a macro netlist left from an earlier drawing, or none, stopped the extraction that would replace it. The Makefile extracts the macro through a copy of its configuration without that key, and the sign-off then holds the new netlist to the layout.
