@@ -4,24 +4,27 @@ sullcvco is a 2.4 GHz complementary LC VCO for the core PLL of a processor, on S
 
 The core logic moves the shared supply in 100 mV steps with sub-nanosecond edges, so every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink all hang on the mirror gate behind the 500 kOhm filter, which has 40 pF to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging). The off dump switch's gate is driven from the tail node, so a supply edge reaches the tail node only through the cascode. The PMOS pair's n-well sits at 0.71 of the tail node, and its forward body bias gives the core a start-up margin of 2.75 at slow, cold and 1.62 V and at least 2.37 at every corner. The iref pin's node follows a supply edge only through the reference gm into the pin's capacitance, nanoseconds late, so nothing but the reference and the filter hangs on it. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable. clk then rests low and each divider stage's output is held low, so div16 is still.
 
-The core, the bank and the tail are drawn by one klayout.db script, `layout/draw.py`, checked by DRC (KLayout and Magic) and LVS (Magic and netgen), and simulated from their capacitance-only extraction. The extracted fingers are merged back into multi-finger devices by `layout/fingers.py`, which keeps every extracted capacitor and gives each merged device its schematic name.
+Every block but the coil is drawn by one klayout.db script, `layout/draw.py`, with one module a block over the shared primitives of `layout/primitives.py`. Each block is checked by DRC (KLayout and Magic) and LVS (Magic and netgen) in a configuration of its own and simulated from its capacitance-only extraction. The extracted fingers are merged back into multi-finger devices by `layout/fingers.py`, which keeps every extracted capacitor and gives each merged device its schematic name. `layout/macro.py` places the blocks in one top cell, `sullcvco_macro`, joins them with straight hand-placed wires and brings out the coil's two pins, tankp and tankn, at its upper edge. The macro passes DRC and LVS as a whole, Magic writes its LEF abstract into build/lef, and its extraction runs the top bench with the coil's network and the tank tracks' resistance added.
+
+A power-down input, pd, turns off the reference mirror and every bias line, clamps the iref pin to vss, holds clk, div16 and tclk low and leaves ana open. On pd falling, `sullcvco_restart` sequences the bias back up from three RC delays, with the cascode bias valid first and the filter resistor bypassed while the gate settles, so the tail is back within 2 % of its current in a few microseconds.
 
 The tank coil is a 5 nH single-layer spiral kept outside the drawn core. It is simulated as its full lumped network (L, Rs with its temperature coefficient and Cp, with Cox, Rsi and Csi at each port), written by the coil tool in `coil/`, and never as an ideal L with a Q of wL/R. No junction on the tank returns to vdd: the core's PMOS n-well sits on the tail node, and the detector and buffer are AC-coupled through MIM.
 
 ## 1 Block diagram
 
-Each block is one hand-written SPICE subcircuit in `cells/`. The top level `cells/sullcvco.spice` holds the blocks and the coil and no device of its own.
+Each block is one hand-written SPICE subcircuit in `cells/`. `cells/sullcvco_macro.spice` holds the blocks of the drawn IP and no device of its own, and the top level `cells/sullcvco.spice` joins it to the coil through `cells/sullcvco_tracks.spice`, the tank tracks' resistance written by `layout/macro.py` from the drawing.
 
 ```
- iref, en ──► sullcvco_tail ──tail──► sullcvco_core ◄── tankp/tankn ──► sullcvco_coil
-              (cascoded 1:32 mirror,   (lvt NMOS pair      │
-               RC filter, steering,     under PMOS pair)   ├──► sullcvco_bank ◄── code[3:0], vtune
-               standby trickle,                            │     (15 MIM units, varactor, centring MIM)
-               vbh, vbn)                                   │
-                                                           ├──► sullcvco_detector ──det, ref──► sullcvco_test ──► ana
-                                                           └──► sullcvco_buffer ◄── en ──► clk
-                                                                  └──► sullcvco_divider ◄── en ──► div16
-                                                                         (4 x sullcvco_tspc) ──► sullcvco_test ──► tclk
+                 ┌─────────────────────────── sullcvco_macro (drawn) ───────────────────────────┐
+ iref, en ──►    │ sullcvco_tail ──tail──► sullcvco_core ◄── tankp/tankn ──┼──► tracks ──► sullcvco_coil
+ pd ──────►      │ (cascoded 1:32 mirror,  (lvt NMOS pair      │                     │
+                 │  RC filter, steering,    under PMOS pair)   ├──► sullcvco_bank ◄── code[3:0], vtune
+                 │  standby trickle, vbh, vbn)                 │     (15 MIM units, varactor)
+                 │    ▲ pdb, d0, d0b, byp, cbias               ├──► sullcvco_detector ──det, ref──► sullcvco_test ──► ana
+                 │ sullcvco_restart ◄── pd                     └──► sullcvco_buffer ◄── en, pd ──► clk
+                 │ (three RC delays)                                  └──► sullcvco_divider ◄── en, pd ──► div16
+                 │                                                           (4 x sullcvco_tspc) ──► sullcvco_test ──► tclk
+                 └──────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## 2 Results
@@ -58,11 +61,11 @@ Open items, unmet figures among them, are listed in `signoff/pending`, which CI 
 
 The project needs `signoff`, the project's sign-off command, which judges every bench against the specification's limits and runs the DRC, LVS and extraction of the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice (45), Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`, or `python3`), Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and GNU make. The Python packages (numpy, scipy, scikit-rf, cocotb, pytest and matplotlib for the plots) are installed from PyPI into `build/venv` by the Makefile.
 
-The main job builds the venv and the coil, draws and extracts the core, bank and tail, and runs the whole IP once at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, with no mismatch sample. It prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
+The main job builds the venv and the coil, draws and extracts every block and the macro, and runs the whole IP once at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, with no mismatch sample. It prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
 
     make run
 
-The tests run the unit tests (coil tool, frequency measurements, finger merge, model, detector map, phase-noise terms and band tables), then draw and extract the core, bank and tail (`make extract`, which draws them again whenever `layout/draw.py` has changed), then `signoff run` on every configuration in `signoff/`:
+The tests run the unit tests (coil tool, frequency measurements, finger merge, model, detector map, phase-noise terms and band tables), then draw and extract the blocks and the macro (`make extract`, which draws them again whenever a module under `layout/` has changed), write the macro's LEF (`make lef`), then `signoff run` on every configuration in `signoff/`:
 
     make test
 
@@ -76,7 +79,8 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make counter_cosim` | the band check in ngspice through d_cosim against the transistor VCO, two codes, shortened window |
 | `make crossings` | the short benches at six crossings of the ranges |
 | `make plots` | the datasheet's plots from a sign-off run (`SPEC_RUN` names its spec folder) |
-| `make layout_plots` | the three layout pictures |
+| `make layout_plots` | the layout pictures of the core, the bank, the tail and the macro |
+| `make lef` | the macro's LEF abstract, by Magic, into build/lef |
 
 `bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once (`JOBS`). With four at once the run of commit 6211cde spent 11,775 CPU seconds and that of 2d1de24 12,005; with three, the clean-clone run of commit 2765f80 spent 10,893 CPU seconds in 4008 s on 8 cores and passed (datasheet section 8).
 
@@ -94,9 +98,9 @@ The pins of `sullcvco` and `sullcvco_bandcheck` are listed in section 2 of the d
 | model/ | the behavioural model (numpy, scipy) and its command benches `model`, `detector` and `phase_noise` |
 | flow/ | the band check's stock OpenROAD flow script, settings and constraints |
 | mk/ | make fragments for the model records, the detector record and the band check |
-| layout/ | `draw.py`, which draws the core, bank and tail with klayout.db, `fingers.py`, which merges the extracted fingers, and `plot.py` for the layout pictures |
+| layout/ | `draw.py`, which writes the GDS of every drawn block with klayout.db, `primitives.py` with the shared drawing primitives, one module a block (`core.py`, `bank.py`, `tail.py`, `restart.py`, `detector.py`, `buffer.py`, `divider.py`, `test.py`) and `macro.py` for the drawn IP, `lef.tcl` for its LEF, `fingers.py`, which merges the extracted fingers, and `plot.py` for the layout pictures |
 | measure/ | frequency from zero crossings and the supply-step figures (numpy), run after the supply_step deck, and the command benches `startup_margin` and `amplitude_steady` |
 | coil/ | the coil tool (numpy, scikit-rf) |
 | tests/ | unit tests; `cases/` holds their inputs and the band tables, `faults/` the planted faults |
-| signoff/ | sign-off configurations (the VCO, and the drawn core, bank and tail), the locked limits and the pending list |
+| signoff/ | sign-off configurations (the VCO, each drawn block and the drawn IP), the locked limits and the pending list |
 | doc/ | datasheet, band check, design review record, design failures, the model's records (`records/`) and the plots with their script |
