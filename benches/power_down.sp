@@ -38,7 +38,7 @@ destroy all
 alterparam tpd=2u
 alterparam pdstart=1
 reset
-save i(vsupply) v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.casc) v(iref) v(clk) v(div16) v(tclk) v(ana)
+save i(vsupply) i(vvt) v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.casc) v(iref) v(clk) v(div16) v(tclk) v(ana)
 save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
 tran 1n 22.2u 0 50n
 let itail = 4*abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])
@@ -47,13 +47,17 @@ let idd = -i(vsupply)
 * power-down, over the last microsecond before pd falls
 meas tran idd_pd avg idd from=1u to=2u
 meas tran vref_pd avg v(iref) from=1u to=2u
+meas tran ivt_pd avg i(vvt) from=1u to=2u
 meas tran clk_pd max v(clk) from=1u to=2u
 meas tran div16_pd max v(div16) from=1u to=2u
 meas tran tclk_pd max v(tclk) from=1u to=2u
 let idd_pd_ua = 1e6*idd_pd
 let iref_pd_mv = 1e3*vref_pd
 let out_pd_mv = 1e3*max(clk_pd, max(div16_pd, tclk_pd))
-print idd_pd_ua iref_pd_mv out_pd_mv
+* The varactor's wells sit on vbh, which falls to vss, so a vtune held up
+* by the loop filter in power-down forward-biases their junctions.
+let vtune_pd_ua = -1e6*ivt_pd
+print idd_pd_ua iref_pd_mv out_pd_mv vtune_pd_ua
 
 * Restart. casc comes up from vss, so the cascode is valid once casc is
 * within 0.1 V of its settled level, and the tail is on once it passes

@@ -222,6 +222,8 @@ def power_table(spec_folder):
         row("supply current, enabled, test mode on", "top", "mA", top, lambda r: f"{r['idd_test_ma']:.2f}"),
         row("supply current, en low", "power_down", "mA", down, lambda r: f"{r['idd_standby_ma']:.2f}"),
         row("supply current, pd high", "power_down", "uA", down, lambda r: f"{r['idd_pd_ua']:.3f}"),
+        row("current out of vtune at 1.2 V, pd high", "power_down", "uA", down,
+            lambda r: f"{r['vtune_pd_ua']:.3f}"),
         row("casc valid ahead of the tail", "power_down", "ns", down, lambda r: f"{r['casc_lead_ns']:.0f}"),
         row("tail within 2 % after pd falls", "power_down", "us", down, lambda r: f"{r['restart_us']:.2f}"),
         row("highest tail current in the restart", "power_down", "%", down, lambda r: f"{r['restart_peak_pct']:.1f}"),
