@@ -8,19 +8,22 @@ The tank coil is a 5 nH single-layer spiral outside the drawn core. It is simula
 
 Every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink hang on the mirror gate behind a 500 kOhm and 40 pF filter returned to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging) at 0.55 of the nominal current and above, and the off dump switch's gate is driven from the tail node. The PMOS pair's n-well sits at 0.71 of the tail node, a forward body bias that lowers its Vsg by about 0.12 V at 0.8 mA a side at slow, cold and 1.62 V (doc/headroom.md). No junction on the tank returns to vdd. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable.
 
+Every block but the coil is drawn, and `sullcvco_macro` holds them in one cell with its pins at the edges and the coil's two pins at the top. A power-down input, pd, turns off the reference mirror and every bias line and clamps the iref pin to vss, so the IP draws no more than leakage, and `sullcvco_restart` brings the bias back in a few microseconds when pd falls (section 4.12).
+
 The blocks are connected as shown below. Each is one hand-written SPICE subcircuit in `cells/`, and the band check is SystemVerilog in `rtl/`.
 
 ```
- iref, en ──► sullcvco_tail ──tail──► sullcvco_core ◄── tankp/tankn ──► sullcvco_coil
-              (cascoded 1:32 mirror,   (lvt NMOS pair      │
-               RC filter, steering,     under PMOS pair)   ├──► sullcvco_bank ◄── code[3:0], vtune
-               standby trickle,                            │     (15 MIM units, varactor, centring MIM)
-               vbh, vbn)                                   │
-                                                           ├──► sullcvco_detector ──det, ref──► sullcvco_test ──► ana
-                                                           └──► sullcvco_buffer ◄── en ──► clk
-                                                                  └──► sullcvco_divider ◄── en ──► div16 ──┐
-                                                                         (4 x sullcvco_tspc) ──► sullcvco_test ──► tclk
- ref_clk, start, code_in ──► sullcvco_bandcheck ◄──────────────────────────────────────────────────────────┘
+                 ┌────────────────────────────── sullcvco_macro (drawn) ──────────────────────────────┐
+ iref, en ──►    │ sullcvco_tail ──tail──► sullcvco_core ◄── tankp/tankn ──┼──► tracks ──► sullcvco_coil
+ pd ──────►      │ (cascoded 1:32 mirror,  (lvt NMOS pair      │                     │
+                 │  RC filter, steering,    under PMOS pair)   ├──► sullcvco_bank ◄── code[3:0], vtune
+                 │  standby trickle, vbh, vbn)                 │     (15 MIM units, varactor)
+                 │    ▲ pdb, d0, d0b, byp, cbias               ├──► sullcvco_detector ──det, ref──► sullcvco_test ──► ana
+                 │ sullcvco_restart ◄── pd                     └──► sullcvco_buffer ◄── en, pd ──► clk
+                 │ (three RC delays)                                  └──► sullcvco_divider ◄── en, pd ──► div16 ──┐
+                 │                                                           (4 x sullcvco_tspc) ──► sullcvco_test ──► tclk
+                 └────────────────────────────────────────────────────────────────────────────────────┘        │
+ ref_clk, start, code_in ──► sullcvco_bandcheck ◄──────────────────────────────────────────────────────────────────┘
                                └──► code_out[3:0] (to code[3:0]), busy, done, fail_missing, fail_order, fail_code
 ```
 
@@ -31,16 +34,18 @@ The pins of the VCO, `sullcvco`, are listed below in subcircuit order. CMOS inpu
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the core logic |
-| iref | in | reference current, 50 uA drawn out of the pin |
+| iref | in | reference current, 50 uA drawn out of the pin; clamped to vss with pd high |
 | en | in | enable; steers the tail current into the core, otherwise into a dump branch with 50 uA left in the core, clk held low and the divider held |
+| pd | in | power-down, high to power down: the bias is off, clk, div16 and tclk are held low and ana is open, whatever en and tm are |
 | code0 to code3 | in | bank code; a higher code adds capacitance and lowers the band |
 | vtune | in | varactor control, 0.2 to 1.2 V; a higher voltage adds capacitance |
 | tm | in | test mode; enables tclk and ana |
 | tsel | in | ana carries det (low) or ref (high) |
-| clk | out | f0, rail to rail, to the PLL (20 fF); low with en low |
-| div16 | out | f0/16 to the PLL feedback and the band check (20 fF); low with en low |
-| tclk | out | f0/16 with tm high, low otherwise (1 pF) |
-| ana | out | det or ref with tm high, open otherwise (10 pF and 1 MOhm) |
+| clk | out | f0, rail to rail, to the PLL (20 fF); low with en low or pd high |
+| div16 | out | f0/16 to the PLL feedback and the band check (20 fF); low with en low or pd high |
+| tclk | out | f0/16 with tm high, low otherwise and with pd high (1 pF) |
+| ana | out | det or ref with tm high, open otherwise and with pd high (10 pF and 1 MOhm) |
+| tankp, tankn | in/out | the coil's two terminals, at the drawn IP's upper edge |
 
 The band check, `sullcvco_bandcheck`, has the pins below. Its inputs other than rst_n and div16 are synchronous to ref_clk. doc/bandcheck.md gives its sequence, thresholds and implementation in full.
 
@@ -75,7 +80,7 @@ The IP is specified over the conditions below. Every row of section 4 but amplit
 | loads | clk and div16 20 fF, tclk 1 pF, ana 10 pF and 1 MOhm |
 | ref_clk | 50 MHz |
 
-At 0.4 of the nominal core current the core squegs at ss_cold and, on the extracted blocks, at tt; it runs steady at 0.55 of nominal and above at every corner (section 4.2), so iref must not be lowered below about 0.55 of nominal to set the amplitude. With iref off the filter needs tens of microseconds to restart (its 500 kOhm and 40 pF make 20 us), and the bias start-up bench reads the bias lines 199 us after power-up (section 4.5).
+At 0.4 of the nominal core current the core squegs at ss_cold and, on the extracted blocks, at tt; it runs steady at 0.55 of nominal and above at every corner (section 4.2), so iref must not be lowered below about 0.55 of nominal to set the amplitude. After a supply ramp the bias start-up bench reads the bias lines 199 us after power-up (section 4.5). After pd falls the restart sequence brings the tail within 2 % of its current in a few microseconds (section 4.12); en may rise at any time, and the core starts once the tail is up. In power-down the varactor's n-wells fall with vbh to vss, so the loop filter should bring vtune down or stop driving it, because a vtune held up forward-biases their junctions (the current is given in section 4.12).
 
 ## 4 Results
 
