@@ -19,7 +19,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Code 15 at the varactor's high-capacitance end has the lowest Rp and the
 * most switches on, so it gives the lowest amplitude.
-save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.gate) v(iref)
+save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.gate) v(xdut.xmacro.xtail.irefi)
 save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm]
 * Only amplitudes and currents are read, so the step is 10 ps: at tt it
@@ -53,7 +53,7 @@ end
 * Tail current against its settled value
 * ----------------------------------------------------------------------------
 * The settled tail current is the one with the filtered gate back at the
-* unfiltered reference node iref, microseconds later. Its distance is taken
+* unfiltered reference node irefi, microseconds later. Its distance is taken
 * from the gate's offset times the tail gm, both averaged over the same two
 * cycles. A second run with en high from the operating point is no fair
 * reference here: at ss_cold the core's balance point needs more than
@@ -61,7 +61,7 @@ end
 * itself.
 let itail = 4*abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id])
 let gmtail = 4*abs(@m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm])
-let offset = v(iref) - v(xdut.xmacro.xtail.gate)
+let offset = v(xdut.xmacro.xtail.irefi) - v(xdut.xmacro.xtail.gate)
 let itail_avg = -1
 let gm_avg = -1
 let offset_avg = 0

@@ -13,7 +13,7 @@ sullcvco band check in co-simulation with the transistor VCO
 * Device under test
 * ----------------------------------------------------------------------------
 vsupply vdd 0 {vsup}
-xdut vdd 0 iref en code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
+xdut vdd 0 iref en 0 code0 code1 code2 code3 vtune tm tsel clk div16 tclk ana sullcvco
 
 * ----------------------------------------------------------------------------
 * Reference current, drawn out of the pin
