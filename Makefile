@@ -86,10 +86,10 @@ build/lef/sullcvco_macro.lef: build/gds/sullcvco_macro.gds layout/lef.tcl
 	test -s $@
 
 # ----------------------------------------------------------------------------
-# Main job: whole IP at typical, code 8, test mode on
+# Main job: the drawn IP at typical, code 8, test mode on
 # ----------------------------------------------------------------------------
 run: coil extract
-	signoff sim signoff/sullcvco.toml top --corner tt --samples 0
+	signoff sim signoff/sullcvco_macro.toml top --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, from the top bench of the last sign-off run

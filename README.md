@@ -61,7 +61,7 @@ Open items, unmet figures among them, are listed in `signoff/pending`, which CI 
 
 The project needs `signoff`, the project's sign-off command, which judges every bench against the specification's limits and runs the DRC, LVS and extraction of the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice (45), Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`, or `python3`), Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and GNU make. The Python packages (numpy, scipy, scikit-rf, cocotb, pytest and matplotlib for the plots) are installed from PyPI into `build/venv` by the Makefile.
 
-The main job builds the venv and the coil, draws and extracts every block and the macro, and runs the whole IP once at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, with no mismatch sample. It prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
+The main job builds the venv and the coil, draws and extracts every block and the macro, and runs the drawn IP from the macro's extraction, with the coil's network and the tank tracks added, once at typical (tt, 1.8 V, 27 C) at code 8, vtune 0.7 V, test mode on, with no mismatch sample. It prints f0, f0/16 at tclk, the amplitude, det, ref, ana and the supply current:
 
     make run
 
