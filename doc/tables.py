@@ -167,6 +167,10 @@ def runs_of(spec_folder, bench):
     return runs
 
 
+def corner_row(label, bench, unit, runs, text):
+    return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
+
+
 def corner_table(spec_folder):
     tuning = runs_of(spec_folder, "tuning")
     startup = runs_of(spec_folder, "startup")
@@ -175,10 +179,7 @@ def corner_table(spec_folder):
     bank = runs_of(spec_folder, "bank")
     margin = runs_of(spec_folder, "startup_margin")
     steady = runs_of(spec_folder, "amplitude_steady")
-
-    def row(label, bench, unit, runs, text):
-        return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
-
+    row = corner_row
     rows = [
         row("f at code 15, vtune 1.2 V", "tuning", "GHz", tuning, lambda r: f"{r['f_low_ghz']:.3f}"),
         row("f at code 0, vtune 0.2 V", "tuning", "GHz", tuning, lambda r: f"{r['f_high_ghz']:.3f}"),
@@ -214,10 +215,7 @@ def corner_table(spec_folder):
 def power_table(spec_folder):
     top = runs_of(spec_folder, "top")
     down = runs_of(spec_folder, "power_down")
-
-    def row(label, bench, unit, runs, text):
-        return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
-
+    row = corner_row
     rows = [
         row("supply current, enabled, test mode on", "top", "mA", top, lambda r: f"{r['idd_test_ma']:.2f}"),
         row("supply current, en low", "power_down", "mA", down, lambda r: f"{r['idd_standby_ma']:.2f}"),
