@@ -46,7 +46,7 @@ TANKN_BUS = (-83.03, -77.03)    # the bank's tankn bus carried out to the track
 RAIL_Y = 7.5                    # middle of the via stacks onto the core's rails
 BANK_TANKP_Y = -18.43           # top of the bank's tankp strip
 TANKP_LINE = (-12.0, -10.5)     # m4 feed to the buffer and the detector
-TANKN_LINE = (-5.5, -4.0)       # m5 feed
+TANKN_LINE = (-5.6, -4.0)       # m5 feed
 M5_SHEET = 0.0275               # Ohm a square, nominal
 
 
@@ -373,8 +373,19 @@ def bank_controls(sheet):
 # Supplies
 # ----------------------------------------------------------------------------
 def supplies(sheet):
-    # vss: the blocks' substrate rings joined on m1 where they face each
-    # other, the pin on the restart's vss strap at the left edge
+    # vss: the core's return on a wide m3 strap from under the core to the
+    # left edge, the buffer tied to it over the tail node on m4, and the
+    # blocks' substrate rings joined on m1 where they face each other
+    sheet.box("m1", -5.0, -3.0, 14.5, -1.5)
+    sheet.stack(-4.5, -2.9, 14.0, -1.6, "m1", "m3")
+    sheet.box("m3", LEFT, -9.9, 14.0, -1.6)
+    sheet.label("m3", "vss", LEFT + 0.3, -5.9)
+    sheet.stack(12.0, -9.9, 14.0, -7.9, "m3", "m4")
+    sheet.box("m4", 12.0, -9.9, 33.6, -7.9)
+    sheet.stack(31.8, -9.9, 33.6, -7.9, "m3", "m4")
+    buffer_vss = at("buffer", 0, 1.1)[1]
+    sheet.box("m3", 31.8, buffer_vss - 1.0, 33.6, -7.9)
+    sheet.box("m3", 31.8, buffer_vss - 1.0, 34.8, buffer_vss + 1.0)
     sheet.box("m1", 5.0, -16.4, 7.0, -1.5)                   # bank and core
     sheet.box("m1", -100.0, -120.3, -98.0, -97.7)            # bank and tail
     sheet.box("m1", at("restart", 0, 81.2)[0], -300.0, at("tail", -42.2, 0)[0], -298.0)
@@ -382,27 +393,28 @@ def supplies(sheet):
     sheet.box("m1", 65.3, -74.5, 74.2, -73.5)                # buffer and detector
     sheet.box("m1", 140.0, -123.0, 142.0, -114.8)            # detector and test
     divider_vss = at("divider", 0, 3.3)[1]
-    buffer_vss = at("buffer", 0, 1.1)[1]
     sheet.box("m3", 34.0, divider_vss - 1.0, 36.2, divider_vss + 1.0)
     sheet.box("m3", 34.0, divider_vss - 1.0, 35.0, buffer_vss + 1.0)
     x, y = at("restart", 66.0, 3.5)
     sheet.label("m3", "vss", x, y)
 
-    # vdd: the restart's strap up the left edge to the corridor over the
-    # tail, the tail's filter plate up through its ring into the same m4,
-    # then down the gap beside the buffer to the divider, the buffer, the
-    # detector and the test mux
+    # vdd: the restart's strap up the left edge, 10 um wide above the
+    # restart, to an m4 strap over the tail, which the tail's filter plate
+    # joins up through its ring; then down the gap beside the buffer to the
+    # divider, the buffer, the detector and the test mux
+    strap = (-116.6, -111.5)
     x, y = at("restart", 66.0, 1.0)
     strap_top = at("restart", -0.12, 0)[1]
-    sheet.box("m3", x - 0.8, strap_top - 2.0, x + 0.8, -115.4)
-    sheet.stack(x - 0.8, -116.2, x + 0.8, -115.4, "m3", "m4")
+    sheet.box("m3", x - 0.8, strap_top - 2.0, x + 0.8, strap_top + 1.5)
+    sheet.box("m3", x - 0.8, strap_top + 1.0, x + 9.2, strap[1])
+    sheet.stack(x - 0.8, strap[0], x + 9.2, strap[1], "m3", "m4")
     sheet.label("m3", "vdd", x, y)
 
     tail_x, plate_top = at("tail", 90.0, 141.14)
-    sheet.box("m3", tail_x - 1.0, plate_top - 1.0, tail_x + 1.0, -115.4)
-    sheet.stack(tail_x - 1.0, -116.2, tail_x + 1.0, -115.4, "m3", "m4")
-    sheet.box("m4", x - 0.8, -116.2, 66.7, -115.4)
-    sheet.stack(66.1, -116.2, 66.7, -115.4, "m3", "m4")
+    sheet.box("m3", tail_x - 1.0, plate_top - 1.0, tail_x + 1.0, strap[1])
+    sheet.stack(tail_x - 1.0, strap[0], tail_x + 1.0, strap[1], "m3", "m4")
+    sheet.box("m4", x - 0.8, strap[0], 66.7, strap[1])
+    sheet.stack(66.1, strap[0], 66.7, strap[1], "m3", "m4")
     detector_x, detector_y = at("detector", -51.0, 67.59)
     test_x, test_y = at("test", 0, 3.3)
     sheet.box("m3", 66.1, test_y - 0.5, 66.7, detector_y + 0.5)
