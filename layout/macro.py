@@ -414,6 +414,12 @@ def supplies(sheet):
     sheet.box("m3", tail_x - 1.0, plate_top - 1.0, tail_x + 1.0, strap[1])
     sheet.stack(tail_x - 1.0, strap[0], tail_x + 1.0, strap[1], "m3", "m4")
     sheet.box("m4", x - 0.8, strap[0], 66.7, strap[1])
+
+    # m5 doubles the strap from the pin to the tail, which draws most of
+    # the current
+    sheet.box("m5", x - 0.8, strap[0], tail_x + 1.0, strap[1])
+    sheet.stack(x - 0.8, strap[0], x + 9.2, strap[1], "m4", "m5")
+    sheet.stack(tail_x - 1.0, strap[0], tail_x + 1.0, strap[1], "m4", "m5")
     sheet.stack(66.1, strap[0], 66.7, strap[1], "m3", "m4")
     detector_x, detector_y = at("detector", -51.0, 67.59)
     test_x, test_y = at("test", 0, 3.3)
