@@ -425,15 +425,34 @@ The coil tool (`make coil`) writes `cells/sullcvco_coil.spice`, runs ngspice `.a
 
 ## 6 Layout
 
-The core, the bank and the tail are drawn by `layout/draw.py` into build/gds. Each has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. The table below gives each block's area and its row.
+Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
 
-| block | area | row | limit | worst | where |
-|---|---|---|---|---|---|
-| sullcvco_core | 1236 um2 | core_gm, negative differential conductance at 2.4 GHz, 1.6 mA | at least 4 mS | 6.85 mS | ss_hot |
-| sullcvco_bank | 12939 um2 | bank_low_end, differential capacitance at code 0, vtune 0.2 V | at most 370 fF | 255.4 fF | ss_hot |
-| sullcvco_tail | 64593 um2 | tail_current, into 1.3 V with 50 uA reference | 1.4 to 1.8 mA | 1.609 to 1.621 mA | every corner |
+BLOCK_TABLE
 
-The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units. The core's well divider and its 0.5 pF MIM sit above the PMOS pair, symmetric about its centre line. In the tail the 40 pF filter MIM sits on the left with the 30 pF casc MIM under it, and the tail node's 2 pF MIM lies above the devices and its damped 16 pF MIM, with the 500 Ohm resistor, below them, all inside one substrate ring on vss. The layout pictures are drawn by `make layout_plots` from the GDS of commit 302bca7, whose `layout/draw.py` the run of section 4 used.
+The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units, and its power-down switches sit beside the nodes they hold: the bypass, the pin's series switch and its clamp above the filter's serpentine, the gate's pull-up between the filter and casc MIMs, and casc's pull-down and the replica's header under the bias devices. In the detector the two followers and the replica share one row of equal fingers in three diffusions, the replica in the middle, and so do their sinks; their coupling MIMs and gate resistors are alike and oriented the same way. In the buffer the CML pair is common-centroid with a dummy at each end and its loads side by side, and the two CMOS chains are mirror images. The test mux's det and ref gates are copies of one another. The restart block holds its three RC delays side by side.
+
+### 6.1 The drawn IP
+
+`layout/macro.py` places the blocks in one cell, `sullcvco_macro`, and joins them with straight hand-placed wires, horizontal legs on m2 and vertical legs on m3, the bias lines from the tail over its top on m5. It holds every block but the coil and passes DRC and LVS as a whole. Its outline is 494.9 by 446.8 um (0.221 mm2, as the LEF gives it), and `make lef` writes its LEF abstract into build/lef with Magic, which the sign-off checks against the layout. The core sits under the coil's two pins at the upper edge, tankp at x = -10.0 to -2.0 um and tankn at x = 19.0 to 27.0 um, 8 um wide on m5 and mirror images about the core's centre line. The bank lies below the core to its left, the buffer and the detector to its right on narrow feeds, and the tail, the restart block (turned so that its pins face the tail's), the divider and the test mux form the lower row. The other pins leave at the left edge (vdd, vss, iref, en, pd, code0 to code3, vtune) and at the right edge (clk, div16, tclk, ana, tm, tsel).
+
+The coil is not drawn: it stays the coil tool's network outside the cell. A single-layer square spiral of three turns on m5 with an outer side of about 300 um gives 5 nH by the modified Wheeler formula, so the integrator places a footprint of about 300 by 300 um above the upper edge, centred on x = 8.5 um, with its ends on the two pins.
+
+Extraction is capacitance only, so `layout/macro.py` counts the tank tracks' squares from the pins to the core's rails and on to the bank and writes them into `cells/sullcvco_tracks.spice` as the kit's m5 resistor between the coil and each pin (8.05 squares on tankp and 16.92 on tankn, 0.22 and 0.47 Ohm at 27.5 mOhm a square, 0.69 Ohm in all, which costs about 4 % of Rp); the sign-off checks that the committed file equals the one built from the drawing. The top level carries it in every bench, and the model puts it in series with the coil, so its Q includes it. All of the coil's current is taken through both legs, which overstates the leg from the rails to the bank by the core's share. The macro's own wiring adds about 34 fF on tankn and 16 fF on tankp to the blocks' extractions, so the bank's centring MIMs were removed (doc/failures.md section 11.9).
+
+vdd enters at the left edge and runs up a 10 um m3 strap and along an m4 strap, doubled on m5, over the tail, whose filter plate joins it through its ring, then down a 0.6 um m3 strap beside the buffer to the divider, the buffer, the detector and the test mux. The core's 1.6 mA returns on an 8 um m3 strap from under the core to vss at the left edge, and the buffer is tied to it on m4; the other blocks reach vss through their substrate rings, joined on m1 where they face each other, and the tail also at its restart side. The drops estimated from the drawing at the nominal sheet resistance are given below.
+
+| path | current | squares and sheet | drop |
+|---|---|---|---|
+| vdd pin to the tail | 3.7 mA | 15 of m3 and 44 of m4 with m5 | 5 mV |
+| vdd pin to the buffer and the divider | 3.7 mA, then 2 mA, then 1.45 mA | the above, 29 of m4, 83 of m3 | 14 mV |
+| core to the vss pin | 1.6 mA | 40 of m3 | 3 mV |
+| test mux to the buffer through the detector's ring | 0.3 mA | about 270 of m1 | 10 mV |
+
+The main configuration's benches run the blocks' extractions joined at the macro level by ideal wires, so they see neither the macro's own wiring capacitance nor these drops; only the drawn IP's own row, the top bench at tt on the macro's extraction, sees the wiring (section 4.2, signoff/pending).
+
+The layout pictures are drawn by `make layout_plots` from the GDS of the run of section 4.
+
+![Drawn IP](layout_macro.png)
 
 ![Drawn core](layout_core.png)
 
