@@ -19,12 +19,14 @@ from layout.primitives import (RES_HEAD, Row, Sheet, TAP, gate_bus, into_ring, l
 # The clk driver sits outside the p chain, and xpbh takes the same place
 # outside the n chain.
 #
-# At ss_cold the chain has little gain to spare at 2.4 GHz. Every femtofarad
+# At ss_cold the chain has little gain to spare at 3 GHz. Every femtofarad
 # on ip and sp costs duty cycle, and Miller coupling between a stage's input
 # and output wiring costs more than load to ground. The PMOS therefore lie
 # under the NMOS, so that ip and sp rise from the gap between them straight
 # to the resistor above. No drain riser runs over or beside its own stage's
 # gate riser, and the pair's gate buses lie next to the opposite drain's bus.
+# In the chain, the driver and the pair, drain and source stripes carry m1
+# at opposite ends of the fingers only.
 VSS_STRAP = (0.0, 2.2)
 VDD_STRAP = (2.5, 4.7)
 TRUNK     = (-0.5, 0.5)      # vdd on m3 up the centre line
@@ -37,13 +39,19 @@ WELL      = (-12.3, 2.82, 12.3, 10.6)
 COLUMNS   = {"inverter": -3.72, "nand": -6.3, "enable": -8.92, "driver": -11.54}
 HEADER_X  = -1.15
 BIAS_X    = 10.5             # xpbh, the image of the driver
-VDD1_BUS  = (7.2, 7.6)
+VDD1_BUS  = (6.45, 6.85)
 PMOS_PAD  = (9.3, 9.7)       # PMOS drains onto m2, next to the gap
 NMOS_PAD  = (11.75, 12.15)   # NMOS drains onto m2, next to the gap
 N2_BUS    = (12.65, 13.05)
-PD_LINE   = (5.0, 5.32)      # en and pd under the 3 um PMOS
+PD_LINE   = (5.0, 5.32)      # en and pd under the PMOS
 EN_LINE   = (5.7, 6.02)
 PTAP_Y    = 13.95            # substrate bar over the NMOS
+
+# finger widths, two fingers a device
+INVERTER_FINGER = 6.0        # xp1p
+NAND_FINGER     = 3.5        # xp2p
+NMOS_FINGER     = 2.0        # xn1p and the NAND stacks
+NMOS_SPANS      = {"a": (None, 12.5), "s": (12.6, None)}   # drains below, sources above
 
 # drain risers, each beside its column
 SP_RISER  = -4.1
@@ -71,14 +79,18 @@ COUPLING_Y    = 16.95        # the MIM over the resistor
 OUT_TAB       = (-3.65, -3.15)
 
 # CML stage
-TAP_Y     = 24.2             # substrate bar under the tail, for LU.2
-TAIL_Y    = TAP_Y + 1.6
+TAP_Y     = 23.97            # substrate bar under the tail, for LU.2
+TAIL_Y    = 25.8             # reference height of the CML stage
+TAIL_LOW  = 25.33            # the tail row grows downwards, clear of xrb2
+VBN_EXIT  = (25.03, 25.53)   # where the macro's vbn wire meets the right edge
+TAIL_FINGER = 5.5            # twenty fingers make 22 units of the 5/1 reference
 PAIR_Y    = TAIL_Y + 6.5
 LOAD_Y    = TAIL_Y + 11.9
 LOAD_LEG  = 6.0
 LOAD_WIDTH = 1.0
 PAIR_LEVELS = {"outn": (0.04, 0.36), "tail": (0.74, 1.26), "outp": (1.64, 1.96)}
-TAIL_LEVELS = {"source": (0.3, 0.9), "drain": (4.1, 4.7)}
+PAIR_SPANS  = {"A": (None, PAIR_Y + 0.5), "s": (PAIR_Y + 0.6, PAIR_Y + 1.4), "b": (PAIR_Y + 1.5, None)}
+TAIL_LEVELS = {"source": (0.77, 1.37), "drain": (4.57, 5.17)}
 GATE_X    = (-2.85, -2.45)   # gp on m3, gn its image
 OUT_X     = (-3.6, -3.2)     # outp on m3 and m4, outn its image
 STRAP_X   = (1.15, 1.75)     # tail straps, either side of the trunk
@@ -125,6 +137,31 @@ def jog(sheet, x1, x2, y1, y2):
     sheet.box("m2", min(x1, x2) - 0.16, y1, max(x1, x2) + 0.16, y2)
 
 
+class SplitRow(Row):
+    """Row whose stripes keep m1 over part of their height only. spans gives
+    (low, high) for the sources ("s") and for each letter's drains, None for
+    the diffusion's edge. Drain m1 beside source m1 over the full finger
+    cost the chain more at ss_cold than the li that now carries the rest of
+    each stripe, so drains and sources hold m1 at opposite ends."""
+
+    def __init__(self, sheet, x0, y0, width, length, pattern, kind, spans, dummies=False):
+        super().__init__(sheet, x0, y0, width, length, pattern, kind, dummies=dummies)
+        m1, mcon = sheet.layer("m1"), sheet.layer("mcon")
+        for index in range(self.fingers + 1):
+            centre = self.sd_centre(index)
+            stripe = db.DBox(centre - 0.144, y0 + 0.001, centre + 0.144, y0 + width - 0.001)
+            for layer in (m1, mcon):
+                shapes = sheet.cell.shapes(layer)
+                for shape in list(shapes.each_touching(stripe)):
+                    shapes.erase(shape)
+
+            low, high = spans[self.sd_net(index)]
+            low = y0 + 0.04 if low is None else low
+            high = y0 + width - 0.04 if high is None else high
+            sheet.box("m1", centre - 0.145, low, centre + 0.145, high)
+            sheet.cuts("mcon", centre - 0.085, low + 0.06, centre + 0.085, high - 0.06, 0.17, 0.19)
+
+
 def mirrored(sheet, child):
     sheet.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(db.DTrans.M90, 0, 0)))
 
@@ -157,15 +194,6 @@ def load(sheet, x, bottom):
 # ----------------------------------------------------------------------------
 # Cells drawn upside down
 # ----------------------------------------------------------------------------
-def lower_gate_nfet(layout):
-    """xn1p, nfet_01v8_lvt 1.5/0.15 whose gate contact comes out below, once
-    turned: its diffusion spans 0 to 1.5 um above the origin, stripes at 0.17
-    and 0.66."""
-    sheet = Sheet(layout, "sullcvco_buffer_nfet")
-    single(sheet, 0.0, -1.5, 1.5, 0.15, "n")
-    return sheet
-
-
 def feedback_cell(layout, legs):
     """Part of xrfp with both heads at the bottom once turned."""
     sheet = Sheet(layout, f"sullcvco_buffer_feedback{legs}")
@@ -185,19 +213,21 @@ def chain_cell(layout):
     sheet = Sheet(layout, "sullcvco_buffer_chain")
     inverter_x, nand_x, enable_x = COLUMNS["inverter"], COLUMNS["nand"], COLUMNS["enable"]
 
-    # inverter: xp1p and xn1p, whose drain is on the left
-    p1 = Row(sheet, inverter_x, PMOS_TOP - 3.0, 3.0, 0.15, "A", "p", dummies=False)
-    n1_x = inverter_x + 0.245
-    turned(sheet, lower_gate_nfet(layout), n1_x, NMOS_Y)
-    n1_drain, n1_gate, n1_source = n1_x + 0.17, n1_x + 0.415, n1_x + 0.66
+    # inverter: xp1p under xn1p, drains in line
+    p1 = SplitRow(sheet, inverter_x, PMOS_TOP - INVERTER_FINGER, INVERTER_FINGER, 0.15, "A", "p",
+                  {"s": (None, VDD1_BUS[1] + 0.05), "A": (VDD1_BUS[1] + 0.15, None)})
+    n1 = SplitRow(sheet, inverter_x, NMOS_Y, NMOS_FINGER, 0.15, "a", "n", NMOS_SPANS)
+    n1_drain = n1_gate = n1.sd_centre(1)
 
     # NAND: xp2p and xp2pe, xn2p over xn2pe's drain
-    p2 = Row(sheet, nand_x, PMOS_TOP - 3.0, 3.0, 0.15, "A", "p", dummies=False)
+    middle = PMOS_TOP - NAND_FINGER / 2
+    p2 = SplitRow(sheet, nand_x, PMOS_TOP - NAND_FINGER, NAND_FINGER, 0.15, "A", "p",
+                  {"s": (None, middle - 0.05), "A": (middle + 0.05, None)})
     p2e_x = enable_x + 0.245
     p2e_source, p2e_drain, _ = single(sheet, p2e_x, PMOS_TOP - 1.0, 1.0, 0.15, "p")
-    n2 = Row(sheet, nand_x, NMOS_Y, 1.5, 0.15, "a", "n", dummies=False)
-    n2e = Row(sheet, enable_x, NMOS_Y, 1.5, 0.15, "a", "n", dummies=False)
-    sheet.box("lvtn", enable_x - 0.2, NMOS_Y - 0.2, n1_x + 0.83 + 0.2, NMOS_Y + 1.7)
+    n2 = SplitRow(sheet, nand_x, NMOS_Y, NMOS_FINGER, 0.15, "a", "n", NMOS_SPANS)
+    n2e = Row(sheet, enable_x, NMOS_Y, NMOS_FINGER, 0.15, "a", "n", dummies=False)
+    sheet.box("lvtn", enable_x - 0.2, NMOS_Y - 0.2, n1.x1 + 0.2, NMOS_Y + NMOS_FINGER + 0.2)
 
     # gates joined across the gap
     strip_low, strip_high = p2.strip(True)[0], n2.strip(False)[1]
@@ -244,7 +274,7 @@ def chain_cell(layout):
     for x, high in ((p2.sd_centre(0), p2.y0 + 0.1), (p2.sd_centre(2), p2.y0 + 0.1),
                     (p2e_source, PMOS_TOP - 0.9)):
         sheet.box("m1", x - 0.145, NTAP_Y, x + 0.145, high)
-    for x in (n1_source, n2e.sd_centre(0), n2e.sd_centre(2)):
+    for x in (n1.sd_centre(0), n1.sd_centre(2), n2e.sd_centre(0), n2e.sd_centre(2)):
         sheet.box("m1", x - 0.145, NMOS_Y + 1.4, x + 0.145, PTAP_Y + 0.1)
 
     # vdd1 from the inverter's sources to the header on the centre line
@@ -341,8 +371,10 @@ def buffer(layout):
 
     # clk driver outside the p chain, drains on a riser further out
     driver_x = COLUMNS["driver"]
-    xp3 = Row(sheet, driver_x, PMOS_TOP - 6.0, 6.0, 0.15, "A", "p", dummies=False)
-    xn3 = Row(sheet, driver_x, NMOS_Y, 2.0, 0.15, "a", "n", dummies=False)
+    xp3 = SplitRow(sheet, driver_x, PMOS_TOP - 6.0, 6.0, 0.15, "A", "p",
+                   {"s": (None, PMOS_TOP - 3.05), "A": (PMOS_TOP - 2.95, None)})
+    xn3 = SplitRow(sheet, driver_x, NMOS_Y, 2.0, 0.15, "a", "n",
+                   {"a": (None, NMOS_PAD[1] + 0.4), "s": (NMOS_PAD[1] + 0.5, None)})
     gate = xn3.sd_centre(1)
     sheet.box("m1", gate - 0.145, xp3.strip(True)[0], gate + 0.145, xn3.strip(False)[1])
     sheet.box("m1", gate, TP_BRANCH[0] - 0.05, gate + 0.88, TP_BRANCH[1] + 0.05)
@@ -370,21 +402,25 @@ def buffer(layout):
     via1(sheet, bias_drain, *PMOS_PAD)
     sheet.stack(VDDB_X[0], PMOS_PAD[0], VDDB_X[1], PMOS_PAD[1], "m2", "m3")
 
-    # substrate bar under the tail
+    # substrate bar under the tail. It sits closer to the resistor heads
+    # below than psdm.1 allows between separate implants, so their implant
+    # runs up into the bar's.
     tap_bar(sheet, bar[0], TAP_Y, bar[1], TAP_Y + TAP, "p")
+    sheet.box("psdm", RING[0] + TAP, TAP_Y - 0.6, RING[2] - TAP, TAP_Y)
     for x1, x2 in ((RING[0] + TAP, bar[0]), (bar[1], RING[2] - TAP)):
         tap_join(sheet, x1, TAP_Y, x2, TAP_Y + TAP)
 
     # tail, sources into the ring's sides, gates on vbn out to the right
-    tail = Row(sheet, -10.89, TAIL_Y, 5.0, 1.0, "a" * 8, "n", dummies=False)
+    tail = Row(sheet, -13.57, TAIL_LOW, TAIL_FINGER, 1.0, "a" * 10, "n", dummies=False)
     tail_buses = level_buses(tail, TAIL_LEVELS, {"s": "source", "a": "drain"},
                              {"source": (RING[0], RING[2])})
     into_ring(sheet, RING, *span(tail_buses["source"]))
     vbn = gate_bus(tail, False, tail.x0, RING[2])
+    sheet.box("m2", tail.x1, vbn[0], RING[2], VBN_EXIT[1])
 
     # pair, common-centroid with a dummy at each end; each gate bus lies
     # next to the other side's drain bus, where its coupling cancels
-    pair = Row(sheet, -2.62, PAIR_Y, 2.0, 0.15, "AbbA", "n")
+    pair = SplitRow(sheet, -2.62, PAIR_Y, 2.0, 0.15, "AbbA", "n", PAIR_SPANS, dummies=True)
     reach = {"outp": (OUT_X[0], pair.x1), "outn": (pair.x0, -OUT_X[0])}
     pair_buses = level_buses(pair, PAIR_LEVELS, {"s": "tail", "A": "outn", "b": "outp"}, reach)
     gp = gate_bus(pair, True, GATE_X[0], pair.contacts(True)[-1] + 0.2)
@@ -458,7 +494,7 @@ def buffer(layout):
     sheet.label("m2", "en", RING[2] - 0.2, sum(EN_LINE) / 2)
     sheet.label("m2", "pd", RING[2] - 0.2, sum(PD_LINE) / 2)
     sheet.label("m2", "clk", RING[0] + 0.2, sum(CLK_EXIT) / 2)
-    sheet.label("m2", "vbn", RING[2] - 0.2, sum(vbn) / 2)
+    sheet.label("m2", "vbn", RING[2] - 0.2, sum(VBN_EXIT) / 2)
     sheet.label("m3", "vdd", 0.0, sum(VDD_STRAP) / 2)
     sheet.label("m3", "vss", 0.0, sum(VSS_STRAP) / 2)
     return sheet
