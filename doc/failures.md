@@ -266,3 +266,6 @@ The macro's first LVS left byp and cbias unjoined. The restart's byp pin is L-sh
 
 ### 11.11 Stale netlist stopped the macro's extraction
 `signoff extract` holds a configuration's own netlist (`extracted`) to the layout before it extracts, so a macro netlist left from an earlier drawing, or none, stopped the extraction that would replace it. The Makefile extracts the macro through a copy of its configuration without that key, and the sign-off then holds the new netlist to the layout.
+
+### 11.12 Drawn clock path stopped dividing at 2.9 GHz at ss_cold
+With the drawn buffer and divider, the clock path divided 2.5 GHz at ss_cold but neither 2.9 nor 3.1 GHz (divider_top_range), and the clk duty at 2.5 GHz was 60.3 %; with the buffer's schematic it divided at both. The first inverters lacked gain-bandwidth on their extracted wiring and the divider needs edges near 43 ps at 3.3 GHz. The first inverters were doubled, the NANDs widened, the CML tail raised from 400 to 550 uA, and the buffer's stripes wired at their ends only, which cut the wiring on clk from 3.95 to 2.63 fF; it now divides up to 3.35 GHz at ss_cold with a duty of 49.6 %, for 0.28 mA more at tt. Sizing for duty alone failed: 60 % and 46 % both still missed.
