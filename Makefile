@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # 2d1de24 at 12,005 CPU seconds.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: all venv coil layout layout_plots extract crossings run plots test pytest signoff clean
+.PHONY: all venv coil layout layout_plots extract lef crossings run plots test pytest signoff clean
 
 all: coil
 
@@ -39,17 +39,21 @@ coil: $(PYTHON)
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= python3
 
-DRAWN  := sullcvco_core sullcvco_bank sullcvco_tail
+# Leaves of the main configuration, then the cells drawn for their own
+# configurations only: the TSPC stage, which the divider places, and the macro.
+LEAVES := sullcvco_core sullcvco_bank sullcvco_tail sullcvco_restart sullcvco_detector \
+          sullcvco_buffer sullcvco_divider sullcvco_test
+DRAWN  := $(LEAVES) sullcvco_tspc sullcvco_macro
 GDS    := $(DRAWN:%=build/gds/%.gds)
-MERGED := $(DRAWN:%=build/merged/%.spice)
+MERGED := $(LEAVES:%=build/merged/%.spice) build/merged/sullcvco_macro.spice
 
 LAYOUT_SOURCES := $(filter-out layout/fingers.py layout/plot.py,$(wildcard layout/*.py))
 
 layout:
-	$(PYTHON_EXE) -m layout.draw build/gds
+	$(PYTHON_EXE) -m layout.draw build/gds $(DRAWN)
 
 $(GDS) &: $(LAYOUT_SOURCES)
-	$(PYTHON_EXE) -m layout.draw build/gds
+	$(PYTHON_EXE) -m layout.draw build/gds $(DRAWN)
 
 layout_plots: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
@@ -62,11 +66,30 @@ build/merged/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/finger
 	signoff extract signoff/$*.toml $*
 	python3 layout/fingers.py build/extracted/$*.spice cells/$*.spice $@
 
+# The macro's configuration signs off on this merged netlist, and signoff
+# extract holds a configuration's own netlist to the layout before it
+# extracts, so Magic's netlist is taken through a copy without that key.
+build/merged/sullcvco_macro.spice: build/gds/sullcvco_macro.gds cells/sullcvco_macro.spice \
+                                   signoff/sullcvco_macro.toml layout/fingers.py
+	sed '/^\[\[cell\]\]/,/^extracted/d' signoff/sullcvco_macro.toml > build/macro_extract.toml
+	signoff extract build/macro_extract.toml sullcvco_macro
+	python3 layout/fingers.py build/extracted/sullcvco_macro.spice cells/sullcvco_macro.spice $@
+
+# LEF abstract of the macro, by Magic, into build/lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: build/lef/sullcvco_macro.lef
+
+build/lef/sullcvco_macro.lef: build/gds/sullcvco_macro.gds layout/lef.tcl
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/magic.log 2>&1
+	test -s $@
+
 # ----------------------------------------------------------------------------
-# Main job: whole IP at typical, code 8, test mode on
+# Main job: the drawn IP at typical, code 8, test mode on
 # ----------------------------------------------------------------------------
 run: coil extract
-	signoff sim signoff/sullcvco.toml top --corner tt --samples 0
+	signoff sim signoff/sullcvco_macro.toml top --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, from the top bench of the last sign-off run
@@ -82,7 +105,7 @@ plots: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: coil extract
+signoff: coil extract lef
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -167,6 +167,10 @@ def runs_of(spec_folder, bench):
     return runs
 
 
+def corner_row(label, bench, unit, runs, text):
+    return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
+
+
 def corner_table(spec_folder):
     tuning = runs_of(spec_folder, "tuning")
     startup = runs_of(spec_folder, "startup")
@@ -175,10 +179,7 @@ def corner_table(spec_folder):
     bank = runs_of(spec_folder, "bank")
     margin = runs_of(spec_folder, "startup_margin")
     steady = runs_of(spec_folder, "amplitude_steady")
-
-    def row(label, bench, unit, runs, text):
-        return [label, bench, unit] + [text(runs[c]) for c in CORNERS]
-
+    row = corner_row
     rows = [
         row("f at code 15, vtune 1.2 V", "tuning", "GHz", tuning, lambda r: f"{r['f_low_ghz']:.3f}"),
         row("f at code 0, vtune 0.2 V", "tuning", "GHz", tuning, lambda r: f"{r['f_high_ghz']:.3f}"),
@@ -207,6 +208,25 @@ def corner_table(spec_folder):
         row("bank capacitance, code 0 and code 15, vtune 0.7 V", "bank", "fF", bank,
             lambda r: f"{r['cdiff_c00_ff']:.1f}, {r['cdiff_c15_ff']:.1f}"),
         row("step margin against the varactor at code 8", "bank", "fF", bank, lambda r: f"{r['step_margin_ff']:.1f}"),
+    ]
+    return table(("figure", "bench", "unit") + CORNERS, rows)
+
+
+def power_table(spec_folder):
+    top = runs_of(spec_folder, "top")
+    down = runs_of(spec_folder, "power_down")
+    row = corner_row
+    rows = [
+        row("supply current, enabled, test mode on", "top", "mA", top, lambda r: f"{r['idd_test_ma']:.2f}"),
+        row("supply current, en low", "power_down", "mA", down, lambda r: f"{r['idd_standby_ma']:.2f}"),
+        row("supply current, pd high", "power_down", "uA", down, lambda r: f"{r['idd_pd_ua']:.3f}"),
+        row("current out of vtune at 1.2 V, pd high", "power_down", "uA", down,
+            lambda r: f"{r['vtune_pd_ua']:.3f}"),
+        row("casc valid ahead of the tail", "power_down", "ns", down, lambda r: f"{r['casc_lead_ns']:.0f}"),
+        row("tail within 2 % after pd falls", "power_down", "us", down, lambda r: f"{r['restart_us']:.2f}"),
+        row("highest tail current in the restart", "power_down", "%", down, lambda r: f"{r['restart_peak_pct']:.1f}"),
+        row("amplitude 200 ns after en, after the restart", "power_down", "V", down,
+            lambda r: f"{r['amp_restart_v']:.3f}"),
     ]
     return table(("figure", "bench", "unit") + CORNERS, rows)
 
@@ -463,6 +483,7 @@ def main():
             ("4.2 own rows", own_table(args.spec)),
             ("4.3 corners", corner_table(args.spec)),
             ("4.3 ana", ana_table(args.spec)),
+            ("4.11 power-down", power_table(args.spec)),
             ("4.4 supply steps", step_table(args.spec)),
             ("4.5 bias", bias_table(args.spec)),
             ("4.6 bands", bands_table(args.spec)),

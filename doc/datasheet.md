@@ -8,19 +8,22 @@ The tank coil is a 5 nH single-layer spiral outside the drawn core. It is simula
 
 Every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink hang on the mirror gate behind a 500 kOhm and 40 pF filter returned to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging) at 0.55 of the nominal current and above, and the off dump switch's gate is driven from the tail node. The PMOS pair's n-well sits at 0.71 of the tail node, a forward body bias that lowers its Vsg by about 0.12 V at 0.8 mA a side at slow, cold and 1.62 V (doc/headroom.md). No junction on the tank returns to vdd. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable.
 
+Every block but the coil is drawn, and `sullcvco_macro` holds them in one cell with its pins at the edges and the coil's two pins at the top. A power-down input, pd, turns off the reference mirror and every bias line and clamps the iref pin to vss, so the IP draws no more than leakage, and `sullcvco_restart` brings the bias back in a few microseconds when pd falls (section 4.12).
+
 The blocks are connected as shown below. Each is one hand-written SPICE subcircuit in `cells/`, and the band check is SystemVerilog in `rtl/`.
 
 ```
- iref, en ──► sullcvco_tail ──tail──► sullcvco_core ◄── tankp/tankn ──► sullcvco_coil
-              (cascoded 1:32 mirror,   (lvt NMOS pair      │
-               RC filter, steering,     under PMOS pair)   ├──► sullcvco_bank ◄── code[3:0], vtune
-               standby trickle,                            │     (15 MIM units, varactor, centring MIM)
-               vbh, vbn)                                   │
-                                                           ├──► sullcvco_detector ──det, ref──► sullcvco_test ──► ana
-                                                           └──► sullcvco_buffer ◄── en ──► clk
-                                                                  └──► sullcvco_divider ◄── en ──► div16 ──┐
-                                                                         (4 x sullcvco_tspc) ──► sullcvco_test ──► tclk
- ref_clk, start, code_in ──► sullcvco_bandcheck ◄──────────────────────────────────────────────────────────┘
+                 ┌────────────────────────────── sullcvco_macro (drawn) ──────────────────────────────┐
+ iref, en ──►    │ sullcvco_tail ──tail──► sullcvco_core ◄── tankp/tankn ──┼──► tracks ──► sullcvco_coil
+ pd ──────►      │ (cascoded 1:32 mirror,  (lvt NMOS pair      │                     │
+                 │  RC filter, steering,    under PMOS pair)   ├──► sullcvco_bank ◄── code[3:0], vtune
+                 │  standby trickle, vbh, vbn)                 │     (15 MIM units, varactor)
+                 │    ▲ pdb, d0, d0b, byp, cbias               ├──► sullcvco_detector ──det, ref──► sullcvco_test ──► ana
+                 │ sullcvco_restart ◄── pd                     └──► sullcvco_buffer ◄── en, pd ──► clk
+                 │ (three RC delays)                                  └──► sullcvco_divider ◄── en, pd ──► div16 ──┐
+                 │                                                           (4 x sullcvco_tspc) ──► sullcvco_test ──► tclk
+                 └────────────────────────────────────────────────────────────────────────────────────┘        │
+ ref_clk, start, code_in ──► sullcvco_bandcheck ◄──────────────────────────────────────────────────────────────────┘
                                └──► code_out[3:0] (to code[3:0]), busy, done, fail_missing, fail_order, fail_code
 ```
 
@@ -31,16 +34,18 @@ The pins of the VCO, `sullcvco`, are listed below in subcircuit order. CMOS inpu
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the core logic |
-| iref | in | reference current, 50 uA drawn out of the pin |
+| iref | in | reference current, 50 uA drawn out of the pin; clamped to vss with pd high |
 | en | in | enable; steers the tail current into the core, otherwise into a dump branch with 50 uA left in the core, clk held low and the divider held |
+| pd | in | power-down, high to power down: the bias is off, clk, div16 and tclk are held low and ana is open, whatever en and tm are |
 | code0 to code3 | in | bank code; a higher code adds capacitance and lowers the band |
 | vtune | in | varactor control, 0.2 to 1.2 V; a higher voltage adds capacitance |
 | tm | in | test mode; enables tclk and ana |
 | tsel | in | ana carries det (low) or ref (high) |
-| clk | out | f0, rail to rail, to the PLL (20 fF); low with en low |
-| div16 | out | f0/16 to the PLL feedback and the band check (20 fF); low with en low |
-| tclk | out | f0/16 with tm high, low otherwise (1 pF) |
-| ana | out | det or ref with tm high, open otherwise (10 pF and 1 MOhm) |
+| clk | out | f0, rail to rail, to the PLL (20 fF); low with en low or pd high |
+| div16 | out | f0/16 to the PLL feedback and the band check (20 fF); low with en low or pd high |
+| tclk | out | f0/16 with tm high, low otherwise and with pd high (1 pF) |
+| ana | out | det or ref with tm high, open otherwise and with pd high (10 pF and 1 MOhm) |
+| tankp, tankn | in/out | the coil's two terminals, at the drawn IP's upper edge |
 
 The band check, `sullcvco_bandcheck`, has the pins below. Its inputs other than rst_n and div16 are synchronous to ref_clk. doc/bandcheck.md gives its sequence, thresholds and implementation in full.
 
@@ -75,7 +80,7 @@ The IP is specified over the conditions below. Every row of section 4 but amplit
 | loads | clk and div16 20 fF, tclk 1 pF, ana 10 pF and 1 MOhm |
 | ref_clk | 50 MHz |
 
-At 0.4 of the nominal core current the core squegs at ss_cold and, on the extracted blocks, at tt; it runs steady at 0.55 of nominal and above at every corner (section 4.2), so iref must not be lowered below about 0.55 of nominal to set the amplitude. With iref off the filter needs tens of microseconds to restart (its 500 kOhm and 40 pF make 20 us), and the bias start-up bench reads the bias lines 199 us after power-up (section 4.5).
+At 0.4 of the nominal core current the core squegs at ss_cold and, on the extracted blocks, at tt; it runs steady at 0.55 of nominal and above at every corner (section 4.2), so iref must not be lowered below about 0.55 of nominal to set the amplitude. After a supply ramp the bias start-up bench reads the bias lines 199 us after power-up (section 4.5). After pd falls the restart sequence brings the tail within 2 % of its current in a few microseconds (section 4.12); en may rise at any time, and the core starts once the tail is up. In power-down the varactor's n-wells fall with vbh to vss, so the loop filter should bring vtune down or stop driving it, because a vtune held up forward-biases their junctions (the current is given in section 4.12).
 
 ## 4 Results
 
@@ -420,15 +425,34 @@ The coil tool (`make coil`) writes `cells/sullcvco_coil.spice`, runs ngspice `.a
 
 ## 6 Layout
 
-The core, the bank and the tail are drawn by `layout/draw.py` into build/gds. Each has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. The table below gives each block's area and its row.
+Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
 
-| block | area | row | limit | worst | where |
-|---|---|---|---|---|---|
-| sullcvco_core | 1236 um2 | core_gm, negative differential conductance at 2.4 GHz, 1.6 mA | at least 4 mS | 6.85 mS | ss_hot |
-| sullcvco_bank | 12939 um2 | bank_low_end, differential capacitance at code 0, vtune 0.2 V | at most 370 fF | 255.4 fF | ss_hot |
-| sullcvco_tail | 64593 um2 | tail_current, into 1.3 V with 50 uA reference | 1.4 to 1.8 mA | 1.609 to 1.621 mA | every corner |
+BLOCK_TABLE
 
-The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units. The core's well divider and its 0.5 pF MIM sit above the PMOS pair, symmetric about its centre line. In the tail the 40 pF filter MIM sits on the left with the 30 pF casc MIM under it, and the tail node's 2 pF MIM lies above the devices and its damped 16 pF MIM, with the 500 Ohm resistor, below them, all inside one substrate ring on vss. The layout pictures are drawn by `make layout_plots` from the GDS of commit 302bca7, whose `layout/draw.py` the run of section 4 used.
+The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units, and its power-down switches sit beside the nodes they hold: the bypass, the pin's series switch and its clamp above the filter's serpentine, the gate's pull-up between the filter and casc MIMs, and casc's pull-down and the replica's header under the bias devices. In the detector the two followers and the replica share one row of equal fingers in three diffusions, the replica in the middle, and so do their sinks; their coupling MIMs and gate resistors are alike and oriented the same way. In the buffer the CML pair is common-centroid with a dummy at each end and its loads side by side, and the two CMOS chains are mirror images. The test mux's det and ref gates are copies of one another. The restart block holds its three RC delays side by side.
+
+### 6.1 The drawn IP
+
+`layout/macro.py` places the blocks in one cell, `sullcvco_macro`, and joins them with straight hand-placed wires, horizontal legs on m2 and vertical legs on m3, the bias lines from the tail over its top on m5. It holds every block but the coil and passes DRC and LVS as a whole. Its outline is 494.9 by 446.8 um (0.221 mm2, as the LEF gives it), and `make lef` writes its LEF abstract into build/lef with Magic, which the sign-off checks against the layout. The core sits under the coil's two pins at the upper edge, tankp at x = -10.0 to -2.0 um and tankn at x = 19.0 to 27.0 um, 8 um wide on m5 and mirror images about the core's centre line. The bank lies below the core to its left, the buffer and the detector to its right on narrow feeds, and the tail, the restart block (turned so that its pins face the tail's), the divider and the test mux form the lower row. The other pins leave at the left edge (vdd, vss, iref, en, pd, code0 to code3, vtune) and at the right edge (clk, div16, tclk, ana, tm, tsel).
+
+The coil is not drawn: it stays the coil tool's network outside the cell. A single-layer square spiral of three turns on m5 with an outer side of about 300 um gives 5 nH by the modified Wheeler formula, so the integrator places a footprint of about 300 by 300 um above the upper edge, centred on x = 8.5 um, with its ends on the two pins.
+
+Extraction is capacitance only, so `layout/macro.py` counts the tank tracks' squares from the pins to the core's rails and on to the bank and writes them into `cells/sullcvco_tracks.spice` as the kit's m5 resistor between the coil and each pin (8.05 squares on tankp and 16.92 on tankn, 0.22 and 0.47 Ohm at 27.5 mOhm a square, 0.69 Ohm in all, which costs about 4 % of Rp); the sign-off checks that the committed file equals the one built from the drawing. The top level carries it in every bench, and the model puts it in series with the coil, so its Q includes it. All of the coil's current is taken through both legs, which overstates the leg from the rails to the bank by the core's share. The macro's own wiring adds about 34 fF on tankn and 16 fF on tankp to the blocks' extractions, so the bank's centring MIMs were removed (doc/failures.md section 11.9).
+
+vdd enters at the left edge and runs up a 10 um m3 strap and along an m4 strap, doubled on m5, over the tail, whose filter plate joins it through its ring, then down a 0.6 um m3 strap beside the buffer to the divider, the buffer, the detector and the test mux. The core's 1.6 mA returns on an 8 um m3 strap from under the core to vss at the left edge, and the buffer is tied to it on m4; the other blocks reach vss through their substrate rings, joined on m1 where they face each other, and the tail also at its restart side. The drops estimated from the drawing at the nominal sheet resistance are given below.
+
+| path | current | squares and sheet | drop |
+|---|---|---|---|
+| vdd pin to the tail | 3.7 mA | 15 of m3 and 44 of m4 with m5 | 5 mV |
+| vdd pin to the buffer and the divider | 3.7 mA, then 2 mA, then 1.45 mA | the above, 29 of m4, 83 of m3 | 14 mV |
+| core to the vss pin | 1.6 mA | 40 of m3 | 3 mV |
+| test mux to the buffer through the detector's ring | 0.3 mA | about 270 of m1 | 10 mV |
+
+The main configuration's benches run the blocks' extractions joined at the macro level by ideal wires, so they see neither the macro's own wiring capacitance nor these drops; only the drawn IP's own row, the top bench at tt on the macro's extraction, sees the wiring (section 4.2, signoff/pending).
+
+The layout pictures are drawn by `make layout_plots` from the GDS of the run of section 4.
+
+![Drawn IP](layout_macro.png)
 
 ![Drawn core](layout_core.png)
 
