@@ -10,8 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # copies side by side, 81 s with three, 87 s with four and 104 s with
 # eight, as the runs share the caches and memory, and CI's CPU budget is
 # set for a machine of two cores. Four at once left the CI run of commit
-# 2d1de24 at 12,005 CPU seconds.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+# 2d1de24 at 12,005 CPU seconds. Cores are counted, not hardware threads:
+# two runs on the two threads of one core each take longer in CPU seconds.
+JOBS ?= $(shell n=$$(lscpu -p=socket,core 2>/dev/null | grep -v '^\#' | sort -u | wc -l); \
+	[ "$$n" -gt 0 ] || n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
 .PHONY: all venv coil layout layout_plots extract lef crossings run plots test pytest signoff clean
 

@@ -8,6 +8,9 @@ sullcvco tank noise current at the balance point
 * test current across the tank, input of the noise analysis
 itest xdut.tankp xdut.tankn dc 0 ac 1
 
+* ngspice's .noise does not run with KLU, which the configuration sets.
+.options sparse
+
 .control
 set num_threads=1
 

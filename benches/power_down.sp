@@ -7,7 +7,7 @@ sullcvco power-down, restart and enable
 * pd high from the start, falling at 2 us with en low; en at 22 us
 .param pdstart=1 tpd=2u tkick=1 qkick=10f
 
-.options method=gear maxord=2 trtol=1
+.options method=trap
 
 .control
 set num_threads=1
@@ -33,8 +33,11 @@ destroy all
 * The core is idle until 22 us, so the step is left to the truncation
 * error and grows to 50 ns; while the core runs it falls near 8 ps. The
 * kick is 10 fC, because at such steps a 1 fC start was damped away at
-* ss_hot. Against steps held at 5 ps the amplitude at 200 ns came 0.3 %
-* lower there.
+* ss_hot under gear. The trapezoidal rule at the default trtol took a
+* third of the time of gear at trtol=1 (51 against 150 s at tt), read the
+* amplitude at 200 ns within 0.05 % of its own at trtol=1 and the restart
+* figures within 0.1 %; gear at trtol=1 read the amplitude 0.5 % higher at
+* tt and 2.7 % higher at ss_hot, where it is still rising at 200 ns.
 alterparam tpd=2u
 alterparam pdstart=1
 reset

@@ -53,7 +53,7 @@ def tank_noise_deck(ip, frequency):
     referred to a test current across the tank (A^2/Hz, one-sided)."""
     return f"""sullcvco noise current across the tank at the balance point
 .include {ip}
-{spice.OPTIONS}
+{spice.NOISE_OPTIONS}
 {pins(1.0)}
 itest  xdut.tankp xdut.tankn dc 0 ac 1
 
@@ -78,7 +78,7 @@ def core_noise_deck(header, netlist, tank_p, tank_n, tail):
     return f"""sullcvco core noise current against offset
 .include {header}
 .include {netlist}
-{spice.OPTIONS}
+{spice.NOISE_OPTIONS}
 vtankp tankp 0 {tank_p:.6f}
 vtankn tankn 0 {tank_n:.6f}
 vtail  tail  0 dc {tail:.6f} ac 1
@@ -104,7 +104,7 @@ def tail_noise_deck(header, netlist, vdd, tail):
     return f"""sullcvco tail current noise
 .include {header}
 .include {netlist}
-{spice.OPTIONS}
+{spice.NOISE_OPTIONS}
 vsupply vdd 0 {vdd}
 iiref  iref 0 dc {REFERENCE} ac 1
 riref  iref 0 1meg
@@ -134,7 +134,7 @@ def resistor_deck(header):
     makes its thermal noise in .noise."""
     return f"""sullcvco poly resistor noise
 .include {header}
-{spice.OPTIONS}
+{spice.NOISE_OPTIONS}
 irtest 0 rnode dc 1u ac 1
 xrtest rnode 0 0 sky130_fd_pr__res_high_po w=0.35 l=1003
 

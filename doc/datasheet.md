@@ -401,12 +401,21 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 
 | fault | planted slip | fails | result |
 |---|---|---|---|
-| bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | -72.7 fF at every one of the 10 samples at tt, against at least 0 fF |
+| bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | FAULT_BANK |
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
-| detector_replica_width | the replica follower drawn as one 8 um finger, twice the followers' 4 um fingers | detector | 100 % at tt, ss_cold and ss_hot (det minus ref of -3.1 mV at 0.44 V at tt), 72.8 % at ff_cold |
-| counter_order | the band check's order comparison inverted | counter_bench | 14 failing tests of 15 |
+| detector_replica_via | the replica follower's source stripes drawn without their vias | the detector's LVS | caught (configuration sullcvco_detector) |
+| detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | FAULT_DETECTOR |
+| counter_order | the band check's order comparison inverted | counter_bench | FAULT_COUNTER |
 
-Under detector_replica_width the bench printed the model's detector parameters of section 4.8 unchanged at every corner (at tt a coupling of 0.79408, a gate bias of 1.16388 V, a ref of 0.33356 V and a sink of 97.6717 uA), so the model does not absorb the fault.
+FAULT_NOTE
+
+### 4.12 Power-down
+
+With pd high the reference mirror, the cascode and its sink, vbh and vbn are off, the iref pin is clamped to vss through a series switch that opens and a clamp that closes, clk, div16 and tclk are held low and ana is open, whatever en and tm are. A reference left running then draws its current from vss. The varactor's n-wells fall with vbh, so a vtune held up by the loop filter forward-biases their junctions; the current it then supplies is given below at 1.2 V. On pd falling, sullcvco_restart's first delay keeps the pin clamped while a start current into cbias brings casc up from vss through the replica, so the cascode is valid before the tail conducts; the reference then reaches its diode with the filter resistor bypassed, so the gate settles in microseconds instead of the filter's 20 us; the start current stops at the second delay, and the bypass opens at the third. The power_down bench simulates this with en low and the core idle, the step left to the truncation error, and then raises en at 22 us. The figures at each corner are given below, printed by `doc/tables.py`; the supply current enabled is the top bench's with test mode on.
+
+POWER_TABLE
+
+The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. After each change the state is read over 100 ns. It reads STATE_FIGURES, and the supply current averaged over 10 ns never exceeds PEAK_FIGURE, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
 
 ## 5 Coil
 
