@@ -172,23 +172,9 @@ def turned(sheet, child, x, y):
 
 
 def load(sheet, x, bottom):
-    """res_high_po 1/6 in one leg, a head at each end. The shared res_head
-    puts the two licon slots of a 1 um head 0.11 um apart, under licon.2, so
-    this head spaces them 0.21 um."""
-    half, top = LOAD_WIDTH / 2, bottom + LOAD_LEG
-    sheet.box("poly", x - half, bottom, x + half, top)
-    sheet.box("polyres", x - half, bottom, x + half, top)
-    for y, sign in ((top, 1), (bottom, -1)):
-        end, inner = y + sign * RES_HEAD, y + sign * 2.0
-        sheet.box("poly", x - half, y, x + half, end)
-        for slot in (-0.2, 0.2):
-            sheet.box("licon", x + slot - 0.095, y, x + slot + 0.095, inner)
-        sheet.box("li", x - half, y, x + half, end)
-        sheet.cuts("mcon", x - half + 0.08, min(y, inner) + 0.06, x + half - 0.08, max(y, inner) - 0.06, 0.17, 0.19)
-        sheet.box("m1", x - half + 0.05, y, x + half - 0.05, inner)
-    low, high = bottom - RES_HEAD, top + RES_HEAD
-    for name, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
-        sheet.box(name, x - half - margin, low - margin, x + half + margin, high + margin)
+    """res_high_po 1/6 in one leg, a head at each end, its licon slots
+    0.21 um apart."""
+    resistor(sheet, x, bottom, LOAD_LEG, width=LOAD_WIDTH, slot=0.2)
 
 
 # ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # detector.py  -  drawn amplitude detector
 # ----------------------------------------------------------------------------
-from layout.primitives import (ENDCAP, IMPLANT, LICON, RES_HEAD, RING_GAP, RING_HEAD, SD, Sheet, TAP,
+from layout.primitives import (ENDCAP, IMPLANT, LICON, RING_GAP, RING_HEAD, SD, Sheet, TAP,
                                mim, resistor, span, strap, tap_ring)
 
 # ----------------------------------------------------------------------------
@@ -195,23 +195,8 @@ def stub(sheet, x, y1, y2, bus):
 
 def filter_resistor(sheet, x, bottom, length, width=1.0):
     """One straight res_high_po leg of w = 1 from bottom up, a head at each
-    end. res_head() places the two licon slots of a 1 um head 0.11 um apart,
-    so these heads put them 0.17 um apart (licon.2)."""
-    half, top = width / 2, bottom + length
-    body = (x - half, bottom, x + half, top)
-    sheet.box("poly", *body)
-    sheet.box("polyres", *body)
-    for y, sign in ((top, 1), (bottom, -1)):
-        outer, inner = y + sign * RES_HEAD, y + sign * 2.0
-        sheet.box("poly", x - half, y, x + half, outer)
-        for slot in (-0.18, 0.18):
-            sheet.box("licon", x + slot - 0.095, y, x + slot + 0.095, inner)
-        sheet.box("li", x - half, y, x + half, outer)
-        sheet.cuts("mcon", x - half + 0.08, min(y, inner) + 0.06, x + half - 0.08, max(y, inner) - 0.06, 0.17, 0.19)
-        sheet.box("m1", x - half + 0.05, min(y, inner), x + half - 0.05, max(y, inner))
-    low, high = bottom - RES_HEAD, top + RES_HEAD
-    for name, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
-        sheet.box(name, x - half - margin, low - margin, x + half + margin, high + margin)
+    end."""
+    resistor(sheet, x, bottom, length, width=width)
 
 
 def ring_vias(sheet, ring, low, high):

@@ -275,26 +275,34 @@ RES_WIDTH = 0.35
 RES_HEAD  = 2.08   # poly past the body for the 0.19 x 2.0 licon
 
 
-def res_head(sheet, x, y, upward, width=RES_WIDTH):
+LICON_PAIR = 0.18   # slot centre off the leg's axis: 0.19 slots 0.17 apart (licon.2)
+
+
+def res_head(sheet, x, y, upward, width=RES_WIDTH, slot=None):
     """Contact end of a res_high_po leg at x, starting at the body's end y.
-    A leg of 1 um or more takes two licon slots."""
+    A leg of 1 um or more takes two licon slots, slot off its axis (by
+    default 0.35 um in from the leg's edges, and never closer than
+    licon.2 allows)."""
     y2 = y + RES_HEAD if upward else y - RES_HEAD
     inner = y + 2.0 if upward else y - 2.0
     half = width / 2
-    slots = [0.0] if width < 1.0 else [0.35 - half, half - 0.35]
+    if slot is None:
+        slot = max(half - 0.35, LICON_PAIR)
+    slots = [0.0] if width < 1.0 else [-slot, slot]
     sheet.box("poly", x - half, y, x + half, y2)
-    for slot in slots:
-        sheet.box("licon", x + slot - 0.095, y, x + slot + 0.095, inner)
+    for offset in slots:
+        sheet.box("licon", x + offset - 0.095, y, x + offset + 0.095, inner)
     sheet.box("li", x - half, y, x + half, y2)
     sheet.cuts("mcon", x - half + 0.08, min(y, inner) + 0.06, x + half - 0.08, max(y, inner) - 0.06, 0.17, 0.19)
     metal = max(0.145, half - 0.05)
     sheet.box("m1", x - metal, y, x + metal, inner)
 
 
-def resistor(sheet, x, bottom, leg, legs=1, pitch=0.7, width=RES_WIDTH):
+def resistor(sheet, x, bottom, leg, legs=1, pitch=0.7, width=RES_WIDTH, slot=None):
     """res_high_po of legs vertical legs from x rightwards. Magic takes its
     length as legs times leg. Both heads point up for an even number of legs;
-    a single leg has one at each end. Returns the heads' x."""
+    a single leg has one at each end; slot as res_head's. Returns the heads'
+    x."""
     half, top = width / 2, bottom + leg
     centres = [x + pitch * index for index in range(legs)]
     for index, centre in enumerate(centres):
@@ -305,12 +313,12 @@ def resistor(sheet, x, bottom, leg, legs=1, pitch=0.7, width=RES_WIDTH):
         for box in body:
             sheet.box("poly", *box)
             sheet.box("polyres", *box)
-    res_head(sheet, centres[0], top, True, width)
+    res_head(sheet, centres[0], top, True, width, slot)
     if legs == 1:
-        res_head(sheet, x, bottom, False, width)
+        res_head(sheet, x, bottom, False, width, slot)
         low, high = bottom - RES_HEAD, top + RES_HEAD
     else:
-        res_head(sheet, centres[-1], top, True, width)
+        res_head(sheet, centres[-1], top, True, width, slot)
         low, high = bottom, top + RES_HEAD
     for name, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
         side = max(margin, (1.27 - width) / 2) if name == "rpm" else margin

@@ -87,6 +87,23 @@ def link(sheet, x1, x2):
         sheet.cuts("via1", x - 0.075, LINK[0] + 0.085, x + 0.075, LINK[1] - 0.085, 0.15, 0.17)
 
 
+def nand_inputs(sheet, gates, tracks, hooked=None):
+    """Gate contacts on their tracks, each taken up to m2 but the one that
+    is hooked up on m1 along its track."""
+    for index, (x, y) in enumerate(zip(gates, tracks)):
+        contact(sheet, x, y)
+        if index != hooked:
+            via(sheet, x, y)
+
+
+def switch_driver(sheet, gate, source, y):
+    """Inverter driven from source's output along track y, its drains
+    linked over the PMOS."""
+    contact(sheet, gate.gates[0], y)
+    hookup(sheet, source, gate.gates[0], y)
+    link(sheet, gate.output(), gate.output())
+
+
 class Gate:
     """CMOS gate of columns on one grid from x: PMOS stripes pmos under NMOS
     stripes nmos (None where the diffusion is bare), gate i between stripes
@@ -216,41 +233,24 @@ def logic_row(sheet, x0, width):
     contact(sheet, tsel, row[1])
     via(sheet, tsel, row[1])
 
-    # det NAND: pdb, tselb, tm
+    # det NAND: pdb, tselb, tm, with tselb hooked up on its track
     nand = p["nand_det"]
-    for x, track in zip(nand.gates, (0, 1, 2)):
-        contact(sheet, x, row[track])
-    for x, track in ((nand.gates[0], 0), (nand.gates[2], 2)):
-        via(sheet, x, row[track])
+    nand_inputs(sheet, nand.gates, (row[0], row[1], row[2]), hooked=1)
     hookup(sheet, tselb, nand.gates[1], row[1])
     link(sheet, nand.stripes[1], nand.stripes[3])
     seldb = nand.output()
+    switch_driver(sheet, p["det"], seldb, row[3])
 
-    # det inverter
-    det = p["det"]
-    contact(sheet, det.gates[0], row[3])
-    hookup(sheet, seldb, det.gates[0], row[3])
-    link(sheet, det.output(), det.output())
-
-    # ref NAND, mirrored: tm, tsel, pdb
+    # ref NAND and its inverter, mirrored: tm, tsel, pdb
     nand = p["nand_ref"]
-    for x, track in zip(nand.gates, (2, 1, 0)):
-        contact(sheet, x, row[track])
-        via(sheet, x, row[track])
+    nand_inputs(sheet, nand.gates, (row[2], row[1], row[0]))
     link(sheet, nand.stripes[0], nand.stripes[2])
     selrb = nand.output()
-
-    # ref inverter, mirrored
-    ref = p["ref"]
-    contact(sheet, ref.gates[0], row[3])
-    hookup(sheet, selrb, ref.gates[0], row[3])
-    link(sheet, ref.output(), ref.output())
+    switch_driver(sheet, p["ref"], selrb, row[3])
 
     # tclk NAND: divt, tm
     nand = p["nand_tclk"]
-    for x, track in zip(nand.gates, (3, 2)):
-        contact(sheet, x, row[track])
-        via(sheet, x, row[track])
+    nand_inputs(sheet, nand.gates, (row[3], row[2]))
     link(sheet, nand.stripes[0], nand.stripes[2])
     tcb = nand.output()
 
