@@ -22,7 +22,7 @@ from benches.counter.results import read_results  # noqa: E402
 from plots import printed, printed_all, printed_log  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-TRANSISTORS = "transistors, core, bank and tail extracted"
+TRANSISTORS = "transistors, every block extracted"
 
 # ----------------------------------------------------------------------------
 # Rows of the specification
@@ -282,17 +282,18 @@ def bands_table(spec_folder):
 # Simulation time
 # ----------------------------------------------------------------------------
 # Each run's time is from its folder: the command file is written as the run
-# starts and its log last as it ends. With three or four runs at once on 8
-# cores this wall time is close to the run's CPU time. The allotments share
-# CI's 12,000 CPU seconds among the benches and faults, and leave 380 s for
-# the builds, the unit tests, the main command and the blocks' own runs.
+# starts and its log last as it ends. With three runs at once on 8 cores
+# this wall time is close to the run's CPU time. The allotments share CI's
+# 12,000 CPU seconds among the benches and faults, and leave 650 s for the
+# builds, the unit tests, the main command and the blocks' own runs.
 ALLOTMENT = {
-    "tuning": 1000, "bands": 680, "pushing": 390, "supply_step": 310,
-    "startup": 1000, "top": 1380, "bank": 30, "detector_levels": 370,
-    "clock_path": 240, "bias_startup": 230, "model": 540, "detector": 2000,
-    "phase_noise": 100, "startup_margin": 950, "amplitude_steady": 1130,
-    "counter": 70, "flow": 340, "fault bank_msb_four_units": 30,
-    "fault counter_order": 70, "fault detector_replica_width": 760,
+    "tuning": 1030, "bands": 700, "pushing": 400, "supply_step": 280,
+    "startup": 870, "top": 1220, "bank": 20, "detector_levels": 350,
+    "clock_path": 280, "bias_startup": 190, "model": 420, "detector": 1690,
+    "phase_noise": 80, "startup_margin": 850, "amplitude_steady": 860,
+    "counter": 40, "flow": 250, "power_down": 220, "power_order": 620,
+    "fault bank_msb_four_units": 30, "fault counter_order": 50,
+    "fault detector_replica_width": 900,
 }
 
 

@@ -29,25 +29,25 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `cells/sullcvco_mac
 
 ## 2 Results
 
-doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the CI run of commit 6211cde (3357 s on 8 cores, 11,775 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the core, bank and tail). Transistor rows have the core, bank and tail extracted, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
+doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the clean-clone CI run of commit 7c0926b (4650 s on 8 cores, 11,646 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the configurations of the nine drawn cells and of the drawn IP). Transistor rows have every block but the coil extracted, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| range_low | at most 2.28 GHz | 2.238 GHz | ff_cold | met |
-| range_high | at least 2.52 GHz | 2.702 GHz | ss_hot | met |
-| band_overlap | at least 0 MHz | 20.6 MHz | tt | met |
-| startup | at least 0.6 V | 0.872 V | ss_hot | met |
-| pushing | at most 40 MHz/V | 7.5 MHz/V | ff_cold | met |
-| pushing_stretch | at most 15 MHz/V | 7.5 MHz/V | ff_cold | met (stretch) |
-| supply_current | at most 6 mA | 3.26 mA | tt | met |
-| centre_typical | 2.364 to 2.436 GHz | 2.3910 GHz | tt | met |
-| function | 15.99 to 16.01 | 15.9999 | every corner, codes 8 and 0 | met |
-| function_mismatch | 15.99 to 16.01 | 15.9999 | tt sample 9 | met |
-| model_frequency | at most 1.5 % | 0.569 % | ss_cold | met |
-| detector | at most 15 % | 4.45 % | ss_cold | met |
-| detector_mismatch | at most 15 % | 6.93 % | tt sample 5 | met |
-| phase_noise | at most -110 dBc/Hz | -113.0 dBc/Hz | tt | met |
-| phase_noise_stretch | at most -116 dBc/Hz | -113.0 dBc/Hz | tt | missed (stretch) |
+| range_low | at most 2.28 GHz | 2.248 GHz | ff_cold | met |
+| range_high | at least 2.52 GHz | 2.729 GHz | ss_hot | met |
+| band_overlap | at least 0 MHz | 21.1 MHz | tt | met |
+| startup | at least 0.6 V | 0.833 V | ss_hot | met |
+| pushing | at most 40 MHz/V | 7.4 MHz/V | ff_cold | met |
+| pushing_stretch | at most 15 MHz/V | 7.4 MHz/V | ff_cold | met (stretch) |
+| supply_current | at most 6 mA | 3.60 mA | tt | met |
+| centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | met |
+| function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | met |
+| function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 10 | met |
+| model_frequency | at most 1.5 % | 0.512 % | ss_cold | met |
+| detector | at most 15 % | 4.60 % | ss_cold | met |
+| detector_mismatch | at most 15 % | 6.33 % | tt sample 6 | met |
+| phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -112.8 dBc/Hz | tt | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | met |
 | flow_violations | at most 0 | 0 | one run | met |
 | flow_setup_slow | at least 0 ns | 0.6043 ns | one run | met |
@@ -82,7 +82,7 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make layout_plots` | the layout pictures of the core, the bank, the tail and the macro |
 | `make lef` | the macro's LEF abstract, by Magic, into build/lef |
 
-`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the CPU seconds of both, every child process counted, and fails above 12,000 s, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once (`JOBS`). With four at once the run of commit 6211cde spent 11,775 CPU seconds and that of 2d1de24 12,005; with three, the clean-clone run of commit 2765f80 spent 10,893 CPU seconds in 4008 s on 8 cores and passed (datasheet section 8).
+`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the machine's CPUs and cores, the CPU seconds of both, every child process counted, and each bench's seconds, and fails above 12,000 CPU seconds, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once and never more than the machine has cores (`JOBS`), and every deck asks ngspice for the KLU solver. The CI run of commit ee876a6, with the drawn IP and power-down, spent 13,143 CPU seconds and failed; the clean-clone run of commit 7c0926b, with KLU and the power-down bench at the trapezoidal rule, spent 11,646 CPU seconds in 4650 s on 8 cores and passed (datasheet section 8, doc/failures.md section 11.13).
 
 ## 4 Ports
 

@@ -84,29 +84,29 @@ At 0.4 of the nominal core current the core squegs at ss_cold and, on the extrac
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 6211cde on 2026-12-26, with an empty HOME. It took 3357 s on 8 cores with at most four simulations at once and 11,775 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for sullcvco_core, sullcvco_bank and sullcvco_tail. In that run the core, the bank and the tail are simulated from their extracted netlists (Magic, capacitance only, fingers merged) and the coil, detector, buffer, divider and test mux from their schematics, which carry junction areas and estimated wire loads. The tables of sections 4.1 to 4.10 and 8 are printed from it by `doc/tables.py`, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. The commits after it change the documents, the table script and the wording of signoff/pending, none of which changes a figure of the run.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 7c0926b on 2026-12-27, with an empty HOME. It took 4650 s on 8 cores with at most three simulations at once and 11,646 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Of the commits after it, bbbffad redraws the buffer's and detector's resistor heads and the test mux's select paths through shared helpers, and every drawn cell XORs clean against the drawing of 7c0926b; the others change documents and the table script. None changes a figure of the run.
 
 ### 4.1 Rows of the specification
 
-The table below gives every row of the specification, its limit, its worst value over the corners that the row names, where that value lies, and what it comes from. Transistor rows run the whole IP or its blocks with the core, bank and tail extracted from their layout and the other blocks as schematics. Model rows compare the model, whose parameters come from block simulations in the same run, with those transistors.
+The table below gives every row of the specification, its limit, its worst value over the corners that the row names, where that value lies, and what it comes from. Transistor rows run the whole IP or its blocks with every block but the coil extracted from its layout. Model rows compare the model, whose parameters come from block simulations in the same run, with those transistors.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| range_low | at most 2.28 GHz | 2.238 GHz | ff_cold | transistors, core, bank and tail extracted | met |
-| range_high | at least 2.52 GHz | 2.702 GHz | ss_hot | transistors, core, bank and tail extracted | met |
-| band_overlap | at least 0 MHz | 20.6 MHz | tt | transistors, core, bank and tail extracted | met |
-| startup | at least 0.6 V | 0.872 V | ss_hot | transistors, core, bank and tail extracted | met |
-| pushing | at most 40 MHz/V | 7.5 MHz/V | ff_cold | transistors, core, bank and tail extracted | met |
-| pushing_stretch | at most 15 MHz/V | 7.5 MHz/V | ff_cold | transistors, core, bank and tail extracted | met (stretch) |
-| supply_current | at most 6 mA | 3.26 mA | tt | transistors, core, bank and tail extracted | met |
-| centre_typical | 2.364 to 2.436 GHz | 2.3910 GHz | tt | transistors, core, bank and tail extracted | met |
-| function | 15.99 to 16.01 | 15.9999 | every corner, codes 8 and 0 | transistors, core, bank and tail extracted | met |
-| function_mismatch | 15.99 to 16.01 | 15.9999 | tt sample 9 | transistors, core, bank and tail extracted | met |
-| model_frequency | at most 1.5 % | 0.569 % | ss_cold | model against the transistors | met |
-| detector | at most 15 % | 4.45 % | ss_cold | model against the transistors | met |
-| detector_mismatch | at most 15 % | 6.93 % | tt sample 5 | model against the transistors | met |
-| phase_noise | at most -110 dBc/Hz | -113.0 dBc/Hz | tt | model, an estimate | met |
-| phase_noise_stretch | at most -116 dBc/Hz | -113.0 dBc/Hz | tt | model, an estimate | missed (stretch) |
+| range_low | at most 2.28 GHz | 2.248 GHz | ff_cold | transistors, every block extracted | met |
+| range_high | at least 2.52 GHz | 2.729 GHz | ss_hot | transistors, every block extracted | met |
+| band_overlap | at least 0 MHz | 21.1 MHz | tt | transistors, every block extracted | met |
+| startup | at least 0.6 V | 0.833 V | ss_hot | transistors, every block extracted | met |
+| pushing | at most 40 MHz/V | 7.4 MHz/V | ff_cold | transistors, every block extracted | met |
+| pushing_stretch | at most 15 MHz/V | 7.4 MHz/V | ff_cold | transistors, every block extracted | met (stretch) |
+| supply_current | at most 6 mA | 3.60 mA | tt | transistors, every block extracted | met |
+| centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | transistors, every block extracted | met |
+| function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | transistors, every block extracted | met |
+| function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 10 | transistors, every block extracted | met |
+| model_frequency | at most 1.5 % | 0.512 % | ss_cold | model against the transistors | met |
+| detector | at most 15 % | 4.60 % | ss_cold | model against the transistors | met |
+| detector_mismatch | at most 15 % | 6.33 % | tt sample 6 | model against the transistors | met |
+| phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | RTL in Icarus against the model | met |
 | flow_violations | at most 0 | 0 | one run | routed block, sky130hd | met |
 | flow_setup_slow | at least 0 ns | 0.6043 ns | one run | routed block, slow Liberty | met |
@@ -118,35 +118,35 @@ Every binding row is met, and so is the pushing stretch (7.5 MHz/V at ff_cold, a
 
 ### 4.2 Own rows
 
-The design's own rows hold the design review's tests to a limit. They are listed below with their worst value in the run of section 4, on the extracted core, bank and tail.
+The design's own rows hold the design review's tests to a limit. They are listed below with their worst value in the run of section 4, with every block extracted.
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| startup_margin | core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V | at least 2 | 2.37 | ss_hot | met |
-| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.381 % | ss_cold | met |
-| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 74.85 % | ss_cold | missed |
-| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 9.1 MHz/V | ff_cold | met |
-| tail_headroom | tail Vsd over Vdsat in the oscillation at 1.62 V | at least 50 mV | 62.4 mV | ff_cold | met |
-| tuning_drift | first against last ten cycles of each counting window | at most 0.5 MHz | 0.26 MHz | ss_cold | met |
-| bands_drift | the same in the bands bench | at most 0.5 MHz | 0.25 MHz | tt | met |
-| pushing_drift | the same in the pushing bench | at most 0.5 MHz | 0.23 MHz | ss_cold | met |
-| top_drift | the same in the top bench | at most 0.5 MHz | 0.25 MHz | ss_cold | met |
+| startup_margin | core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V | at least 2 | 2.25 | ss_hot | met |
+| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.093 % | tt | met |
+| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 91.76 % | ss_cold | missed |
+| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 10.1 MHz/V | ff_cold | met |
+| tail_headroom | tail Vsd over Vdsat in the oscillation at 1.62 V | at least 50 mV | 65.3 mV | ff_cold | met |
+| tuning_drift | first against last ten cycles of each counting window | at most 0.5 MHz | 0.27 MHz | ss_cold | met |
+| bands_drift | the same in the bands bench | at most 0.5 MHz | 0.22 MHz | tt | met |
+| pushing_drift | the same in the pushing bench | at most 0.5 MHz | 0.25 MHz | ss_cold | met |
+| top_drift | the same in the top bench | at most 0.5 MHz | 0.29 MHz | ss_cold | met |
 | bank_unit_q | Q of the admittance that the eight MSB units add at 2.4 GHz | at least 25 | 26.7 | ss_hot | met |
-| tail_settling | tail current at 200 ns against settled | at most 2 % | 0.57 % | ss_cold | met |
-| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.057 V | tt sample 8 | met |
-| bank_step_order | least capacitance step between codes, 10 samples | at least 0 fF | 24.0 fF | tt sample 5 | met |
+| tail_settling | tail current at 200 ns against settled | at most 2 % | 0.63 % | ss_cold | met |
+| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.033 V | tt sample 8 | met |
+| bank_step_order | least capacitance step between codes, 10 samples | at least 0 fF | 23.9 fF | tt sample 7 | met |
 | bank_step_overlap | varactor range at code 8 less the largest step, 10 samples | at least 0 fF | 21.8 fF | tt sample 7 | met |
-| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.18 % | ss_hot | met |
-| bias_tail | tail current after the ramp | 1.4 to 1.8 mA | 1.521 mA | ss_cold | met |
-| bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 668 Ohm | ss_hot | met |
-| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.159 V | ss_hot | met |
-| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 51.1 mV | ss_hot | met |
-| detector_span_low | lowest amplitude at which the detector row is judged | at most 0.5 V | 0.440 V | tt | met |
-| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.270 V | ss_hot | met |
-| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.08 % | ss_hot | met |
-| divider_top_range | f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input | 15.99 to 16.01 | 16.0000 | tt | met |
+| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.07 % | tt | met |
+| bias_tail | tail current after the ramp | 1.4 to 1.8 mA | 1.517 mA | ss_cold | met |
+| bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 651 Ohm | ss_hot | met |
+| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.141 V | ss_hot | met |
+| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 48.7 mV | ss_hot | met |
+| detector_span_low | lowest amplitude at which the detector row is judged | at most 0.5 V | 0.434 V | ff_cold | met |
+| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.241 V | ss_hot | met |
+| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.25 % | ss_hot | met |
+| divider_top_range | f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input | 15.99 to 16.01 | 15.9998 | ss_cold | met |
 
-amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (74.8 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (12.7 %, peaks between 0.50 and 0.64 V). It holds within 0.5 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
+amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (91.8 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (12.7 % about a mean peak of 0.54 V). It holds within 0.5 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
 
 ### 4.3 Figures at each corner
 
@@ -154,39 +154,39 @@ The main figures of every transistor bench on the extracted blocks are given bel
 
 | figure | bench | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| f at code 15, vtune 1.2 V | tuning | GHz | 2.166 | 2.103 | 2.082 | 2.238 |
-| f at code 0, vtune 0.2 V | tuning | GHz | 2.727 | 2.712 | 2.702 | 2.741 |
-| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -19.1 | -7.6 | -28.7 | -14.0 |
-| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -77.4 | -62.7 | -82.9 | -73.3 |
-| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -44.5 | -66.9 | -28.8 | -54.6 |
-| start-up margin, code 15, vtune 1.2 V | startup_margin |  | 3.61 | 2.75 | 2.37 | 4.67 |
-| loaded amplitude at 200 ns and settled | startup_margin | V | 0.562, 0.562 | 0.594, 0.592 | 0.283, 0.282 | 0.736, 0.735 |
-| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.088 | 1.196 | 0.872 | 1.195 |
-| time to 0.6 V after en | startup | ns | 16.0 | 18.5 | 24.0 | 13.2 |
-| tail current at 200 ns | startup | mA | 1.574 | 1.569 | 1.579 | 1.565 |
-| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.3918, 2.3911, 2.3905 | 2.3464, 2.3458, 2.3451 | 2.3207, 2.3205, 2.3202 | 2.4485, 2.4472, 2.4461 |
-| pushing, steepest segment | pushing | MHz/V | 4.0 | 4.1 | 1.6 | 7.5 |
-| tail Vsd over Vdsat at 1.62 V | pushing | mV | 83 | 74 | 105 | 62 |
-| f0, code 8, vtune 0.7 V | top | GHz | 2.3910 | 2.3465 | 2.3207 | 2.4460 |
-| f0, code 0, vtune 0.2 V | top | GHz | 2.7264 | 2.7119 | 2.7020 | 2.7409 |
-| amplitude, code 8 | top | V | 1.176 | 1.294 | 0.999 | 1.252 |
-| supply current, test mode on | top | mA | 3.26 | 3.09 | 3.12 | 3.48 |
-| det, ref, code 8 | top | V | 0.546, 0.336 | 0.604, 0.353 | 0.526, 0.378 | 0.550, 0.302 |
-| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 12.67, 0.13, 0.10, 0.08 | 74.85, 0.48, 0.16, 0.08 | 0.16, 0.14, 0.25, 0.14 | 0.07, 0.14, 0.05, 0.06 |
-| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.400, 1.298 | 0.359, 1.262 | 0.391, 1.298 | 0.403, 1.300 |
-| bank capacitance, code 0 and code 15, vtune 0.7 V | bank | fF | 259.2, 622.1 | 260.5, 686.8 | 280.9, 706.1 | 241.3, 547.8 |
+| f at code 15, vtune 1.2 V | tuning | GHz | 2.177 | 2.115 | 2.091 | 2.248 |
+| f at code 0, vtune 0.2 V | tuning | GHz | 2.749 | 2.740 | 2.729 | 2.759 |
+| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -19.2 | -7.6 | -29.1 | -14.0 |
+| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -79.6 | -64.7 | -86.3 | -74.9 |
+| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -44.9 | -68.8 | -28.8 | -55.3 |
+| start-up margin, code 15, vtune 1.2 V | startup_margin |  | 3.48 | 2.64 | 2.25 | 4.55 |
+| loaded amplitude at 200 ns and settled | startup_margin | V | 0.532, 0.533 | 0.543, 0.543 | 0.228, 0.228 | 0.714, 0.714 |
+| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.065 | 1.168 | 0.833 | 1.183 |
+| time to 0.6 V after en | startup | ns | 16.0 | 18.9 | 24.9 | 13.2 |
+| tail current at 200 ns | startup | mA | 1.572 | 1.570 | 1.568 | 1.564 |
+| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.4069, 2.4062, 2.4057 | 2.3647, 2.3642, 2.3635 | 2.3361, 2.3358, 2.3356 | 2.4617, 2.4603, 2.4592 |
+| pushing, steepest segment | pushing | MHz/V | 3.8 | 3.9 | 1.4 | 7.4 |
+| tail Vsd over Vdsat at 1.62 V | pushing | mV | 87 | 81 | 110 | 65 |
+| f0, code 8, vtune 0.7 V | top | GHz | 2.4061 | 2.3647 | 2.3361 | 2.4592 |
+| f0, code 0, vtune 0.2 V | top | GHz | 2.7491 | 2.7399 | 2.7289 | 2.7591 |
+| amplitude, code 8 | top | V | 1.158 | 1.275 | 0.969 | 1.242 |
+| supply current, test mode on | top | mA | 3.60 | 3.38 | 3.40 | 3.98 |
+| det, ref, code 8 | top | V | 0.525, 0.336 | 0.579, 0.353 | 0.506, 0.375 | 0.524, 0.303 |
+| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 12.65, 0.11, 0.10, 0.07 | 91.76, 0.34, 0.20, 0.08 | 0.07, 0.20, 0.30, 0.15 | 0.04, 0.09, 0.05, 0.03 |
+| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.397, 1.297 | 0.364, 1.264 | 0.391, 1.298 | 0.404, 1.299 |
+| bank capacitance, code 0 and code 15, vtune 0.7 V | bank | fF | 241.1, 603.9 | 239.4, 665.8 | 259.8, 685.1 | 225.8, 532.2 |
 | step margin against the varactor at code 8 | bank | fF | 21.9 | 18.9 | 19.6 | 22.9 |
 
 The detector's output at the ana pin (det minus ref, each read at ana through the test mux into its 10 pF and 1 MOhm load, 190 to 200 ns after the tank is driven at the amplitude) is given below, from the detector_levels bench.
 
 | differential peak amplitude | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.50 V | 58.5 mV | 65.4 mV | 53.4 mV | 61.1 mV |
-| 0.75 V | 115.2 mV | 125.1 mV | 108.0 mV | 118.4 mV |
-| 1.00 V | 177.7 mV | 189.5 mV | 169.2 mV | 181.3 mV |
-| 1.20 V | 230.0 mV | 243.2 mV | 220.4 mV | 234.2 mV |
+| 0.50 V | 52.6 mV | 59.7 mV | 48.3 mV | 54.6 mV |
+| 0.75 V | 105.0 mV | 115.6 mV | 99.0 mV | 107.2 mV |
+| 1.00 V | 163.5 mV | 176.9 mV | 156.5 mV | 165.6 mV |
+| 1.20 V | 212.9 mV | 227.8 mV | 205.1 mV | 214.6 mV |
 
-The clock path divides by 16 at 2.1, 2.5, 2.9 and 3.1 GHz at every corner (`clock_path`). The buffer, divider and test mux draw 1.42 mA at 2.5 GHz at tt, and the duty cycle at clk is 52.3 % (51.6 to 54.2 % over the corners).
+The clock path divides by 16 at 2.1, 2.5, 2.9 and 3.1 GHz at every corner (`clock_path`). At each of those frequencies and with 1.3 V peak at 2.5 GHz the ratio lies between 15.9998 and 16.0000. The buffer, divider and test mux draw 1.79 mA at 2.5 GHz at tt (1.50 to 2.20 mA over the corners), and the duty cycle at clk is 50.4 % (49.6 to 51.5 % over the corners).
 
 The plot below shows the top bench at tt: the oscillation growing from the single start-up kick after en rises at 5 ns, tclk at f0/16, and the supply current. It is the sign-off deck of the run of section 4, rerun by `make plots`.
 
@@ -198,11 +198,11 @@ The supply_step bench runs the whole IP at code 8, vtune 0.7 V, test mode on. Fr
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest 1 ns deviation per volt | MHz/V | 7.8 | 8.9 | 6.8 | 9.1 |
-| mean of the stepped levels per volt | MHz/V | -1.7 | -3.9 | -0.7 | -4.4 |
-| static pushing, steepest segment | MHz/V | 4.0 | 4.1 | 1.6 | 7.5 |
+| largest 1 ns deviation per volt | MHz/V | 7.6 | 9.9 | 6.9 | 10.1 |
+| mean of the stepped levels per volt | MHz/V | -2.1 | -4.2 | -1.3 | -4.8 |
+| static pushing, steepest segment | MHz/V | 3.8 | 3.9 | 1.4 | 7.4 |
 
-The largest deviation is 9.1 MHz/V at ff_cold and 8.9 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
+The largest deviation is 10.1 MHz/V at ff_cold and 9.9 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
 
 ![1 ns mean frequency through the supply steps](supply_step.png)
 
@@ -212,11 +212,11 @@ The bias_startup bench ramps the supply from 0 to vdd in 1 us with en low and le
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest mirror error after the ramp | % | 0.04 | 0.18 | 0.18 | 0.00 |
-| tail current after the ramp | mA | 1.572 | 1.521 | 1.569 | 1.567 |
-| vbh, vbn | V | 1.279, 0.783 | 1.346, 0.814 | 1.326, 0.779 | 1.234, 0.781 |
-| net tank resistance with en low, code 0 | Ohm | 829 | 972 | 668 | 959 |
-| amplitude 100 to 120 ns after en, code 0 | V | 1.272 | 1.402 | 1.159 | 1.306 |
+| largest mirror error after the ramp | % | 0.07 | 0.00 | 0.00 | 0.02 |
+| tail current after the ramp | mA | 1.569 | 1.517 | 1.555 | 1.566 |
+| vbh, vbn | V | 1.278, 0.783 | 1.345, 0.814 | 1.320, 0.778 | 1.234, 0.781 |
+| net tank resistance with en low, code 0 | Ohm | 812 | 950 | 651 | 945 |
+| amplitude 100 to 120 ns after en, code 0 | V | 1.262 | 1.391 | 1.141 | 1.300 |
 
 The reference cascode conducts only once the filter has pulled the mirror gate a threshold below vdd, so the bias lines and the tail reach their values tens of microseconds after power-up: the filter's 500 kOhm and 40 pF alone make a time constant of 20 us. The bench reads them 199 us after the ramp.
 
@@ -226,14 +226,14 @@ The table below gives each band's edges at tt on the extracted blocks, with the 
 
 | code | top (GHz) | bottom (GHz) | code | top (GHz) | bottom (GHz) |
 |---|---|---|---|---|---|
-| 0 | 2.7272 | 2.6469 | 8 | 2.4141 | 2.3567 |
-| 1 | 2.6816 | 2.6050 | 9 | 2.3819 | 2.3266 |
-| 2 | 2.6382 | 2.5650 | 10 | 2.3510 | 2.2975 |
-| 3 | 2.5966 | 2.5265 | 11 | 2.3209 | 2.2694 |
-| 4 | 2.5570 | 2.4898 | 12 | 2.2919 | 2.2421 |
-| 5 | 2.5191 | 2.4546 | 13 | 2.2641 | 2.2159 |
-| 6 | 2.4826 | 2.4206 | 14 | 2.2371 | 2.1904 |
-| 7 | 2.4476 | 2.3880 | 15 | 2.2111 | 2.1658 |
+| 0 | 2.7498 | 2.6674 | 8 | 2.4297 | 2.3709 |
+| 1 | 2.7032 | 2.6246 | 9 | 2.3968 | 2.3402 |
+| 2 | 2.6587 | 2.5836 | 10 | 2.3652 | 2.3105 |
+| 3 | 2.6161 | 2.5443 | 11 | 2.3346 | 2.2818 |
+| 4 | 2.5757 | 2.5068 | 12 | 2.3049 | 2.2540 |
+| 5 | 2.5369 | 2.4708 | 13 | 2.2766 | 2.2273 |
+| 6 | 2.4996 | 2.4361 | 14 | 2.2491 | 2.2014 |
+| 7 | 2.4638 | 2.4028 | 15 | 2.2225 | 2.1763 |
 
 The plot below shows the bands of the same run (markers) against the model's records at tt (lines), which were made on the circuits before the redesign of the core and tail (section 4.7). The grey band is 2.28 to 2.52 GHz.
 
@@ -245,15 +245,15 @@ The behavioural model in `model/` takes its parameters from block simulations th
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f at code 0, model / transistors (GHz) | 2.6856 / 2.6936 | 2.6734 / 2.6887 | 2.6508 / 2.6615 | 2.7138 / 2.7129 |
-| f at code 8, model / transistors (GHz) | 2.3855 / 2.3911 | 2.3373 / 2.3464 | 2.3135 / 2.3207 | 2.4479 / 2.4461 |
-| f at code 15, model / transistors (GHz) | 2.1882 / 2.1934 | 2.1242 / 2.1316 | 2.0987 / 2.1048 | 2.2678 / 2.2668 |
-| largest frequency error (%) | 0.296 | 0.569 | 0.403 | 0.073 |
-| amplitude at code 0, model / transistors (V) | 1.271 / 1.270 | 1.426 / 1.402 | 1.171 / 1.151 | 1.280 / 1.307 |
-| amplitude at code 8, model / transistors (V) | 1.172 / 1.176 | 1.317 / 1.295 | 1.010 / 0.999 | 1.223 / 1.252 |
-| amplitude at code 15, model / transistors (V) | 1.088 / 1.097 | 1.225 / 1.205 | 0.890 / 0.884 | 1.171 / 1.203 |
-| C_tank at codes 0, 8 and 15 (fF) | 498.4, 681.3, 844.2 | 506.5, 720.6, 911.4 | 512.7, 729.5, 923.6 | 486.0, 640.4, 777.0 |
-| Rp at code 8 (Ohm) | 536 | 577 | 424 | 635 |
+| f at code 0, model / transistors (GHz) | 2.7093 / 2.7154 | 2.7023 / 2.7162 | 2.6779 / 2.6869 | 2.7340 / 2.7306 |
+| f at code 8, model / transistors (GHz) | 2.4018 / 2.4062 | 2.3566 / 2.3647 | 2.3303 / 2.3361 | 2.4628 / 2.4592 |
+| f at code 15, model / transistors (GHz) | 2.2001 / 2.2045 | 2.1382 / 2.1448 | 2.1097 / 2.1144 | 2.2795 / 2.2773 |
+| largest frequency error (%) | 0.225 | 0.512 | 0.336 | 0.145 |
+| amplitude at code 0, model / transistors (V) | 1.261 / 1.259 | 1.419 / 1.391 | 1.156 / 1.132 | 1.272 / 1.300 |
+| amplitude at code 8, model / transistors (V) | 1.155 / 1.159 | 1.303 / 1.276 | 0.986 / 0.969 | 1.210 / 1.242 |
+| amplitude at code 15, model / transistors (V) | 1.065 / 1.075 | 1.205 / 1.179 | 0.859 / 0.846 | 1.154 / 1.190 |
+| C_tank at codes 0, 8 and 15 (fF) | 485.5, 668.0, 830.8 | 491.0, 704.5, 895.2 | 497.1, 713.8, 908.3 | 475.3, 629.4, 765.7 |
+| Rp at code 8 (Ohm) | 522 | 564 | 413 | 619 |
 
 The records that CI cannot afford come from the model and are listed below. Each file names its run in its first line. All were made on commits 24fa0b0 and 485f639, before the core and tail were redesigned for headroom (doc/headroom.md), and have not been made again since; their figures are those of the earlier circuits, and the table above is the comparison on the present ones.
 
@@ -286,22 +286,22 @@ The `detector` bench runs one transient of the whole IP a corner at code 8, vtun
 
 | corner | core current (x nominal) | load across the tank | amplitude (V) | peak spread (%) | det - ref (mV) | model amplitude (V) | error (%) | drift over 5 ns (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.980 | 310 Ohm | 0.440 | 0.22 | 47.0 | 0.445 | 1.25 | -0.70 |
-| tt | 1.283 | none | 1.336 | 0.10 | 272.7 | 1.324 | 0.90 | 4.46 |
-| tt | 0.688 | none | 0.952 | 0.16 | 164.5 | 0.932 | 2.04 | 0.86 |
-| tt | 0.489 | none | 0.720 | 0.05 | 107.3 | 0.710 | 1.33 | 0.23 |
-| ss_cold | 1.234 | none | 1.462 | 0.21 | 333.7 | 1.464 | 0.17 | 1.45 |
-| ss_cold | 0.775 | 330 Ohm | 0.403 | 0.19 | 44.2 | 0.402 | 0.27 | -1.35 |
-| ss_cold | 0.960 | 500 Ohm | 0.726 | 0.13 | 116.4 | 0.703 | 3.24 | 0.75 |
-| ss_cold | 0.588 | none | 0.978 | 0.49 | 179.4 | 0.935 | 4.45 | 0.54 |
-| ss_hot | 1.453 | none | 1.270 | 0.21 | 250.6 | 1.282 | 0.90 | 0.33 |
-| ss_hot | 0.882 | none | 0.930 | 0.20 | 148.1 | 0.904 | 2.77 | 0.80 |
-| ss_hot | 0.582 | none | 0.645 | 0.27 | 83.6 | 0.643 | 0.36 | -0.62 |
-| ss_hot | 0.399 | none | 0.393 | 0.12 | 34.3 | 0.402 | 2.33 | -0.37 |
-| ff_cold | 0.991 | 450 Ohm | 0.679 | 0.07 | 99.9 | 0.665 | 2.02 | 0.66 |
-| ff_cold | 0.984 | 280 Ohm | 0.439 | 0.08 | 48.8 | 0.440 | 0.12 | -0.42 |
-| ff_cold | 1.291 | none | 1.397 | 0.07 | 305.8 | 1.434 | 2.64 | 4.19 |
-| ff_cold | 0.696 | none | 1.054 | 0.28 | 197.4 | 1.043 | 1.03 | 0.94 |
+| tt | 0.978 | 310 Ohm | 0.431 | 0.17 | 41.4 | 0.442 | 2.40 | -0.97 |
+| tt | 1.289 | none | 1.321 | 0.12 | 246.4 | 1.305 | 1.20 | 4.90 |
+| tt | 0.691 | none | 0.933 | 0.15 | 145.7 | 0.913 | 2.17 | 0.99 |
+| tt | 0.484 | none | 0.697 | 0.02 | 92.8 | 0.690 | 1.04 | 0.17 |
+| ss_cold | 1.235 | none | 1.446 | 0.20 | 308.8 | 1.456 | 0.73 | 1.88 |
+| ss_cold | 0.749 | 330 Ohm | 0.379 | 0.19 | 36.8 | 0.385 | 1.73 | -1.81 |
+| ss_cold | 0.957 | 500 Ohm | 0.709 | 0.15 | 102.9 | 0.686 | 3.27 | 0.90 |
+| ss_cold | 0.591 | none | 0.953 | 0.58 | 159.2 | 0.909 | 4.60 | 0.76 |
+| ss_hot | 1.452 | none | 1.241 | 0.23 | 226.1 | 1.258 | 1.35 | 0.77 |
+| ss_hot | 0.880 | none | 0.899 | 0.27 | 129.2 | 0.875 | 2.65 | 0.76 |
+| ss_hot | 0.584 | none | 0.613 | 0.17 | 70.5 | 0.616 | 0.50 | -0.78 |
+| ss_hot | 0.398 | none | 0.364 | 0.14 | 27.2 | 0.377 | 3.51 | -0.47 |
+| ff_cold | 0.989 | 450 Ohm | 0.672 | 0.04 | 88.4 | 0.658 | 2.13 | 0.64 |
+| ff_cold | 0.987 | 280 Ohm | 0.434 | 0.06 | 43.0 | 0.438 | 0.78 | -0.57 |
+| ff_cold | 1.290 | none | 1.387 | 0.03 | 276.9 | 1.418 | 2.27 | 4.74 |
+| ff_cold | 0.694 | none | 1.043 | 0.31 | 176.5 | 1.028 | 1.42 | 1.10 |
 
 The plot below shows det minus ref against the transistor amplitude and the error of the amplitude that the model infers from it, at every corner of the same run.
 
@@ -311,20 +311,20 @@ The model's detector parameters of every run are given below. They are taken fro
 
 | run | coupling | gate bias (V) | ref (V) | sink (uA) | det - ref at 1 V (mV) | largest error (%) |
 |---|---|---|---|---|---|---|
-| ff cold | 0.76868 | 1.1229 | 0.30043 | 96.9409 | 185.812 | 2.64 |
-| ss cold | 0.81114 | 1.22483 | 0.35142 | 97.3135 | 197.777 | 4.45 |
-| ss hot | 0.81646 | 1.20654 | 0.3739 | 98.6257 | 173.386 | 2.77 |
-| tt | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.04 |
-| tt sample 1 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 3.44 |
-| tt sample 10 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.89 |
-| tt sample 2 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 1.66 |
-| tt sample 3 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 4.95 |
-| tt sample 4 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 5.81 |
-| tt sample 5 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 6.93 |
-| tt sample 6 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.46 |
-| tt sample 7 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 1.91 |
-| tt sample 8 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 2.46 |
-| tt sample 9 | 0.79408 | 1.16388 | 0.33356 | 97.6717 | 182.634 | 3.76 |
+| ff cold | 0.72161 | 1.12235 | 0.30002 | 96.86 | 169.554 | 2.27 |
+| ss cold | 0.76906 | 1.22402 | 0.35078 | 97.2419 | 183.174 | 4.60 |
+| ss hot | 0.77371 | 1.20157 | 0.37038 | 97.8493 | 159.863 | 3.51 |
+| tt | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.40 |
+| tt sample 1 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 3.80 |
+| tt sample 10 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.31 |
+| tt sample 2 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.52 |
+| tt sample 3 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 1.83 |
+| tt sample 4 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 3.37 |
+| tt sample 5 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 3.54 |
+| tt sample 6 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 6.33 |
+| tt sample 7 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 4.33 |
+| tt sample 8 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 4.54 |
+| tt sample 9 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.33 |
 
 `make detector_mismatch_record` extends the mismatch run to 100 draws of the tail and detector at tt from operating points, each mapped through the nominal law at the four tt amplitudes. On commits 24fa0b0 and 485f639, before the redesign of the core and tail, the follower-to-replica offset had a mean of 0.15 mV and a sigma of 2.53 mV, and the largest error was 5.98 % at 0.5 V (mean 1.89 %), with no draw above 15 %. It shows the offset's effect alone, not the law's own error. It has not been run again on the present circuits.
 
@@ -334,18 +334,18 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | term | value |
 |---|---|
-| estimate at 1 MHz, Leeson and tail terms | -113.0 dBc/Hz |
-| Leeson's term | -114.0 dBc/Hz |
-| tail term | -119.5 dBc/Hz |
-| estimate with the coil's Q alone | -113.5 dBc/Hz |
-| noise factor F | 9.12 |
-| flicker corner fc | 426 kHz |
-| tank Q, coil with bank (coil alone) | 5.51 (5.96) |
-| Rp | 540 Ohm |
-| amplitude and Ps | 1.178 V, 1.28 mW |
-| f0 | 2.3876 GHz |
-| current-to-frequency gain | -49.4 MHz/mA |
-| tail current noise at 1 MHz | 30.2 pA/rtHz |
+| estimate at 1 MHz, Leeson and tail terms | -112.8 dBc/Hz |
+| Leeson's term | -113.8 dBc/Hz |
+| tail term | -119.8 dBc/Hz |
+| estimate with the coil's Q alone | -113.3 dBc/Hz |
+| noise factor F | 8.89 |
+| flicker corner fc | 425 kHz |
+| tank Q, coil with bank (coil alone) | 5.30 (5.72) |
+| Rp | 526 Ohm |
+| amplitude and Ps | 1.161 V, 1.28 mW |
+| f0 | 2.4026 GHz |
+| current-to-frequency gain | -48.3 MHz/mA |
+| tail current noise at 1 MHz | 29.9 pA/rtHz |
 | filter resistor's noise against 4kTR | 0.99 |
 
 The plot below draws Leeson's term over offset from the printed F, Q, Ps and flicker corner, and the tail term as 1/df^2 through its 1 MHz value. The bars mark -110 and -116 dBc/Hz at 1 MHz.
@@ -401,21 +401,30 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 
 | fault | planted slip | fails | result |
 |---|---|---|---|
-| bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | FAULT_BANK |
+| bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | caught: least step -72.8 fF, every one of the 10 samples below 0 |
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
 | detector_replica_via | the replica follower's source stripes drawn without their vias | the detector's LVS | caught (configuration sullcvco_detector) |
-| detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | FAULT_DETECTOR |
-| counter_order | the band check's order comparison inverted | counter_bench | FAULT_COUNTER |
+| detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | caught: model error 65.7 to 100 % at the four corners |
+| counter_order | the band check's order comparison inverted | counter_bench | caught: 14 failing cases |
 
-FAULT_NOTE
+The layout faults run in the configurations of their blocks, whose sign-off passed with them caught in the same run. The three faults of the main configuration took 948 CPU seconds of the run (section 8), most of it the detector bench at the four corners on the patched netlist.
 
 ### 4.12 Power-down
 
 With pd high the reference mirror, the cascode and its sink, vbh and vbn are off, the iref pin is clamped to vss through a series switch that opens and a clamp that closes, clk, div16 and tclk are held low and ana is open, whatever en and tm are. A reference left running then draws its current from vss. The varactor's n-wells fall with vbh, so a vtune held up by the loop filter forward-biases their junctions; the current it then supplies is given below at 1.2 V. On pd falling, sullcvco_restart's first delay keeps the pin clamped while a start current into cbias brings casc up from vss through the replica, so the cascode is valid before the tail conducts; the reference then reaches its diode with the filter resistor bypassed, so the gate settles in microseconds instead of the filter's 20 us; the start current stops at the second delay, and the bypass opens at the third. The power_down bench simulates this with en low and the core idle, the step left to the truncation error, and then raises en at 22 us. The figures at each corner are given below, printed by `doc/tables.py`; the supply current enabled is the top bench's with test mode on.
 
-POWER_TABLE
+| figure | bench | unit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| supply current, enabled, test mode on | top | mA | 3.60 | 3.38 | 3.40 | 3.98 |
+| supply current, en low | power_down | mA | 2.78 | 2.39 | 2.57 | 3.16 |
+| supply current, pd high | power_down | uA | 0.013 | 0.000 | 0.085 | 0.017 |
+| current out of vtune at 1.2 V, pd high | power_down | uA | 5.187 | 3.771 | 14.355 | 4.769 |
+| casc valid ahead of the tail | power_down | ns | 866 | 1695 | 1459 | 257 |
+| tail within 2 % after pd falls | power_down | us | 2.23 | 2.62 | 3.26 | 1.81 |
+| highest tail current in the restart | power_down | % | 100.2 | 100.2 | 100.6 | 100.3 |
+| amplitude 200 ns after en, after the restart | power_down | V | 1.064 | 1.170 | 0.835 | 1.182 |
 
-The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. After each change the state is read over 100 ns. It reads STATE_FIGURES, and the supply current averaged over 10 ns never exceeds PEAK_FIGURE, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
+The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. The core starts some 1.9 us after pd falls, when the restart brings the tail up, and each state is read over the 40 to 100 ns before the next change. In the run of section 4 the core ran at 1.013 V after pd fell with en high and at 1.129 V after both changed together, and whenever pd was high the tank held at most 1.3 mV, the supply drew at most 1.20 uA and clk, div16 and tclk stayed below 0.4 uV. The supply current averaged over 10 ns never exceeded 3.69 mA, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
 
 ## 5 Coil
 
@@ -436,7 +445,18 @@ The coil tool (`make coil`) writes `cells/sullcvco_coil.spice`, runs ngspice `.a
 
 Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
 
-BLOCK_TABLE
+| block | area (um2) | its row | limit | worst in the run | where |
+|---|---|---|---|---|---|
+| sullcvco_core | 1,236 | core_gm: negative differential conductance at 2.4 GHz, 1.6 mA into the tail | at least 4 mS | 6.85 mS | ss_hot |
+| sullcvco_bank | 12,939 | bank_low_end: differential capacitance at 2.4 GHz, code 0, vtune 0.2 V | at most 370 fF | 234.4 fF | ss_hot |
+| sullcvco_tail | 64,593 | tail_current: current into 1.3 V, en high, 50 uA reference | 1.4 to 1.8 mA | 1.619 mA | tt |
+| sullcvco_restart | 10,871 | byp_off: pd falling to byp falling | 3 to 15 us | 3.96 us | ff_cold |
+| sullcvco_detector | 10,139 | det_ref_1v0_mv: det minus ref at 1.0 V peak, 2.4 GHz | 140 to 230 mV | 157.2 mV | ss_hot |
+| sullcvco_buffer | 1,843 | buffer_duty: duty cycle of clk at 2.4 GHz, 0.5 V peak in | 40 to 60 % | 51.5 % | ss_hot |
+| sullcvco_tspc | 49 | tspc_ratio: input over output frequency at 3.1 GHz | 1.99 to 2.01 | 2.000 | ss_cold |
+| sullcvco_divider | 250 | divider_ratio: input over div16 frequency at 3.1 GHz | 15.99 to 16.01 | 16.000 | tt |
+| sullcvco_test | 2,244 | ron_det: ana to det resistance, det from 0.2 to 1.6 V | at most 1.2 kOhm | 0.80 kOhm | ss_cold |
+| sullcvco_macro | 221,074 | macro_centre: f0 of the drawn IP with the coil and tank tracks, code 8, vtune 0.7 V, at tt only | 2.364 to 2.436 GHz | 2.3779 GHz | tt |
 
 The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units, and its power-down switches sit beside the nodes they hold: the bypass, the pin's series switch and its clamp above the filter's serpentine, the gate's pull-up between the filter and casc MIMs, and casc's pull-down and the replica's header under the bias devices. In the detector the two followers and the replica share one row of equal fingers in three diffusions, the replica in the middle, and so do their sinks; their coupling MIMs and gate resistors are alike and oriented the same way. In the buffer the CML pair is common-centroid with a dummy at each end and its loads side by side, and the two CMOS chains are mirror images. The test mux's det and ref gates are copies of one another. The restart block holds its three RC delays side by side.
 
@@ -506,33 +526,35 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it. Every ngspice run has one thread, and the sign-off runs at most three at once (`JOBS` in the Makefile). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory. The run of section 4 ran four at once and spent 11,775 CPU seconds in all; a later clean-clone run of commit 2d1de24, whose simulations are the same, spent 12,005 s, five over the budget, so three are run at once since: the clean-clone run of commit 2765f80, with three at once, spent 10,893 CPU seconds in 4008 s and passed, with the figures of section 4 unchanged in its rows' worst values.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs and cores and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; its main configuration alone took 12,988 s here in a clean clone with other runs beside it. KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought the run of section 4 to 11,646 CPU seconds in 4650 s (doc/failures.md section 11.13). That is 3 % under the budget, so a host 3 % slower would fail it.
 
-The table below gives each bench's runs in the clean-clone run of commit 2765f80, three at once, whose rows' worst values equal those of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 380 s for the rest; the rest and the model bench's parallel transients took the other 250 s of the run. The rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the three drawn blocks, the unit tests, the main command's run of the top bench at tt and the blocks' own sign-off runs.
+The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 650 s for the rest, which took 587 s of the run: the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
 
 | bench | runs | seconds a run | seconds in all | allotment |
 |---|---|---|---|---|
-| amplitude_steady | 4 | 177 to 259 | 914 | 1130 |
-| bands | 1 | 620 to 620 | 620 | 680 |
-| bank | 14 | 1 to 2 | 20 | 30 |
-| bias_startup | 4 | 46 to 53 | 198 | 230 |
-| clock_path | 4 | 46 to 67 | 231 | 240 |
-| counter | 1 | 62 to 62 | 62 | 70 |
-| detector | 14 | 99 to 146 | 1851 | 2000 |
-| detector_levels | 4 | 82 to 86 | 335 | 370 |
-| flow | 1 | 334 to 334 | 334 | 340 |
-| model | 4 | 109 to 132 | 470 | 540 |
-| phase_noise | 1 | 83 to 83 | 83 | 100 |
-| pushing | 4 | 82 to 89 | 343 | 390 |
-| startup | 14 | 47 to 78 | 972 | 1000 |
-| startup_margin | 4 | 207 to 277 | 929 | 950 |
-| supply_step | 4 | 69 to 76 | 284 | 310 |
-| top | 14 | 85 to 96 | 1258 | 1380 |
-| tuning | 4 | 217 to 249 | 923 | 1000 |
-| fault bank_msb_four_units | 10 | 1 to 3 | 23 | 30 |
-| fault counter_order | 1 | 61 to 61 | 61 | 70 |
-| fault detector_replica_width | 4 | 117 to 216 | 724 | 760 |
-| all simulations |  |  | 10636 | 11620 |
+| amplitude_steady | 4 | 167 to 262 | 838 | 860 |
+| bands | 1 | 687 to 687 | 687 | 700 |
+| bank | 14 | 1 to 2 | 17 | 20 |
+| bias_startup | 4 | 43 to 56 | 190 | 190 |
+| clock_path | 4 | 54 to 98 | 273 | 280 |
+| counter | 1 | 34 to 34 | 34 | 40 |
+| detector | 14 | 87 to 132 | 1641 | 1690 |
+| detector_levels | 4 | 80 to 87 | 340 | 350 |
+| flow | 1 | 243 to 243 | 243 | 250 |
+| model | 4 | 95 to 114 | 414 | 420 |
+| phase_noise | 1 | 79 to 79 | 79 | 80 |
+| power_down | 4 | 38 to 71 | 215 | 220 |
+| power_order | 1 | 607 to 607 | 607 | 620 |
+| pushing | 4 | 91 to 107 | 392 | 400 |
+| startup | 14 | 45 to 79 | 852 | 870 |
+| startup_margin | 4 | 187 to 220 | 829 | 850 |
+| supply_step | 4 | 59 to 80 | 272 | 280 |
+| top | 14 | 76 to 103 | 1185 | 1220 |
+| tuning | 4 | 222 to 289 | 1005 | 1030 |
+| fault bank_msb_four_units | 10 | 2 to 3 | 26 | 30 |
+| fault counter_order | 1 | 46 to 46 | 46 | 50 |
+| fault detector_replica_width | 4 | 121 to 261 | 876 | 900 |
+| all simulations |  |  | 11059 | 11350 |
 
 Against the run of commit 43788a8 (about 20,000 CPU seconds), the benches that read only the running oscillation start from one kick instead of a noise source, whose samples forced a time step every 10 ps; the detector bench sets its four amplitudes in one transient a corner at the tail node; the bank fault is aimed at the bank bench; and the benches that read only amplitudes and levels (startup, startup_margin, amplitude_steady, detector, detector_levels) take a 10 ps step, which moved their figures at tt by under 0.3 % of a value or 0.2 points of an error (each deck's comment gives its comparison). The frequency benches keep 5 ps, at which the trapezoidal rule reads the tank 0.05 % low. The counting windows of tuning, pushing, bands and the model bench start later than before (doc/failures.md section 10.10), which costs about 600 s.
 

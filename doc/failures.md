@@ -269,3 +269,6 @@ The macro's first LVS left byp and cbias unjoined. The restart's byp pin is L-sh
 
 ### 11.12 Drawn clock path stopped dividing at 2.9 GHz at ss_cold
 With the drawn buffer and divider, the clock path divided 2.5 GHz at ss_cold but neither 2.9 nor 3.1 GHz (divider_top_range), and the clk duty at 2.5 GHz was 60.3 %; with the buffer's schematic it divided at both. The first inverters lacked gain-bandwidth on their extracted wiring and the divider needs edges near 43 ps at 3.3 GHz. The first inverters were doubled, the NANDs widened, the CML tail raised from 400 to 550 uA, and the buffer's stripes wired at their ends only, which cut the wiring on clk from 3.95 to 2.63 fF; it now divides up to 3.35 GHz at ss_cold with a duty of 49.6 %, for 0.28 mA more at tt. Sizing for duty alone failed: 60 % and 46 % both still missed.
+
+### 11.13 CI above its CPU budget with the drawn IP
+The CI run of commit ee876a6 spent 13,143 CPU seconds against 12,000 and failed. A clean-clone run of the main configuration here, with other runs beside it, spent 12,988 s: power_down 605 s (gear at trtol=1, about 150 s a run at tt), power_order 671 s, and the whole-IP benches now carrying the drawn detector, buffer, divider and test mux. Three changes followed. Every deck asks ngspice for the KLU solver, which solves the same equations as Sparse 1.3: at tt the top bench gave the same figures to every printed digit in 100 against 115 s, run side by side (.noise still needs Sparse, so the phase-noise decks ask for it). The power_down bench takes the trapezoidal rule at the default trtol, a third of the time of gear at trtol=1 at tt, with the restart figures within 0.1 % and the amplitude at 200 ns within 0.05 % of its own at trtol=1. The sign-off runs at most one simulation a core, counted without hardware threads. The clean-clone CI run of commit 7c0926b then spent 11,646 CPU seconds in 4650 s on 8 cores and passed. Softer kicks in the order bench, which saved 18 % in a run without the kit's HSPICE mode, saved nothing in the sign-off's mode (578 against 570 s at tt, side by side), where KLU saved 18 % against Sparse (578 against 702 s). That bench took 607 s in the CI run; a copy with its two running states cut from 470 to 210 ns took only 11 % less time, so most of its time lies outside them, and it was left as it was. At 11,646 s the run stands 3 % under the budget.
