@@ -138,7 +138,10 @@ xcvbh  vbh   vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * microseconds rather than the filter's 20 us. The bypass is lvt because
 * the reference node sits near 0.85 V at ss_hot, where an nfet_01v8 with
 * its body on vss barely turns on.
-xoffg  gate  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
+* The gate's pull-up is 0.5 um long: at 0.15 um it leaked 16 nA at ff,
+* 1.62 V and 105 C, which the 500 kOhm filter turned into 8.7 mV on the
+* gate and a tail 10 % low; at 0.5 um it leaks 0.05 pA there.
+xoffg  gate  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xoffc  casc  pd    vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xbyps  irefi byp   gate vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16  as=2.32   pd=9.16    ps=18.32
 

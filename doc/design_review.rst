@@ -255,12 +255,14 @@ unless the row says otherwise.
        add; a restart simulated with the core oscillating costs 0.5 to
        1 CPU s a simulated ns.
      - serious
-     - The restart runs with the core idle and the step left to the
-       truncation error (about 50 ns), so 22 us of bias cost less than
-       the 200 ns of oscillation after it; the orders of pd and en with
-       the core running are changed at tt only, each running state cut
-       to 0.2 to 0.35 us; the leaf configurations run one short bench
-       each.
+     - The restart runs with the core idle under the trapezoidal rule
+       and the step left to the truncation error (about 50 ns), so 22 us
+       of bias cost less than the 200 ns of oscillation after it; the
+       orders of pd and en with the core running are changed at tt only,
+       each running state cut to 0.2 to 0.35 us; the leaf configurations
+       run one short bench each. Every deck asks ngspice for the KLU
+       solver, and the sign-off runs no more simulations at once than
+       the machine has cores (doc/failures.md section 11.13).
      - .ci/run's CPU sum (at most 12,000 s); the datasheet's
        simulation-time table with the allotments of ``power_down``,
        ``power_order`` and the blocks' own runs

@@ -413,11 +413,11 @@ PULL_Y = -4.3
 
 
 def gate_pull_up(sheet):
-    sheet.box("nwell", 28.3, PULL_Y - 0.6, 31.6, PULL_Y + 2.6)
+    sheet.box("nwell", 28.3, PULL_Y - 0.6, 31.95, PULL_Y + 2.6)
     tap_bar(sheet, 28.8, PULL_Y, 28.8 + TAP, PULL_Y + 2.0, "n")
     sheet.stack(28.8, PULL_Y + 0.1, 28.8 + TAP, PULL_Y + 0.9, "m1", "m3")
     sheet.box("m3", 28.8, PULL_Y + 0.1, 28.8 + TAP, 0.0)
-    source, drain, gate = single(sheet, 30.0, PULL_Y, 2.0, 0.15, "p")
+    source, drain, gate = single(sheet, 30.0, PULL_Y, 2.0, 0.5, "p")
     sheet.box("m1", 29.0, PULL_Y + 0.04, source + 0.145, PULL_Y + 0.5)
     sheet.stack(drain - 0.2, PULL_Y + 0.6, drain + 0.2, PULL_Y + 1.4, "m1", "m4")
     sheet.box("m4", drain - 0.3, PULL_Y + 0.6, drain + 0.3, 0.6)

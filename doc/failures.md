@@ -272,3 +272,6 @@ With the drawn buffer and divider, the clock path divided 2.5 GHz at ss_cold but
 
 ### 11.13 CI above its CPU budget with the drawn IP
 The CI run of commit ee876a6 spent 13,143 CPU seconds against 12,000 and failed. A clean-clone run of the main configuration here, with other runs beside it, spent 12,988 s: power_down 605 s (gear at trtol=1, about 150 s a run at tt), power_order 671 s, and the whole-IP benches now carrying the drawn detector, buffer, divider and test mux. Three changes followed. Every deck asks ngspice for the KLU solver, which solves the same equations as Sparse 1.3: at tt the top bench gave the same figures to every printed digit in 100 against 115 s, run side by side (.noise still needs Sparse, so the phase-noise decks ask for it). The power_down bench takes the trapezoidal rule at the default trtol, a third of the time of gear at trtol=1 at tt, with the restart figures within 0.1 % and the amplitude at 200 ns within 0.05 % of its own at trtol=1. The sign-off runs at most one simulation a core, counted without hardware threads. The clean-clone CI run of commit 7c0926b then spent 11,646 CPU seconds in 4650 s on 8 cores and passed. Softer kicks in the order bench, which saved 18 % in a run without the kit's HSPICE mode, saved nothing in the sign-off's mode (578 against 570 s at tt, side by side), where KLU saved 18 % against Sparse (578 against 702 s). That bench took 607 s in the CI run; a copy with its two running states cut from 470 to 210 ns took only 11 % less time, so most of its time lies outside them, and it was left as it was. At 11,646 s the run stands 3 % under the budget.
+
+### 11.14 Tail 10 % low at ff, 1.62 V and 105 C
+`make crossings` on commit cfbfaa8, the first run of the crossings with every block drawn and power-down, missed tail_settling at xc_ff_hot (10.0 %) and xc_ff_hot_low_rc (8.7 %), and bias_tail at xc_ff_hot stood at 1.402 mA against its 1.4 mA floor. The filtered gate sat 8.7 mV above the reference node: the gate's power-down pull-up, a pfet_01v8 of 2/0.15, leaked 16 nA there, and the 500 kOhm filter turned that into the offset, which the tail's gm turned into 10 % of its current. At the locked corners the leak is too small to show (ss_hot is slow, ff_cold cold). At 0.5 um the pull-up leaks 0.05 pA at that crossing in an operating point of the same deck, and the gate sits within 10 uV of the reference node; it is now drawn 0.5 um long, in a wider n-well.
