@@ -84,7 +84,7 @@ At 0.4 of the nominal core current the core squegs at ss_cold and, on the extrac
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 7c0926b on 2026-12-27, with an empty HOME. It took 4650 s on 8 cores with at most three simulations at once and 11,646 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Of the commits after it, bbbffad redraws the buffer's and detector's resistor heads and the test mux's select paths through shared helpers, and every drawn cell XORs clean against the drawing of 7c0926b; the others change documents, a comment of the order bench, the table script and signoff/pending. None changes a figure of the run.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 7c0926b on 2026-12-27, with an empty HOME. It took 4650 s on 8 cores with at most three simulations at once and 11,646 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Of the commits after it, bbbffad redraws the buffer's and detector's resistor heads and the test mux's select paths through shared helpers, and every drawn cell XORs clean against the drawing of 7c0926b; the others but one change documents, a comment of the order bench, the table script and signoff/pending, and change no figure of the run. The one, commit 3b9bcd3, draws the tail's gate pull-up 0.5 um long after `make crossings` found its leak (doc/failures.md section 11.14). On it the tail's and the drawn IP's configurations passed again (macro_centre 2.3779 GHz), and `signoff sim` of power_down, startup and bias_startup at the four locked corners and of power_order at tt met every row. The worst values lay within 1 % of the run's, for example startup 0.836 V and restart_enable 0.837 V at ss_hot (0.833 and 0.835 V in the run) and restart_settling 3.29 us there (3.26 us), except order_off_supply, 1.92 uA against 1.20 uA (at most 5 uA), read 0.45 to 0.55 us after pd rises, because the longer pull-up takes the 40 pF gate up more slowly. The tables keep the figures of the run.
 
 ### 4.1 Rows of the specification
 
@@ -479,7 +479,7 @@ vdd enters at the left edge and runs up a 10 um m3 strap and along an m4 strap, 
 
 The main configuration's benches run the blocks' extractions joined at the macro level by ideal wires, so they see neither the macro's own wiring capacitance nor these drops; only the drawn IP's own row, the top bench at tt on the macro's extraction, sees the wiring (section 4.2, signoff/pending).
 
-The layout pictures are drawn by `make layout_plots` from the GDS of the run of section 4.
+The layout pictures are drawn by `make layout_plots` from the GDS of commit 3b9bcd3, which differs from the drawing of the run of section 4 only in the tail's gate pull-up (doc/failures.md section 11.14).
 
 ![Drawn IP](layout_macro.png)
 
@@ -491,7 +491,7 @@ The layout pictures are drawn by `make layout_plots` from the GDS of the run of 
 
 ## 7 Crossings
 
-`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on commit 6211cde, the circuits and benches of the run of section 4, on 2026-12-26, and took 10 minutes on 8 cores. The crossings are listed below.
+`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on commit cfbfaa8, whose circuits and benches are those of the run of section 4, with every block drawn and extracted, on 2026-12-27, and took about 11 minutes on 8 cores. The crossings are listed below.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -502,27 +502,26 @@ The layout pictures are drawn by `make layout_plots` from the GDS of the run of 
 | xc_ff_cold_high_rc | ff | 1.98 V | -20 C | high |
 | xc_ff_hot_low_rc | ff | 1.62 V | 105 C | low |
 
-The figures at each crossing are given below, printed by `doc/tables.py` with `--crossings build/crossings/spec`. The supply step stays at or below 14.6 MHz/V at every crossing, against 42.9 MHz/V at xc_ss_cold_low_rc before the redesign, and range_low keeps 1.2 % of margin there (2.252 GHz). With the counting windows from 70 ns the largest drift is 0.25 MHz at xc_ff_hot, where the run on commit 1b18ede, counting from 55 ns, gave 0.66 MHz. One row misses at one crossing: at xc_ss_cold_low_rc the clock path still does not divide the 3.1 GHz test signal (no value), although it divides at 2.9 GHz, above the VCO's top of 2.753 GHz at that crossing. It stands in `signoff/pending`.
+The figures at each crossing are given below, printed by `doc/tables.py` with `--crossings build/crossings/spec`. The supply step stays at or below 14.2 MHz/V at every crossing, and range_low keeps 0.8 % of margin at xc_ss_cold_low_rc (2.262 GHz). The largest drift in a counting window is 0.18 MHz. Two rows missed there. At xc_ff_hot and xc_ff_hot_low_rc the tail sat 10.0 and 8.7 % below its settled current (tail_settling), from the leak of the gate's power-down pull-up (doc/failures.md section 11.14); with the pull-up 0.5 um long (commit 3b9bcd3), `signoff sim` of startup and bias_startup at those two crossings gives a tail error of at most 0.02 %, a tail of 1.558 mA after the ramp and 0.808 V at 200 ns after en at xc_ff_hot. At xc_ss_cold_low_rc the clock path still does not divide the 3.1 GHz test signal (no value), although it divides at 2.9 GHz, above the VCO's top of 2.771 GHz at that crossing; it stands in `signoff/pending`. The table keeps the figures of the run on cfbfaa8.
 
 | figure | unit | xc_ss_cold | xc_ff_hot | xc_ss_cold_low_rc | xc_ss_hot_low_rc | xc_ff_cold_high_rc | xc_ff_hot_low_rc |
 |---|---|---|---|---|---|---|---|
-| f at code 15, vtune 1.2 V | GHz | 2.177 | 2.152 | 2.252 | 2.235 | 2.091 | 2.228 |
-| f at code 0, vtune 0.2 V | GHz | 2.732 | 2.715 | 2.753 | 2.742 | 2.702 | 2.734 |
-| largest drift in a counting window | MHz | 0.17 | 0.25 | 0.10 | 0.07 | 0.18 | 0.14 |
-| amplitude 200 ns after en | V | 1.234 | 0.833 | 1.269 | 0.964 | 1.138 | 0.872 |
-| tail current error at 200 ns | % | 0.61 | 0.01 | 0.65 | 0.17 | 0.02 | 0.00 |
-| static pushing | MHz/V | 4.4 | 2.6 | 4.7 | 1.9 | 6.6 | 2.9 |
-| tail Vsd over Vdsat at 1.62 V | mV | 73 | 91 | 72 | 104 | 63 | 91 |
-| supply step | MHz/V | 11.2 | 5.7 | 14.6 | 6.0 | 8.3 | 5.2 |
+| f at code 15, vtune 1.2 V | GHz | 2.188 | 2.164 | 2.262 | 2.243 | 2.104 | 2.240 |
+| f at code 0, vtune 0.2 V | GHz | 2.755 | 2.747 | 2.771 | 2.760 | 2.730 | 2.761 |
+| largest drift in a counting window | MHz | 0.18 | 0.18 | 0.10 | 0.05 | 0.17 | 0.11 |
+| amplitude 200 ns after en | V | 1.214 | 0.744 | 1.255 | 0.940 | 1.114 | 0.800 |
+| tail current error at 200 ns | % | 0.68 | 10.03 | 0.72 | 0.18 | 0.02 | 8.68 |
+| static pushing | MHz/V | 4.3 | 1.9 | 4.6 | 1.7 | 6.4 | 2.3 |
+| tail Vsd over Vdsat at 1.62 V | mV | 80 | 96 | 79 | 110 | 66 | 96 |
+| supply step | MHz/V | 10.1 | 5.7 | 14.2 | 5.3 | 8.0 | 5.0 |
 | bank step margin at code 8 | fF | 22.0 | 18.9 | 24.5 | 25.1 | 17.2 | 21.4 |
 | Q of the eight MSB units |  | 48.9 | 31.3 | 65.2 | 38.8 | 78.7 | 38.5 |
-| least rise of det minus ref at ana | mV | 53.2 | 50.7 | 52.6 | 49.8 | 53.8 | 50.1 |
+| least rise of det minus ref at ana | mV | 49.9 | 48.4 | 48.7 | 46.1 | 51.1 | 46.9 |
 | f0 over tclk at 2.9 GHz |  | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 |
 | f0 over tclk at 3.1 GHz |  | 16.00 | 16.00 | no value | 16.00 | 16.00 | 16.00 |
-| largest mirror error after the ramp | % | 0.03 | 0.07 | 0.00 | 0.00 | 0.34 | 0.01 |
-| net tank resistance with en low | Ohm | 957 | 671 | 933 | 667 | 988 | 671 |
-| amplitude after en from the ramp | V | 1.402 | 1.047 | 1.401 | 1.163 | 1.307 | 1.048 |
-
+| largest mirror error after the ramp | % | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 | 0.00 |
+| net tank resistance with en low | Ohm | 939 | 644 | 920 | 656 | 964 | 649 |
+| amplitude after en from the ramp | V | 1.393 | 0.977 | 1.395 | 1.150 | 1.297 | 0.989 |
 
 ## 8 Simulation time
 
