@@ -84,7 +84,7 @@ At 0.4 of the nominal core current the core squegs at ss_cold and, on the extrac
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 7c0926b on 2026-12-27, with an empty HOME. It took 4650 s on 8 cores with at most three simulations at once and 11,646 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Of the commits after it, bbbffad redraws the buffer's and detector's resistor heads and the test mux's select paths through shared helpers, and every drawn cell XORs clean against the drawing of 7c0926b; the others but one change documents, a comment of the order bench, the table script and signoff/pending, and change no figure of the run. The one, commit 3b9bcd3, draws the tail's gate pull-up 0.5 um long after `make crossings` found its leak (doc/failures.md section 11.14). On it the tail's and the drawn IP's configurations passed again (macro_centre 2.3779 GHz), and `signoff sim` of power_down, startup and bias_startup at the four locked corners and of power_order at tt met every row. The worst values lay within 1 % of the run's, for example startup 0.836 V and restart_enable 0.837 V at ss_hot (0.833 and 0.835 V in the run) and restart_settling 3.29 us there (3.26 us), except order_off_supply, 1.92 uA against 1.20 uA (at most 5 uA), read 0.3 to 0.4 us after pd rises with en falling; the longer pull-up, which takes the 40 pF gate up more slowly, is the likely cause, not checked by a run of its own. The tables keep the figures of the run.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 7c0926b on 2026-12-27, with an empty HOME. It took 4650 s on 8 cores with at most three simulations at once and 11,646 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Of the commits after it, bbbffad redraws the buffer's and detector's resistor heads and the test mux's select paths through shared helpers, and every drawn cell XORs clean against the drawing of 7c0926b; the others but one change documents, a comment of the order bench, the table script and signoff/pending, and change no figure of the run. The one, commit 3b9bcd3, draws the tail's gate pull-up 0.5 um long after `make crossings` found its leak (doc/failures.md section 11.14). On it the tail's and the drawn IP's configurations passed again (macro_centre 2.3779 GHz), and `signoff sim` of power_down, startup and bias_startup at the four locked corners, of power_order at tt and of every other bench of the main configuration at ss_hot met every row that the sign-off judges there. The worst values lay within 1 % of the run's, for example startup 0.836 V and restart_enable 0.837 V at ss_hot (0.833 and 0.835 V in the run) and restart_settling 3.29 us there (3.26 us), except order_off_supply, 1.92 uA against 1.20 uA (at most 5 uA), read 0.3 to 0.4 us after pd rises with en falling; the longer pull-up, which takes the 40 pF gate up more slowly, is the likely cause, not checked by a run of its own. The tables keep the figures of the run.
 
 ### 4.1 Rows of the specification
 
