@@ -14,8 +14,10 @@ sullcvco pd and en in every order
 
 * The core starts whenever its tail current is up, so 10 fC kicks across
 * the tank every 50 ns stand in for the noise; each is about 1 % of the
-* running tank's charge. Each is spread over 0.5 ns with 50 ps edges; at
-* tt 90 ps kicks with 10 ps edges gave the same states in the same time.
+* running tank's charge. Each is spread over 0.5 ns with 50 ps edges. At
+* tt, 90 ps kicks with 10 ps edges took the same time, left 7.6 mV of
+* their own ringing on the tank in the off states against 1.3 mV, and
+* moved the other figures by under 2 %.
 iqtrain xdut.tankp xdut.tankn dc 0 pulse(0 20u 0 50p 50p 450p 50n)
 
 .options method=gear maxord=2 trtol=20
