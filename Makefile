@@ -15,7 +15,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell n=$$(lscpu -p=socket,core 2>/dev/null | grep -v '^\#' | sort -u | wc -l); \
 	[ "$$n" -gt 0 ] || n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: all venv coil layout layout_plots extract lef crossings run plots test pytest signoff clean
+.PHONY: all venv coil layout layout_plots extract lef crossings run plots test pytest signoff clean jobs
+
+# Simulations at once, for CI's record of the machine
+jobs:
+	@echo $(JOBS)
 
 all: coil
 

@@ -525,7 +525,7 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs and cores and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; its main configuration alone took 12,988 s here in a clean clone with other runs beside it. KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought the run of section 4 to 11,646 CPU seconds in 4650 s (doc/failures.md section 11.13). That is 3 % under the budget, so a host 3 % slower would fail it.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; its main configuration alone took 12,988 s here in a clean clone with other runs beside it. KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought the run of section 4 to 11,646 CPU seconds in 4650 s (doc/failures.md section 11.13). That is 3 % under the budget, so a host 3 % slower would fail it.
 
 The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 650 s for the rest, which took 587 s of the run: the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
 
