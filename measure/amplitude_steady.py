@@ -27,7 +27,12 @@ LEAST_AMPLITUDE = 0.02
 DECK = """sullcvco steady amplitude at {share:g} of the nominal core current
 .include {whole_ip}
 {options}
-.options method=gear maxord=2
+* As the detector bench: the trapezoidal rule at a loosened truncation limit
+* keeps the step at its 10 ps ceiling. At tt it read the peaks 0.3 % above
+* gear, whose damping lowers them, and the spreads at 0.4 and 1.0 of
+* nominal at 12.80 and 0.096 % against 12.47 and 0.095 %, in 23 against
+* 58 CPU seconds a run.
+.options method=trap trtol=20
 
 {harness}
 ibench xdut.xmacro.tail 0 dc {drawn:.6e}
@@ -35,8 +40,7 @@ ibench xdut.xmacro.tail 0 dc {drawn:.6e}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) {current}
-* cycle peaks only: at a 10 ps step the spreads at tt moved by under 0.05
-* points from a 5 ps step, for a fifth less time
+* cycle peaks only, so a 10 ps step (see the options above)
 tran 10p {stop:g} 0 10p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let icore = {current}

@@ -120,7 +120,11 @@ def run_deck(ip, points):
     return f"""sullcvco detector levels at the detector outputs, code {CODE}
 .include {ip}
 {spice.OPTIONS}
-.options method=gear maxord=2
+* The trapezoidal rule at a loosened truncation limit keeps the step at its
+* 10 ps ceiling. At tt its amplitudes and det minus ref lay within 0.05 %
+* and 0.1 mV of the trapezoidal rule at 5 ps, where gear at 10 ps read the
+* amplitudes 0.35 % low, in 55 against 102 CPU seconds.
+.options method=trap trtol=20
 
 {harness}
 ibench xdut.xmacro.tail 0 dc 0
@@ -130,8 +134,7 @@ ibench xdut.xmacro.tail 0 dc 0
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.det) v(xdut.xmacro.ref) {CORE_CURRENT}
 {stops}
-* levels and amplitudes only: at a 10 ps step the errors at tt moved by
-* under 0.2 points from a 5 ps step, for a fifth less time
+* levels and amplitudes only, so a 10 ps step (see the options above)
 tran 10p {ends[-1]:g} 0 10p
 let inom = -1
 meas tran inom avg {CORE_CURRENT} from={START - 10e-9:g} to={START:g}
