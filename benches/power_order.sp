@@ -20,7 +20,14 @@ sullcvco pd and en in every order
 * moved the other figures by under 2 %.
 iqtrain xdut.tankp xdut.tankn dc 0 pulse(0 20u 0 50p 50p 450p 50n)
 
-.options method=gear maxord=2 trtol=20
+* The trapezoidal rule: at tt and the same truncation limit it read the
+* running amplitude 1.1 % above gear, which damps it, the largest off-state
+* amplitude at 1.37 against 1.31 mV and the currents within 0.1 %, in 356
+* against 488 CPU seconds, run side by side. Most of the run's
+* steps fall in the two restarts with en high: until the tail is up, clk
+* rests near mid-rail (0.93 V at tt) and the divider runs free at about
+* 100 MHz at div16, and each of its edges takes steps of picoseconds.
+.options method=trap trtol=20
 
 .control
 set num_threads=1
@@ -29,8 +36,7 @@ set num_threads=1
 * One run through every order
 * ----------------------------------------------------------------------------
 * The step is left to the truncation error, loosened here because only
-* states and currents are read: about 50 ns while the core is idle. At
-* tt the running amplitude came 1 % below its figure at the default.
+* states and currents are read: about 50 ns while the core is idle.
 save i(vsupply) v(xdut.tankp) v(xdut.tankn) v(clk) v(div16) v(tclk) v(ana)
 tran 1n 7.2u 0 50n
 let idd = -i(vsupply)

@@ -9,7 +9,11 @@ sullcvco start-up at code 15
 * at 200 ns no easier to meet.
 .param tkick=1 qkick=1f
 
-.options method=trap
+* Only amplitudes and currents are read, so the truncation limit is
+* loosened and the step stays near its 10 ps ceiling: at tt the amplitude
+* at 200 ns moved from 1.06487 to 1.06531 V and the tail error from 0.042
+* to 0.041 %, in 45 against 56 CPU seconds.
+.options method=trap trtol=20
 
 .control
 set num_threads=1

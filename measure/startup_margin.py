@@ -49,7 +49,11 @@ wrdata admittance.txt gtotal btotal gcore bcore
 TRAN_DECK = """sullcvco loaded start at code {code}
 .include {whole_ip}
 {options}
-.options method=gear maxord=2
+* As the detector bench: the trapezoidal rule at a loosened truncation limit
+* keeps the step at its 10 ps ceiling. At tt the loaded amplitudes came
+* 0.4 % above gear's, whose damping lowers them, in 49 against 92 CPU
+* seconds.
+.options method=trap trtol=20
 
 {harness}
 rload xdut.tankp xdut.tankn {load:g}
@@ -62,8 +66,7 @@ rload xdut.tankp xdut.tankn {load:g}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn)
-* amplitudes only: at a 10 ps step the loaded amplitude at tt came 0.3 %
-* below a 5 ps step's, for a fifth less time
+* amplitudes only, so a 10 ps step (see the options above)
 tran 10p {stop:g} 0 10p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 set wr_singlescale
