@@ -283,17 +283,19 @@ def bands_table(spec_folder):
 # ----------------------------------------------------------------------------
 # Each run's time is from its folder: the command file is written as the run
 # starts and its log last as it ends. With three runs at once on 8 cores
-# this wall time is close to the run's CPU time. The allotments share CI's
-# 12,000 CPU seconds among the benches and faults, and leave 650 s for the
-# builds, the unit tests, the main command and the blocks' own runs.
+# this wall time is close to the run's CPU time. The allotments are about
+# 15 % above each bench's time in the clean-clone run of commit 0797635 here,
+# because the CI machine ran the same decks about 13 % slower. With 700 s for
+# the builds, the unit tests, the main command and the blocks' own runs they
+# take 9,670 of CI's 12,000 CPU seconds.
 ALLOTMENT = {
-    "tuning": 1030, "bands": 700, "pushing": 400, "supply_step": 280,
-    "startup": 870, "top": 1220, "bank": 20, "detector_levels": 350,
-    "clock_path": 280, "bias_startup": 190, "model": 420, "detector": 1690,
-    "phase_noise": 80, "startup_margin": 850, "amplitude_steady": 860,
-    "counter": 40, "flow": 250, "power_down": 220, "power_order": 620,
-    "fault bank_msb_four_units": 30, "fault counter_order": 50,
-    "fault detector_replica_width": 900,
+    "tuning": 1000, "bands": 700, "pushing": 370, "supply_step": 320,
+    "startup": 700, "top": 1370, "bank": 20, "detector_levels": 300,
+    "clock_path": 250, "bias_startup": 200, "model": 510, "detector": 1080,
+    "phase_noise": 95, "startup_margin": 240, "amplitude_steady": 360,
+    "counter": 40, "flow": 270, "power_down": 210, "power_order": 420,
+    "fault bank_msb_four_units": 20, "fault counter_order": 35,
+    "fault detector_replica_width": 460,
 }
 
 

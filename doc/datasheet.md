@@ -84,7 +84,7 @@ At 0.4 of the nominal core current the core squegs at ss_cold and, on the extrac
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 7c0926b on 2026-12-27, with an empty HOME. It took 4650 s on 8 cores with at most three simulations at once and 11,646 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Of the commits after it, bbbffad redraws the buffer's and detector's resistor heads and the test mux's select paths through shared helpers, and every drawn cell XORs clean against the drawing of 7c0926b; the others but one change documents, a comment of the order bench, the table script and signoff/pending, and change no figure of the run. The one, commit 3b9bcd3, draws the tail's gate pull-up 0.5 um long after `make crossings` found its leak (doc/failures.md section 11.14). On it the tail's and the drawn IP's configurations passed again (macro_centre 2.3779 GHz), and `signoff sim` of power_down, startup and bias_startup at the four locked corners, of power_order at tt and of every other bench of the main configuration at ss_hot met every row that the sign-off judges there. The worst values lay within 1 % of the run's, for example startup 0.836 V and restart_enable 0.837 V at ss_hot (0.833 and 0.835 V in the run) and restart_settling 3.29 us there (3.26 us), except order_off_supply, 1.92 uA against 1.20 uA (at most 5 uA), read 0.3 to 0.4 us after pd rises with en falling; the longer pull-up, which takes the 40 pF gate up more slowly, is the likely cause, not checked by a run of its own. The tables keep the figures of the run.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 0797635 on 2026-12-27, with an empty HOME. It took 3234 s on 8 cores with at most three simulations at once and 8,349 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Against the clean-clone run of commit 7c0926b, which these tables gave before, the run carries the tail's gate pull-up drawn 0.5 um long (commit 3b9bcd3, doc/failures.md section 11.14), the layout refactor of commit bbbffad, whose drawn cells XOR clean against those of 7c0926b, and the integration settings of section 8 (doc/failures.md section 11.15). Those settings read the amplitudes of the detector and amplitude_steady benches, of startup_margin's loaded start and of the order bench 0.3 to 4.3 % higher, because the trapezoidal rule does not damp them as gear did, and moved the startup bench's by under 0.1 %. The order bench's off-state supply current, read 0.3 to 0.4 us after pd rises with en falling, rose from 1.20 to 1.92 uA (at most 5 uA) with the longer pull-up, which takes the 40 pF gate up more slowly; that cause is likely but not checked by a run of its own.
 
 ### 4.1 Rows of the specification
 
@@ -95,16 +95,16 @@ The table below gives every row of the specification, its limit, its worst value
 | range_low | at most 2.28 GHz | 2.248 GHz | ff_cold | transistors, every block extracted | met |
 | range_high | at least 2.52 GHz | 2.729 GHz | ss_hot | transistors, every block extracted | met |
 | band_overlap | at least 0 MHz | 21.1 MHz | tt | transistors, every block extracted | met |
-| startup | at least 0.6 V | 0.833 V | ss_hot | transistors, every block extracted | met |
+| startup | at least 0.6 V | 0.837 V | ss_hot | transistors, every block extracted | met |
 | pushing | at most 40 MHz/V | 7.4 MHz/V | ff_cold | transistors, every block extracted | met |
 | pushing_stretch | at most 15 MHz/V | 7.4 MHz/V | ff_cold | transistors, every block extracted | met (stretch) |
 | supply_current | at most 6 mA | 3.60 mA | tt | transistors, every block extracted | met |
 | centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | transistors, every block extracted | met |
 | function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | transistors, every block extracted | met |
-| function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 10 | transistors, every block extracted | met |
+| function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 4 | transistors, every block extracted | met |
 | model_frequency | at most 1.5 % | 0.512 % | ss_cold | model against the transistors | met |
-| detector | at most 15 % | 4.60 % | ss_cold | model against the transistors | met |
-| detector_mismatch | at most 15 % | 6.33 % | tt sample 6 | model against the transistors | met |
+| detector | at most 15 % | 4.52 % | ss_cold | model against the transistors | met |
+| detector_mismatch | at most 15 % | 6.24 % | tt sample 6 | model against the transistors | met |
 | phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | met |
 | phase_noise_stretch | at most -116 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | RTL in Icarus against the model | met |
@@ -114,7 +114,7 @@ The table below gives every row of the specification, its limit, its worst value
 | flow_setup_fast | at least 0 ns | 3.6395 ns | one run | routed block, fast Liberty | met |
 | flow_hold_fast | at least 0 ns | 0.0890 ns | one run | routed block, fast Liberty | met |
 
-Every binding row is met, and so is the pushing stretch (7.5 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -114.0 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.39 to 1.46 V, which cover 0.5 to 1.2 V at every corner (section 4.8). The missed stretch, the open own row amplitude_steady and the miss at one crossing of section 7 stand in signoff/pending with their figures.
+Every binding row is met, and so is the pushing stretch (7.4 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -113.8 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.37 to 1.45 V, which cover 0.5 to 1.2 V at every corner (section 4.8). The missed stretch, the open own row amplitude_steady and the miss at one crossing of section 7 stand in signoff/pending with their figures.
 
 ### 4.2 Own rows
 
@@ -122,10 +122,10 @@ The design's own rows hold the design review's tests to a limit. They are listed
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| startup_margin | core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V | at least 2 | 2.25 | ss_hot | met |
-| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.093 % | tt | met |
-| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 91.76 % | ss_cold | missed |
-| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 10.1 MHz/V | ff_cold | met |
+| startup_margin | core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V | at least 2 | 2.26 | ss_hot | met |
+| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.046 % | tt | met |
+| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 91.70 % | ss_cold | missed |
+| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 10.2 MHz/V | ff_cold | met |
 | tail_headroom | tail Vsd over Vdsat in the oscillation at 1.62 V | at least 50 mV | 65.3 mV | ff_cold | met |
 | tuning_drift | first against last ten cycles of each counting window | at most 0.5 MHz | 0.27 MHz | ss_cold | met |
 | bands_drift | the same in the bands bench | at most 0.5 MHz | 0.22 MHz | tt | met |
@@ -133,20 +133,20 @@ The design's own rows hold the design review's tests to a limit. They are listed
 | top_drift | the same in the top bench | at most 0.5 MHz | 0.29 MHz | ss_cold | met |
 | bank_unit_q | Q of the admittance that the eight MSB units add at 2.4 GHz | at least 25 | 26.7 | ss_hot | met |
 | tail_settling | tail current at 200 ns against settled | at most 2 % | 0.63 % | ss_cold | met |
-| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.033 V | tt sample 8 | met |
+| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.034 V | tt sample 8 | met |
 | bank_step_order | least capacitance step between codes, 10 samples | at least 0 fF | 23.9 fF | tt sample 7 | met |
 | bank_step_overlap | varactor range at code 8 less the largest step, 10 samples | at least 0 fF | 21.8 fF | tt sample 7 | met |
-| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.07 % | tt | met |
+| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.04 % | ff_cold | met |
 | bias_tail | tail current after the ramp | 1.4 to 1.8 mA | 1.517 mA | ss_cold | met |
-| bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 651 Ohm | ss_hot | met |
-| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.141 V | ss_hot | met |
-| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 48.7 mV | ss_hot | met |
-| detector_span_low | lowest amplitude at which the detector row is judged | at most 0.5 V | 0.434 V | ff_cold | met |
-| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.241 V | ss_hot | met |
-| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.25 % | ss_hot | met |
+| bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 652 Ohm | ss_hot | met |
+| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.144 V | ss_hot | met |
+| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 48.6 mV | ss_hot | met |
+| detector_span_low | lowest amplitude at which the detector row is judged | at most 0.5 V | 0.437 V | ff_cold | met |
+| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.246 V | ss_hot | met |
+| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.26 % | ss_hot | met |
 | divider_top_range | f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input | 15.99 to 16.01 | 15.9998 | ss_cold | met |
 
-amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (91.8 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (12.7 % about a mean peak of 0.54 V). It holds within 0.5 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
+amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (91.7 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (13.0 % about a mean peak of 0.54 V). It holds within 0.5 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
 
 ### 4.3 Figures at each corner
 
@@ -156,24 +156,24 @@ The main figures of every transistor bench on the extracted blocks are given bel
 |---|---|---|---|---|---|---|
 | f at code 15, vtune 1.2 V | tuning | GHz | 2.177 | 2.115 | 2.091 | 2.248 |
 | f at code 0, vtune 0.2 V | tuning | GHz | 2.749 | 2.740 | 2.729 | 2.759 |
-| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -19.2 | -7.6 | -29.1 | -14.0 |
-| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -79.6 | -64.7 | -86.3 | -74.9 |
-| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -44.9 | -68.8 | -28.8 | -55.3 |
-| start-up margin, code 15, vtune 1.2 V | startup_margin |  | 3.48 | 2.64 | 2.25 | 4.55 |
-| loaded amplitude at 200 ns and settled | startup_margin | V | 0.532, 0.533 | 0.543, 0.543 | 0.228, 0.228 | 0.714, 0.714 |
-| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.065 | 1.168 | 0.833 | 1.183 |
-| time to 0.6 V after en | startup | ns | 16.0 | 18.9 | 24.9 | 13.2 |
-| tail current at 200 ns | startup | mA | 1.572 | 1.570 | 1.568 | 1.564 |
-| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.4069, 2.4062, 2.4057 | 2.3647, 2.3642, 2.3635 | 2.3361, 2.3358, 2.3356 | 2.4617, 2.4603, 2.4592 |
+| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -19.1 | -7.6 | -29.1 | -14.1 |
+| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -79.6 | -64.7 | -86.2 | -74.9 |
+| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -45.0 | -68.8 | -28.9 | -55.2 |
+| start-up margin, code 15, vtune 1.2 V | startup_margin |  | 3.48 | 2.64 | 2.26 | 4.55 |
+| loaded amplitude at 200 ns and settled | startup_margin | V | 0.537, 0.537 | 0.551, 0.551 | 0.237, 0.237 | 0.719, 0.719 |
+| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.065 | 1.168 | 0.837 | 1.183 |
+| time to 0.6 V after en | startup | ns | 16.0 | 18.9 | 24.8 | 13.2 |
+| tail current at 200 ns | startup | mA | 1.573 | 1.570 | 1.576 | 1.564 |
+| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.4069, 2.4062, 2.4056 | 2.3647, 2.3642, 2.3635 | 2.3359, 2.3357, 2.3355 | 2.4617, 2.4603, 2.4592 |
 | pushing, steepest segment | pushing | MHz/V | 3.8 | 3.9 | 1.4 | 7.4 |
 | tail Vsd over Vdsat at 1.62 V | pushing | mV | 87 | 81 | 110 | 65 |
-| f0, code 8, vtune 0.7 V | top | GHz | 2.4061 | 2.3647 | 2.3361 | 2.4592 |
-| f0, code 0, vtune 0.2 V | top | GHz | 2.7491 | 2.7399 | 2.7289 | 2.7591 |
-| amplitude, code 8 | top | V | 1.158 | 1.275 | 0.969 | 1.242 |
-| supply current, test mode on | top | mA | 3.60 | 3.38 | 3.40 | 3.98 |
-| det, ref, code 8 | top | V | 0.525, 0.336 | 0.579, 0.353 | 0.506, 0.375 | 0.524, 0.303 |
-| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 12.65, 0.11, 0.10, 0.07 | 91.76, 0.34, 0.20, 0.08 | 0.07, 0.20, 0.30, 0.15 | 0.04, 0.09, 0.05, 0.03 |
-| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.397, 1.297 | 0.364, 1.264 | 0.391, 1.298 | 0.404, 1.299 |
+| f0, code 8, vtune 0.7 V | top | GHz | 2.4061 | 2.3647 | 2.3359 | 2.4591 |
+| f0, code 0, vtune 0.2 V | top | GHz | 2.7490 | 2.7399 | 2.7285 | 2.7591 |
+| amplitude, code 8 | top | V | 1.159 | 1.275 | 0.972 | 1.242 |
+| supply current, test mode on | top | mA | 3.60 | 3.38 | 3.41 | 3.98 |
+| det, ref, code 8 | top | V | 0.525, 0.336 | 0.579, 0.353 | 0.509, 0.377 | 0.524, 0.303 |
+| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 13.00, 0.10, 0.10, 0.06 | 91.70, 0.39, 0.23, 0.17 | 0.17, 0.18, 0.24, 0.18 | 0.16, 0.16, 0.14, 0.01 |
+| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.397, 1.298 | 0.361, 1.263 | 0.391, 1.299 | 0.405, 1.296 |
 | bank capacitance, code 0 and code 15, vtune 0.7 V | bank | fF | 241.1, 603.9 | 239.4, 665.8 | 259.8, 685.1 | 225.8, 532.2 |
 | step margin against the varactor at code 8 | bank | fF | 21.9 | 18.9 | 19.6 | 22.9 |
 
@@ -181,10 +181,10 @@ The detector's output at the ana pin (det minus ref, each read at ana through th
 
 | differential peak amplitude | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.50 V | 52.6 mV | 59.7 mV | 48.3 mV | 54.6 mV |
-| 0.75 V | 105.0 mV | 115.6 mV | 99.0 mV | 107.2 mV |
-| 1.00 V | 163.5 mV | 176.9 mV | 156.5 mV | 165.6 mV |
-| 1.20 V | 212.9 mV | 227.8 mV | 205.1 mV | 214.6 mV |
+| 0.50 V | 52.6 mV | 59.7 mV | 48.2 mV | 54.6 mV |
+| 0.75 V | 105.0 mV | 115.6 mV | 98.9 mV | 107.2 mV |
+| 1.00 V | 163.5 mV | 176.9 mV | 156.2 mV | 165.6 mV |
+| 1.20 V | 212.9 mV | 227.8 mV | 204.9 mV | 214.6 mV |
 
 The clock path divides by 16 at 2.1, 2.5, 2.9 and 3.1 GHz at every corner (`clock_path`). At each of those frequencies and with 1.3 V peak at 2.5 GHz the ratio lies between 15.9998 and 16.0000. The buffer, divider and test mux draw 1.79 mA at 2.5 GHz at tt (1.50 to 2.20 mA over the corners), and the duty cycle at clk is 50.4 % (49.6 to 51.5 % over the corners).
 
@@ -198,11 +198,11 @@ The supply_step bench runs the whole IP at code 8, vtune 0.7 V, test mode on. Fr
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest 1 ns deviation per volt | MHz/V | 7.6 | 9.9 | 6.9 | 10.1 |
-| mean of the stepped levels per volt | MHz/V | -2.1 | -4.2 | -1.3 | -4.8 |
+| largest 1 ns deviation per volt | MHz/V | 7.7 | 9.9 | 7.2 | 10.2 |
+| mean of the stepped levels per volt | MHz/V | -2.2 | -4.2 | -1.3 | -4.8 |
 | static pushing, steepest segment | MHz/V | 3.8 | 3.9 | 1.4 | 7.4 |
 
-The largest deviation is 10.1 MHz/V at ff_cold and 9.9 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
+The largest deviation is 10.2 MHz/V at ff_cold and 9.9 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
 
 ![1 ns mean frequency through the supply steps](supply_step.png)
 
@@ -212,11 +212,11 @@ The bias_startup bench ramps the supply from 0 to vdd in 1 us with en low and le
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest mirror error after the ramp | % | 0.07 | 0.00 | 0.00 | 0.02 |
-| tail current after the ramp | mA | 1.569 | 1.517 | 1.555 | 1.566 |
-| vbh, vbn | V | 1.278, 0.783 | 1.345, 0.814 | 1.320, 0.778 | 1.234, 0.781 |
-| net tank resistance with en low, code 0 | Ohm | 812 | 950 | 651 | 945 |
-| amplitude 100 to 120 ns after en, code 0 | V | 1.262 | 1.391 | 1.141 | 1.300 |
+| largest mirror error after the ramp | % | 0.00 | 0.00 | 0.01 | 0.04 |
+| tail current after the ramp | mA | 1.570 | 1.517 | 1.563 | 1.566 |
+| vbh, vbn | V | 1.278, 0.783 | 1.345, 0.814 | 1.324, 0.779 | 1.234, 0.781 |
+| net tank resistance with en low, code 0 | Ohm | 812 | 950 | 652 | 945 |
+| amplitude 100 to 120 ns after en, code 0 | V | 1.262 | 1.391 | 1.144 | 1.300 |
 
 The reference cascode conducts only once the filter has pulled the mirror gate a threshold below vdd, so the bias lines and the tail reach their values tens of microseconds after power-up: the filter's 500 kOhm and 40 pF alone make a time constant of 20 us. The bench reads them 199 us after the ramp.
 
@@ -227,13 +227,13 @@ The table below gives each band's edges at tt on the extracted blocks, with the 
 | code | top (GHz) | bottom (GHz) | code | top (GHz) | bottom (GHz) |
 |---|---|---|---|---|---|
 | 0 | 2.7498 | 2.6674 | 8 | 2.4297 | 2.3709 |
-| 1 | 2.7032 | 2.6246 | 9 | 2.3968 | 2.3402 |
-| 2 | 2.6587 | 2.5836 | 10 | 2.3652 | 2.3105 |
-| 3 | 2.6161 | 2.5443 | 11 | 2.3346 | 2.2818 |
-| 4 | 2.5757 | 2.5068 | 12 | 2.3049 | 2.2540 |
+| 1 | 2.7031 | 2.6245 | 9 | 2.3968 | 2.3401 |
+| 2 | 2.6587 | 2.5836 | 10 | 2.3651 | 2.3105 |
+| 3 | 2.6161 | 2.5442 | 11 | 2.3345 | 2.2818 |
+| 4 | 2.5756 | 2.5068 | 12 | 2.3049 | 2.2540 |
 | 5 | 2.5369 | 2.4708 | 13 | 2.2766 | 2.2273 |
-| 6 | 2.4996 | 2.4361 | 14 | 2.2491 | 2.2014 |
-| 7 | 2.4638 | 2.4028 | 15 | 2.2225 | 2.1763 |
+| 6 | 2.4996 | 2.4361 | 14 | 2.2491 | 2.2013 |
+| 7 | 2.4638 | 2.4028 | 15 | 2.2225 | 2.1762 |
 
 The plot below shows the bands of the same run (markers) against the model's records at tt (lines), which were made on the circuits before the redesign of the core and tail (section 4.7). The grey band is 2.28 to 2.52 GHz.
 
@@ -245,14 +245,14 @@ The behavioural model in `model/` takes its parameters from block simulations th
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f at code 0, model / transistors (GHz) | 2.7093 / 2.7154 | 2.7023 / 2.7162 | 2.6779 / 2.6869 | 2.7340 / 2.7306 |
-| f at code 8, model / transistors (GHz) | 2.4018 / 2.4062 | 2.3566 / 2.3647 | 2.3303 / 2.3361 | 2.4628 / 2.4592 |
-| f at code 15, model / transistors (GHz) | 2.2001 / 2.2045 | 2.1382 / 2.1448 | 2.1097 / 2.1144 | 2.2795 / 2.2773 |
-| largest frequency error (%) | 0.225 | 0.512 | 0.336 | 0.145 |
-| amplitude at code 0, model / transistors (V) | 1.261 / 1.259 | 1.419 / 1.391 | 1.156 / 1.132 | 1.272 / 1.300 |
-| amplitude at code 8, model / transistors (V) | 1.155 / 1.159 | 1.303 / 1.276 | 0.986 / 0.969 | 1.210 / 1.242 |
-| amplitude at code 15, model / transistors (V) | 1.065 / 1.075 | 1.205 / 1.179 | 0.859 / 0.846 | 1.154 / 1.190 |
-| C_tank at codes 0, 8 and 15 (fF) | 485.5, 668.0, 830.8 | 491.0, 704.5, 895.2 | 497.1, 713.8, 908.3 | 475.3, 629.4, 765.7 |
+| f at code 0, model / transistors (GHz) | 2.7092 / 2.7154 | 2.7023 / 2.7162 | 2.6775 / 2.6865 | 2.7340 / 2.7306 |
+| f at code 8, model / transistors (GHz) | 2.4018 / 2.4062 | 2.3566 / 2.3647 | 2.3301 / 2.3359 | 2.4628 / 2.4592 |
+| f at code 15, model / transistors (GHz) | 2.2001 / 2.2045 | 2.1382 / 2.1448 | 2.1096 / 2.1143 | 2.2795 / 2.2773 |
+| largest frequency error (%) | 0.226 | 0.512 | 0.337 | 0.145 |
+| amplitude at code 0, model / transistors (V) | 1.261 / 1.259 | 1.419 / 1.391 | 1.159 / 1.135 | 1.272 / 1.300 |
+| amplitude at code 8, model / transistors (V) | 1.155 / 1.159 | 1.303 / 1.276 | 0.989 / 0.973 | 1.210 / 1.242 |
+| amplitude at code 15, model / transistors (V) | 1.065 / 1.075 | 1.205 / 1.179 | 0.863 / 0.849 | 1.154 / 1.190 |
+| C_tank at codes 0, 8 and 15 (fF) | 485.5, 668.0, 830.9 | 491.0, 704.5, 895.2 | 497.4, 713.9, 908.3 | 475.3, 629.4, 765.7 |
 | Rp at code 8 (Ohm) | 522 | 564 | 413 | 619 |
 
 The records that CI cannot afford come from the model and are listed below. Each file names its run in its first line. All were made on commits 24fa0b0 and 485f639, before the core and tail were redesigned for headroom (doc/headroom.md), and have not been made again since; their figures are those of the earlier circuits, and the table above is the comparison on the present ones.
@@ -286,22 +286,22 @@ The `detector` bench runs one transient of the whole IP a corner at code 8, vtun
 
 | corner | core current (x nominal) | load across the tank | amplitude (V) | peak spread (%) | det - ref (mV) | model amplitude (V) | error (%) | drift over 5 ns (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.978 | 310 Ohm | 0.431 | 0.17 | 41.4 | 0.442 | 2.40 | -0.97 |
-| tt | 1.289 | none | 1.321 | 0.12 | 246.4 | 1.305 | 1.20 | 4.90 |
-| tt | 0.691 | none | 0.933 | 0.15 | 145.7 | 0.913 | 2.17 | 0.99 |
-| tt | 0.484 | none | 0.697 | 0.02 | 92.8 | 0.690 | 1.04 | 0.17 |
-| ss_cold | 1.235 | none | 1.446 | 0.20 | 308.8 | 1.456 | 0.73 | 1.88 |
-| ss_cold | 0.749 | 330 Ohm | 0.379 | 0.19 | 36.8 | 0.385 | 1.73 | -1.81 |
-| ss_cold | 0.957 | 500 Ohm | 0.709 | 0.15 | 102.9 | 0.686 | 3.27 | 0.90 |
-| ss_cold | 0.591 | none | 0.953 | 0.58 | 159.2 | 0.909 | 4.60 | 0.76 |
-| ss_hot | 1.452 | none | 1.241 | 0.23 | 226.1 | 1.258 | 1.35 | 0.77 |
-| ss_hot | 0.880 | none | 0.899 | 0.27 | 129.2 | 0.875 | 2.65 | 0.76 |
-| ss_hot | 0.584 | none | 0.613 | 0.17 | 70.5 | 0.616 | 0.50 | -0.78 |
-| ss_hot | 0.398 | none | 0.364 | 0.14 | 27.2 | 0.377 | 3.51 | -0.47 |
-| ff_cold | 0.989 | 450 Ohm | 0.672 | 0.04 | 88.4 | 0.658 | 2.13 | 0.64 |
-| ff_cold | 0.987 | 280 Ohm | 0.434 | 0.06 | 43.0 | 0.438 | 0.78 | -0.57 |
-| ff_cold | 1.290 | none | 1.387 | 0.03 | 276.9 | 1.418 | 2.27 | 4.74 |
-| ff_cold | 0.694 | none | 1.043 | 0.31 | 176.5 | 1.028 | 1.42 | 1.10 |
+| tt | 0.978 | 310 Ohm | 0.433 | 0.18 | 41.6 | 0.443 | 2.32 | -0.96 |
+| tt | 1.290 | none | 1.325 | 0.12 | 247.3 | 1.309 | 1.21 | 4.88 |
+| tt | 0.686 | none | 0.937 | 0.25 | 146.4 | 0.915 | 2.26 | 0.99 |
+| tt | 0.484 | none | 0.700 | 0.07 | 93.4 | 0.692 | 1.12 | 0.18 |
+| ss_cold | 1.230 | none | 1.447 | 0.36 | 309.4 | 1.458 | 0.79 | 1.90 |
+| ss_cold | 0.756 | 330 Ohm | 0.385 | 0.27 | 37.9 | 0.391 | 1.59 | -1.81 |
+| ss_cold | 0.956 | 500 Ohm | 0.712 | 0.19 | 103.6 | 0.689 | 3.21 | 0.90 |
+| ss_cold | 0.593 | none | 0.956 | 0.61 | 160.3 | 0.913 | 4.52 | 0.75 |
+| ss_hot | 1.455 | none | 1.246 | 0.29 | 227.4 | 1.264 | 1.42 | 0.74 |
+| ss_hot | 0.875 | none | 0.906 | 0.28 | 130.5 | 0.881 | 2.71 | 0.78 |
+| ss_hot | 0.579 | none | 0.619 | 0.20 | 71.6 | 0.622 | 0.39 | -0.73 |
+| ss_hot | 0.398 | none | 0.370 | 0.18 | 28.0 | 0.383 | 3.52 | -0.46 |
+| ff_cold | 0.994 | 450 Ohm | 0.674 | 0.14 | 88.6 | 0.658 | 2.26 | 0.65 |
+| ff_cold | 0.990 | 280 Ohm | 0.437 | 0.05 | 43.2 | 0.439 | 0.53 | -0.56 |
+| ff_cold | 1.287 | none | 1.392 | 0.02 | 277.8 | 1.422 | 2.17 | 4.71 |
+| ff_cold | 0.700 | none | 1.048 | 0.33 | 177.6 | 1.032 | 1.51 | 1.08 |
 
 The plot below shows det minus ref against the transistor amplitude and the error of the amplitude that the model infers from it, at every corner of the same run.
 
@@ -311,20 +311,20 @@ The model's detector parameters of every run are given below. They are taken fro
 
 | run | coupling | gate bias (V) | ref (V) | sink (uA) | det - ref at 1 V (mV) | largest error (%) |
 |---|---|---|---|---|---|---|
-| ff cold | 0.72161 | 1.12235 | 0.30002 | 96.86 | 169.554 | 2.27 |
-| ss cold | 0.76906 | 1.22402 | 0.35078 | 97.2419 | 183.174 | 4.60 |
-| ss hot | 0.77371 | 1.20157 | 0.37038 | 97.8493 | 159.863 | 3.51 |
-| tt | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.40 |
-| tt sample 1 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 3.80 |
-| tt sample 10 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.31 |
-| tt sample 2 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.52 |
-| tt sample 3 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 1.83 |
-| tt sample 4 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 3.37 |
-| tt sample 5 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 3.54 |
-| tt sample 6 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 6.33 |
-| tt sample 7 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 4.33 |
-| tt sample 8 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 4.54 |
-| tt sample 9 | 0.74904 | 1.16278 | 0.33276 | 97.5134 | 167.473 | 2.33 |
+| ff cold | 0.7216 | 1.1224 | 0.30006 | 96.8713 | 169.55 | 2.26 |
+| ss cold | 0.76906 | 1.22402 | 0.35078 | 97.242 | 183.174 | 4.52 |
+| ss hot | 0.77369 | 1.20455 | 0.37245 | 98.3498 | 159.629 | 3.52 |
+| tt | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.32 |
+| tt sample 1 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 3.68 |
+| tt sample 10 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.38 |
+| tt sample 2 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.42 |
+| tt sample 3 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 1.96 |
+| tt sample 4 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 3.49 |
+| tt sample 5 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 3.66 |
+| tt sample 6 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 6.24 |
+| tt sample 7 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 4.23 |
+| tt sample 8 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 4.45 |
+| tt sample 9 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.45 |
 
 `make detector_mismatch_record` extends the mismatch run to 100 draws of the tail and detector at tt from operating points, each mapped through the nominal law at the four tt amplitudes. On commits 24fa0b0 and 485f639, before the redesign of the core and tail, the follower-to-replica offset had a mean of 0.15 mV and a sigma of 2.53 mV, and the largest error was 5.98 % at 0.5 V (mean 1.89 %), with no draw above 15 %. It shows the offset's effect alone, not the law's own error. It has not been run again on the present circuits.
 
@@ -339,7 +339,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | tail term | -119.8 dBc/Hz |
 | estimate with the coil's Q alone | -113.3 dBc/Hz |
 | noise factor F | 8.89 |
-| flicker corner fc | 425 kHz |
+| flicker corner fc | 426 kHz |
 | tank Q, coil with bank (coil alone) | 5.30 (5.72) |
 | Rp | 526 Ohm |
 | amplitude and Ps | 1.161 V, 1.28 mW |
@@ -415,16 +415,18 @@ With pd high the reference mirror, the cascode and its sink, vbh and vbn are off
 
 | figure | bench | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| supply current, enabled, test mode on | top | mA | 3.60 | 3.38 | 3.40 | 3.98 |
-| supply current, en low | power_down | mA | 2.78 | 2.39 | 2.57 | 3.16 |
+| supply current, enabled, test mode on | top | mA | 3.60 | 3.38 | 3.41 | 3.98 |
+| supply current, en low | power_down | mA | 2.78 | 2.39 | 2.58 | 3.16 |
 | supply current, pd high | power_down | uA | 0.013 | 0.000 | 0.085 | 0.017 |
 | current out of vtune at 1.2 V, pd high | power_down | uA | 5.187 | 3.771 | 14.355 | 4.769 |
-| casc valid ahead of the tail | power_down | ns | 866 | 1695 | 1459 | 257 |
-| tail within 2 % after pd falls | power_down | us | 2.23 | 2.62 | 3.26 | 1.81 |
-| highest tail current in the restart | power_down | % | 100.2 | 100.2 | 100.6 | 100.3 |
-| amplitude 200 ns after en, after the restart | power_down | V | 1.064 | 1.170 | 0.835 | 1.182 |
+| casc valid ahead of the tail | power_down | ns | 866 | 1695 | 1466 | 257 |
+| tail within 2 % after pd falls | power_down | us | 2.23 | 2.62 | 3.29 | 1.81 |
+| highest tail current in the restart | power_down | % | 100.2 | 100.2 | 100.1 | 100.3 |
+| amplitude 200 ns after en, after the restart | power_down | V | 1.065 | 1.170 | 0.837 | 1.182 |
 
-The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. The core starts some 1.9 us after pd falls, when the restart brings the tail up, and each state is read over the 40 to 100 ns before the next change. In the run of section 4 the core ran at 1.013 V after pd fell with en high and at 1.129 V after both changed together, and whenever pd was high the tank held at most 1.3 mV, the supply drew at most 1.20 uA and clk, div16 and tclk stayed below 0.4 uV. The supply current averaged over 10 ns never exceeded 3.69 mA, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
+The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. The core starts some 1.9 us after pd falls, when the restart brings the tail up, and each state is read over the 40 to 100 ns before the next change. In the run of section 4 the core ran at 1.025 V after pd fell with en high and at 1.157 V after both changed together, and whenever pd was high the tank held at most 1.4 mV, the supply drew at most 1.92 uA and clk, div16 and tclk stayed below 0.4 uV. The supply current averaged over 10 ns never exceeded 3.71 mA, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
+
+While the tail comes up with en already high, the tank is still and nothing holds the clock path: the buffer's output stages, NANDs with en, sit at their threshold, so clk rests near mid-rail (0.93 V at tt) and the divider runs free at about 100 MHz at div16 until the core starts, seen in the order bench at tt (doc/failures.md section 11.15). No row judges the outputs in that state. A PLL that lowers pd with en high should ignore clk and div16 for the restart time; raising en only after the restart, as the restart rows do, avoids the state.
 
 ## 5 Coil
 
@@ -525,35 +527,35 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; its main configuration alone took 12,988 s here in a clean clone with other runs beside it. KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought the run of section 4 to 11,646 CPU seconds in 4650 s (doc/failures.md section 11.13). That is 3 % under the budget, so a host 3 % slower would fail it.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought a clean-clone run of commit 7c0926b here to 11,646 CPU seconds (doc/failures.md section 11.13). The CI run of commit 4b2a1a3, with the same decks, spent 13,171 s on its machine, each bench about 13 % longer than here, and failed. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, startup_margin's loaded start) and the order bench then left gear for the trapezoidal rule at a loosened truncation limit, which keeps their step at its ceiling, the startup bench loosened its limit too, and the loaded start begins from one kick instead of a running noise source (doc/failures.md section 11.15). The run of section 4 then took 8,349 CPU seconds; at 13 % more that is about 9,450 s, 21 % under the budget.
 
-The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments share the 12,000 s among the benches and the planted faults and leave 650 s for the rest, which took 587 s of the run: the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
+The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments lie about 15 % above each bench's time here, for a CI machine about 13 % slower, and with 700 s for the rest, which took 606 s of the run, they take 9,670 of the 12,000 s; the rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
 
 | bench | runs | seconds a run | seconds in all | allotment |
 |---|---|---|---|---|
-| amplitude_steady | 4 | 167 to 262 | 838 | 860 |
-| bands | 1 | 687 to 687 | 687 | 700 |
-| bank | 14 | 1 to 2 | 17 | 20 |
-| bias_startup | 4 | 43 to 56 | 190 | 190 |
-| clock_path | 4 | 54 to 98 | 273 | 280 |
-| counter | 1 | 34 to 34 | 34 | 40 |
-| detector | 14 | 87 to 132 | 1641 | 1690 |
-| detector_levels | 4 | 80 to 87 | 340 | 350 |
-| flow | 1 | 243 to 243 | 243 | 250 |
-| model | 4 | 95 to 114 | 414 | 420 |
-| phase_noise | 1 | 79 to 79 | 79 | 80 |
-| power_down | 4 | 38 to 71 | 215 | 220 |
-| power_order | 1 | 607 to 607 | 607 | 620 |
-| pushing | 4 | 91 to 107 | 392 | 400 |
-| startup | 14 | 45 to 79 | 852 | 870 |
-| startup_margin | 4 | 187 to 220 | 829 | 850 |
-| supply_step | 4 | 59 to 80 | 272 | 280 |
-| top | 14 | 76 to 103 | 1185 | 1220 |
-| tuning | 4 | 222 to 289 | 1005 | 1030 |
-| fault bank_msb_four_units | 10 | 2 to 3 | 26 | 30 |
-| fault counter_order | 1 | 46 to 46 | 46 | 50 |
-| fault detector_replica_width | 4 | 121 to 261 | 876 | 900 |
-| all simulations |  |  | 11059 | 11350 |
+| amplitude_steady | 4 | 71 to 91 | 308 | 360 |
+| bands | 1 | 592 to 592 | 592 | 700 |
+| bank | 14 | 1 to 1 | 15 | 20 |
+| bias_startup | 4 | 42 to 48 | 174 | 200 |
+| clock_path | 4 | 44 to 74 | 215 | 250 |
+| counter | 1 | 35 to 35 | 35 | 40 |
+| detector | 14 | 56 to 78 | 937 | 1080 |
+| detector_levels | 4 | 56 to 71 | 259 | 300 |
+| flow | 1 | 232 to 232 | 232 | 270 |
+| model | 4 | 97 to 127 | 440 | 510 |
+| phase_noise | 1 | 81 to 81 | 81 | 95 |
+| power_down | 4 | 35 to 61 | 177 | 210 |
+| power_order | 1 | 364 to 364 | 364 | 420 |
+| pushing | 4 | 71 to 85 | 319 | 370 |
+| startup | 14 | 34 to 50 | 611 | 700 |
+| startup_margin | 4 | 42 to 64 | 201 | 240 |
+| supply_step | 4 | 64 to 74 | 278 | 320 |
+| top | 14 | 78 to 95 | 1192 | 1370 |
+| tuning | 4 | 207 to 230 | 868 | 1000 |
+| fault bank_msb_four_units | 10 | 1 to 2 | 17 | 20 |
+| fault counter_order | 1 | 30 to 30 | 30 | 35 |
+| fault detector_replica_width | 4 | 54 to 117 | 399 | 460 |
+| all simulations |  |  | 7743 | 8970 |
 
 Against the run of commit 43788a8 (about 20,000 CPU seconds), the benches that read only the running oscillation start from one kick instead of a noise source, whose samples forced a time step every 10 ps; the detector bench sets its four amplitudes in one transient a corner at the tail node; the bank fault is aimed at the bank bench; and the benches that read only amplitudes and levels (startup, startup_margin, amplitude_steady, detector, detector_levels) take a 10 ps step, which moved their figures at tt by under 0.3 % of a value or 0.2 points of an error (each deck's comment gives its comparison). The frequency benches keep 5 ps, at which the trapezoidal rule reads the tank 0.05 % low. The counting windows of tuning, pushing, bands and the model bench start later than before (doc/failures.md section 10.10), which costs about 600 s.
 
