@@ -84,7 +84,7 @@ At 0.4 of the nominal core current the core squegs at ss_cold and, on the extrac
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 0797635 on 2026-12-27, with an empty HOME. It took 3234 s on 8 cores with at most three simulations at once and 8,349 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Against the clean-clone run of commit 7c0926b, which these tables gave before, the run carries the tail's gate pull-up drawn 0.5 um long (commit 3b9bcd3, doc/failures.md section 11.14), the layout refactor of commit bbbffad, whose drawn cells XOR clean against those of 7c0926b, and the integration settings of section 8 (doc/failures.md section 11.15). Those settings read the amplitudes of the detector and amplitude_steady benches, of startup_margin's loaded start and of the order bench 0.3 to 4.3 % higher, because the trapezoidal rule does not damp them as gear did, and moved the startup bench's by under 0.1 %. The order bench's off-state supply current, read 0.3 to 0.4 us after pd rises with en falling, rose from 1.20 to 1.92 uA (at most 5 uA) with the longer pull-up, which takes the 40 pF gate up more slowly; that cause is likely but not checked by a run of its own.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 0797635 on 2026-12-27, with an empty HOME. It took 3234 s on 8 cores with at most three simulations at once and 8,349 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Against the clean-clone run of commit 7c0926b, which these tables gave before, the run carries the tail's gate pull-up drawn 0.5 um long (commit 3b9bcd3, doc/failures.md section 11.14), the layout refactor of commit bbbffad, whose drawn cells XOR clean against those of 7c0926b, and the integration settings of section 8 (doc/failures.md section 11.15). Those settings read the amplitudes of the detector and amplitude_steady benches, of startup_margin's loaded start and of the order bench 0.3 to 4.3 % higher, because the trapezoidal rule does not damp them as gear did, and moved the startup bench's by under 0.1 %. The order bench's off-state supply current, read 0.3 to 0.4 us after pd rises with en falling, rose from 1.20 to 1.92 uA (at most 5 uA) with the longer pull-up, which takes the 40 pF gate up more slowly: `signoff sim` of the order bench on the schematic at tt, on commit 737cfe9 and on a copy of it with the pull-up 0.15 um long, read 1.35 and 0.82 uA.
 
 ### 4.1 Rows of the specification
 
