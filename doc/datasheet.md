@@ -493,7 +493,7 @@ The layout pictures are drawn by `make layout_plots` from the GDS of commit 3b9b
 
 ## 7 Crossings
 
-`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on commit cfbfaa8, whose circuits and benches are those of the run of section 4, with every block drawn and extracted, on 2026-12-27, and took about 11 minutes on 8 cores. The crossings are listed below.
+`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on a clean clone of commit 0797635, the commit of the run of section 4, with every block drawn and extracted, on 2026-12-27, and took 8 minutes on 8 cores (57 CPU minutes). The crossings are listed below.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -504,26 +504,26 @@ The layout pictures are drawn by `make layout_plots` from the GDS of commit 3b9b
 | xc_ff_cold_high_rc | ff | 1.98 V | -20 C | high |
 | xc_ff_hot_low_rc | ff | 1.62 V | 105 C | low |
 
-The figures at each crossing are given below, printed by `doc/tables.py` with `--crossings build/crossings/spec`. The supply step stays at or below 14.2 MHz/V at every crossing, and range_low keeps 0.8 % of margin at xc_ss_cold_low_rc (2.262 GHz). The largest drift in a counting window is 0.18 MHz. Two rows missed there. At xc_ff_hot and xc_ff_hot_low_rc the tail sat 10.0 and 8.7 % below its settled current (tail_settling), from the leak of the gate's power-down pull-up (doc/failures.md section 11.14); with the pull-up 0.5 um long (commit 3b9bcd3), `signoff sim` of startup and bias_startup at those two crossings gives a tail error of at most 0.02 %, a tail of 1.558 mA after the ramp and 0.808 V at 200 ns after en at xc_ff_hot. At xc_ss_cold_low_rc the clock path still does not divide the 3.1 GHz test signal (no value), although it divides at 2.9 GHz, above the VCO's top of 2.771 GHz at that crossing; it stands in `signoff/pending`. The table keeps the figures of the run on cfbfaa8.
+The figures at each crossing are given below, printed by `doc/tables.py` with `--crossings build/crossings/spec`. The supply step stays at or below 14.2 MHz/V at every crossing, and range_low keeps 0.8 % of margin at xc_ss_cold_low_rc (2.262 GHz). The largest drift in a counting window is 0.25 MHz, and the tail lies within 0.72 % of its settled current 200 ns after en. The run on commit cfbfaa8, before the tail's gate pull-up was drawn 0.5 um long, missed tail_settling at xc_ff_hot and xc_ff_hot_low_rc with 10.0 and 8.7 % (doc/failures.md section 11.14); this run gives 0.02 % at both. One row is missed: at xc_ss_cold_low_rc the clock path does not divide the 3.1 GHz test signal (no value), although it divides at 2.9 GHz, above the VCO's top of 2.771 GHz at that crossing; it stands in `signoff/pending`.
 
 | figure | unit | xc_ss_cold | xc_ff_hot | xc_ss_cold_low_rc | xc_ss_hot_low_rc | xc_ff_cold_high_rc | xc_ff_hot_low_rc |
 |---|---|---|---|---|---|---|---|
-| f at code 15, vtune 1.2 V | GHz | 2.188 | 2.164 | 2.262 | 2.243 | 2.104 | 2.240 |
-| f at code 0, vtune 0.2 V | GHz | 2.755 | 2.747 | 2.771 | 2.760 | 2.730 | 2.761 |
-| largest drift in a counting window | MHz | 0.18 | 0.18 | 0.10 | 0.05 | 0.17 | 0.11 |
-| amplitude 200 ns after en | V | 1.214 | 0.744 | 1.255 | 0.940 | 1.114 | 0.800 |
-| tail current error at 200 ns | % | 0.68 | 10.03 | 0.72 | 0.18 | 0.02 | 8.68 |
-| static pushing | MHz/V | 4.3 | 1.9 | 4.6 | 1.7 | 6.4 | 2.3 |
-| tail Vsd over Vdsat at 1.62 V | mV | 80 | 96 | 79 | 110 | 66 | 96 |
-| supply step | MHz/V | 10.1 | 5.7 | 14.2 | 5.3 | 8.0 | 5.0 |
+| f at code 15, vtune 1.2 V | GHz | 2.188 | 2.161 | 2.262 | 2.243 | 2.104 | 2.236 |
+| f at code 0, vtune 0.2 V | GHz | 2.755 | 2.737 | 2.771 | 2.759 | 2.730 | 2.752 |
+| largest drift in a counting window | MHz | 0.18 | 0.25 | 0.10 | 0.05 | 0.16 | 0.12 |
+| amplitude 200 ns after en | V | 1.214 | 0.808 | 1.254 | 0.943 | 1.115 | 0.853 |
+| tail current error at 200 ns | % | 0.68 | 0.02 | 0.72 | 0.19 | 0.01 | 0.02 |
+| static pushing | MHz/V | 4.3 | 2.4 | 4.6 | 1.8 | 6.4 | 2.8 |
+| tail Vsd over Vdsat at 1.62 V | mV | 80 | 95 | 79 | 110 | 66 | 94 |
+| supply step | MHz/V | 10.1 | 5.8 | 14.2 | 5.3 | 8.0 | 6.1 |
 | bank step margin at code 8 | fF | 22.0 | 18.9 | 24.5 | 25.1 | 17.2 | 21.4 |
 | Q of the eight MSB units |  | 48.9 | 31.3 | 65.2 | 38.8 | 78.7 | 38.5 |
-| least rise of det minus ref at ana | mV | 49.9 | 48.4 | 48.7 | 46.1 | 51.1 | 46.9 |
+| least rise of det minus ref at ana | mV | 49.9 | 47.8 | 48.7 | 46.0 | 51.1 | 46.4 |
 | f0 over tclk at 2.9 GHz |  | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 | 16.00 |
 | f0 over tclk at 3.1 GHz |  | 16.00 | 16.00 | no value | 16.00 | 16.00 | 16.00 |
-| largest mirror error after the ramp | % | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 | 0.00 |
-| net tank resistance with en low | Ohm | 939 | 644 | 920 | 656 | 964 | 649 |
-| amplitude after en from the ramp | V | 1.393 | 0.977 | 1.395 | 1.150 | 1.297 | 0.989 |
+| largest mirror error after the ramp | % | 0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| net tank resistance with en low | Ohm | 939 | 657 | 920 | 657 | 964 | 661 |
+| amplitude after en from the ramp | V | 1.393 | 1.035 | 1.395 | 1.152 | 1.297 | 1.039 |
 
 ## 8 Simulation time
 
