@@ -28,10 +28,10 @@ DECK = """sullcvco steady amplitude at {share:g} of the nominal core current
 .include {whole_ip}
 {options}
 * As the detector bench: the trapezoidal rule at a loosened truncation limit
-* keeps the step at its 10 ps ceiling. At tt it read the peaks 0.3 % above
-* gear, whose damping lowers them, and the spreads at 0.4 and 1.0 of
-* nominal at 12.80 and 0.096 % against 12.47 and 0.095 %, in 23 against
-* 58 CPU seconds a run.
+* keeps the step at its 10 ps ceiling. At tt it read the peaks 0.4 to 0.5 %
+* above gear, whose damping lowers them, and the spreads at 0.4 and 1.0 of
+* nominal at 12.80 and 0.096 % against 12.47 and 0.095 %, with 11,100 time
+* points a run against 18,800 (23 CPU seconds against about 58).
 .options method=trap trtol=20
 
 {harness}

@@ -59,8 +59,9 @@ TRAN_DECK = """sullcvco loaded start at code {code}
 rload xdut.tankp xdut.tankn {load:g}
 * One 1 fC kick at en stands in for the noise, as in the startup bench, whose
 * tank it brings to 0.6 V no sooner than the noise does. Left running, the
-* noise source breaks the step every 10 ps: at tt it doubled this run, and
-* the loaded error came 0.07 % against 0.01 % with the kick.
+* noise source breaks the step every 10 ps: at tt, both under gear, it
+* doubled this run, and the loaded error came 0.07 % against 0.01 % with the
+* kick.
 .param tkick=1 qkick=1f
 
 .control
