@@ -36,7 +36,8 @@ set num_threads=1
 * One run through every order
 * ----------------------------------------------------------------------------
 * The step is left to the truncation error, loosened here because only
-* states and currents are read: about 50 ns while the core is idle.
+* states and currents are read, up to a 50 ns ceiling while the core is
+* idle.
 save i(vsupply) v(xdut.tankp) v(xdut.tankn) v(clk) v(div16) v(tclk) v(ana)
 tran 1n 7.2u 0 50n
 let idd = -i(vsupply)
