@@ -27,12 +27,11 @@ LEAST_AMPLITUDE = 0.02
 DECK = """sullcvco steady amplitude at {share:g} of the nominal core current
 .include {whole_ip}
 {options}
-* As the detector bench: the trapezoidal rule at a loosened truncation limit
-* keeps the step at its 10 ps ceiling. At tt it read the peaks 0.4 to 0.5 %
-* above gear, whose damping lowers them, and the spreads at 0.4 and 1.0 of
-* nominal at 12.80 and 0.096 % against 12.47 and 0.095 %, with 11,100 time
-* points a run against 18,800 (23 CPU seconds against about 58).
-.options method=trap trtol=20
+* At tt it read the peaks 0.4 to 0.5 % above gear, whose damping lowers
+* them, and the spreads at 0.4 and 1.0 of nominal at 12.80 and 0.096 %
+* against 12.47 and 0.095 %, with 11,100 time points a run against 18,800
+* (23 CPU seconds against about 58).
+{integration}
 
 {harness}
 ibench xdut.xmacro.tail 0 dc {drawn:.6e}
@@ -94,6 +93,7 @@ def main():
         name = f"steady_{label(share)}"
         drawn = 0.0 if nominal is None else (1 - share) * nominal
         spice.run(DECK.format(share=share, whole_ip=whole_ip, options=spice.OPTIONS,
+                              integration=spice.AMPLITUDE_OPTIONS,
                               harness=harness(), drawn=drawn, current=CORE_CURRENT,
                               stop=RUN, name=name),
                   name, setup.folder)

@@ -49,20 +49,17 @@ wrdata admittance.txt gtotal btotal gcore bcore
 TRAN_DECK = """sullcvco loaded start at code {code}
 .include {whole_ip}
 {options}
-* As the detector bench: the trapezoidal rule at a loosened truncation limit
-* keeps the step at its 10 ps ceiling. At tt the loaded amplitudes came
-* 0.4 % above gear's, whose damping lowers them, in 49 against 92 CPU
-* seconds.
-.options method=trap trtol=20
+* At tt the loaded amplitudes came 0.4 % above gear's, whose damping
+* lowers them, in 49 against 92 CPU seconds.
+{integration}
 
 {harness}
 rload xdut.tankp xdut.tankn {load:g}
-* One 1 fC kick at en stands in for the noise, as in the startup bench, whose
-* tank it brings to 0.6 V no sooner than the noise does. Left running, the
-* noise source breaks the step every 10 ps: at tt, both under gear, it
-* doubled this run, and the loaded error came 0.07 % against 0.01 % with the
-* kick.
-.param tkick=1 qkick=1f
+* One kick at en stands in for the noise, as in the startup bench, whose
+* tank it brings to 0.6 V no sooner than the noise does. At tt, both under
+* gear, the running noise source doubled this run, and the loaded error
+* came 0.07 % against 0.01 % with the kick.
+{kick}
 
 .control
 set num_threads=1
@@ -145,6 +142,7 @@ def main():
     harness = spice.harness({"vsup": "{vdd}", "code": CODE, "vt": VTUNE, "ten": ENABLE,
                              "tmode": 0, "tselect": 0, "iscale": 1})
     spice.run(TRAN_DECK.format(code=CODE, whole_ip=whole_ip, options=spice.OPTIONS,
+                               integration=spice.AMPLITUDE_OPTIONS, kick=spice.KICK,
                                harness=harness, load=load, stop=SETTLED),
               "loaded_start", setup.folder)
     columns = read_columns(setup.folder / "loaded.txt", ["vd"])

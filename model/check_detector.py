@@ -120,11 +120,10 @@ def run_deck(ip, points):
     return f"""sullcvco detector levels at the detector outputs, code {CODE}
 .include {ip}
 {spice.OPTIONS}
-* The trapezoidal rule at a loosened truncation limit keeps the step at its
-* 10 ps ceiling. At tt its amplitudes and det minus ref lay within 0.05 %
-* and 0.1 mV of the trapezoidal rule at 5 ps, where gear at 10 ps read the
-* amplitudes 0.3 to 0.45 % low, in 55 against 102 CPU seconds.
-.options method=trap trtol=20
+* At tt its amplitudes and det minus ref lay within 0.05 % and 0.1 mV of
+* the trapezoidal rule at 5 ps, where gear at 10 ps read the amplitudes 0.3
+* to 0.45 % low, in 55 against 102 CPU seconds.
+{spice.AMPLITUDE_OPTIONS}
 
 {harness}
 ibench xdut.xmacro.tail 0 dc 0

@@ -23,7 +23,6 @@ CYCLES = 40
 DRIFT_CYCLES = 10
 STOP = "91n"
 LEAST_AMPLITUDE = 0.1
-KICK = ".param tkick=1 qkick=1f"
 
 TRANSIENT = """sullcvco model bench, whole IP at code {code}
 .include {whole_ip}
@@ -68,7 +67,7 @@ def transient(setup, whole_ip, code):
     harness = spice.harness({"vsup": "{vdd}", "code": code, "vt": VTUNE, "ten": "1n",
                              "tmode": 0, "tselect": 0, "iscale": 1})
     text = TRANSIENT.format(code=code, whole_ip=whole_ip, options=spice.OPTIONS,
-                            harness=harness, kick=KICK, stop=STOP, name=name)
+                            harness=harness, kick=spice.KICK, stop=STOP, name=name)
     spice.run(text, name, setup.folder)
     columns = read_columns(setup.folder / f"{name}.txt", ["vd"])
     return count(columns["time"], columns["vd"])

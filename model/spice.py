@@ -23,6 +23,14 @@ set ngbehavior=hsa
 OPTIONS = ".options reltol=1e-4 klu"
 # ngspice's .noise does not run with KLU.
 NOISE_OPTIONS = ".options reltol=1e-4 sparse"
+# Whole-IP transients that read only amplitudes and levels take the
+# trapezoidal rule, which does not damp the oscillation as gear does, at a
+# loosened truncation limit, so that the step stays at the deck's ceiling.
+# Each deck's comment gives its comparison at tt.
+AMPLITUDE_OPTIONS = ".options method=trap trtol=20"
+# One 1 fC kick across the tank at en in place of harness.inc's noise
+# source, whose samples break the step every 10 ps (see harness.inc).
+KICK = ".param tkick=1 qkick=1f"
 
 
 class SimulationError(RuntimeError):
