@@ -39,7 +39,7 @@ ROWS = [
     ("centre_typical",      "far", 2.364, 2.436, "2.364 to 2.436 GHz",  "{:.4f} GHz",    TRANSISTORS),
     ("function",            "far", 15.99, 16.01, "15.99 to 16.01",      "{:.4f}",        TRANSISTORS),
     ("function_mismatch",   "far", 15.99, 16.01, "15.99 to 16.01",      "{:.4f}",        TRANSISTORS),
-    ("model_frequency",     "max", None,  1.5,   "at most 1.5 %",       "{:.3f} %",      "model against the transistors"),
+    ("model_frequency",     "max", None,  1.5,   "at most 1.5 %",       "{:.3f} %",      "model against the transistors, blocks joined by ideal wires"),
     ("detector",            "max", None,  15,    "at most 15 %",        "{:.2f} %",      "model against the transistors"),
     ("detector_mismatch",   "max", None,  15,    "at most 15 %",        "{:.2f} %",      "model against the transistors"),
     ("phase_noise",         "max", None,  -110,  "at most -110 dBc/Hz", "{:.1f} dBc/Hz", "model, an estimate"),
@@ -52,6 +52,11 @@ ROWS = [
     ("flow_hold_fast",      "min", 0,     None,  "at least 0 ns",       "{:.4f} ns",     "routed block, fast Liberty"),
 ]
 STRETCH = ("pushing_stretch", "phase_noise_stretch")
+# Rows that the sign-off judges on the blocks joined by ideal wires and that
+# fail on the drawn IP's extraction in a run outside it (datasheet section 4.7)
+DRAWN_IP_FAILS = {
+    "model_frequency": "fails on the drawn IP's extraction at code 0, ff_cold (section 4.7)",
+}
 ONE_RUN = ("counter_bench", "flow_violations", "flow_setup_slow", "flow_hold_slow",
            "flow_setup_fast", "flow_hold_fast")
 
@@ -76,6 +81,8 @@ def worst(values, rule, low, high, name):
 def status(name, value, low, high):
     met = (low is None or value >= low) and (high is None or value <= high)
     word = "met" if met else "missed"
+    if name in DRAWN_IP_FAILS:
+        return f"{word} on the blocks joined by ideal wires; {DRAWN_IP_FAILS[name]}"
     return f"{word} (stretch)" if name in STRETCH else word
 
 

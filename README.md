@@ -29,7 +29,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `cells/sullcvco_mac
 
 ## 2 Results
 
-doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the clean-clone CI run of commit 0797635 (3234 s on 8 cores, 8,349 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the configurations of the nine drawn cells and of the drawn IP). Transistor rows have every block but the coil extracted, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
+doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the clean-clone CI run of commit 0797635 (3234 s on 8 cores, 8,349 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the configurations of the nine drawn cells and of the drawn IP). Transistor rows have every block but the coil extracted and the blocks joined by ideal wires, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ doc/datasheet.md gives every row of the specification and every own row with its
 | centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | met |
 | function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | met |
 | function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 4 | met |
-| model_frequency | at most 1.5 % | 0.512 % | ss_cold | met |
+| model_frequency | at most 1.5 % | 0.512 % | ss_cold | met on the blocks joined by ideal wires; fails on the drawn IP's extraction at code 0, ff_cold |
 | detector | at most 15 % | 4.52 % | ss_cold | met |
 | detector_mismatch | at most 15 % | 6.24 % | tt sample 6 | met |
 | phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | met |

@@ -68,7 +68,7 @@ The band check, `sullcvco_bandcheck`, has the pins below. Its inputs other than 
 
 ## 3 Operating conditions
 
-The IP is specified over the conditions below. Every row of section 4 but amplitude_steady holds over them at the corners named there.
+The IP is specified over the conditions below. Every row of section 4 but amplitude_steady holds over them at the corners named there on the blocks joined by ideal wires; on the drawn IP, model_frequency fails at code 0 at ff_cold (section 4.7).
 
 | condition | range |
 |---|---|
@@ -102,7 +102,7 @@ The table below gives every row of the specification, its limit, its worst value
 | centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | transistors, every block extracted | met |
 | function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | transistors, every block extracted | met |
 | function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 4 | transistors, every block extracted | met |
-| model_frequency | at most 1.5 % | 0.512 % | ss_cold | model against the transistors | met |
+| model_frequency | at most 1.5 % | 0.512 % | ss_cold | model against the transistors, blocks joined by ideal wires | met on the blocks joined by ideal wires; fails on the drawn IP's extraction at code 0, ff_cold (section 4.7) |
 | detector | at most 15 % | 4.52 % | ss_cold | model against the transistors | met |
 | detector_mismatch | at most 15 % | 6.24 % | tt sample 6 | model against the transistors | met |
 | phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | met |
@@ -114,7 +114,7 @@ The table below gives every row of the specification, its limit, its worst value
 | flow_setup_fast | at least 0 ns | 3.6395 ns | one run | routed block, fast Liberty | met |
 | flow_hold_fast | at least 0 ns | 0.0890 ns | one run | routed block, fast Liberty | met |
 
-Every binding row is met, and so is the pushing stretch (7.4 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -113.8 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.37 to 1.45 V, which cover 0.5 to 1.2 V at every corner (section 4.8). The missed stretch, the open own row amplitude_steady and the miss at one crossing of section 7 stand in signoff/pending with their figures.
+Every binding row is met on the blocks joined by ideal wires, and so is the pushing stretch (7.4 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -113.8 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.37 to 1.45 V, which cover 0.5 to 1.2 V at every corner (section 4.8). Against the drawn IP's extraction, model_frequency fails at code 0 at ff_cold (section 4.7). The missed stretch, the open own row amplitude_steady, the miss at one crossing of section 7 and that failure, under main_configuration_wiring, stand in signoff/pending with their figures.
 
 ### 4.2 Own rows
 
@@ -194,7 +194,7 @@ The plot below shows the top bench at tt: the oscillation growing from the singl
 
 ### 4.4 Supply steps
 
-The supply_step bench runs the whole IP at code 8, vtune 0.7 V, test mode on. From 90 ns the supply steps by 100 mV toward 1.8 V (down at tt and ff_cold) and back every 10 ns with 200 ps edges, four times each way. The figure is the largest distance of the frequency averaged over 1 ns from its mean over the 8 ns before the first step, per volt of step. The table below also gives the mean shift over the stepped levels, which is close to the static response.
+The supply_step bench runs the whole IP at code 8, vtune 0.7 V, test mode on. From 90 ns the supply steps by 100 mV toward 1.8 V (down at tt and ff_cold) and back every 10 ns with 200 ps edges, four times each way. The figure is the largest distance of the frequency averaged over 1 ns from its mean over the 8 ns before the first step, per volt of step. The table below also gives the mean shift over the stepped levels, which is close to the static response. The bench drives code, en, tm, tsel and pd from ideal sources at the corner's steady supply level through 1 kOhm, so its figures are taken with the control inputs at a steady level. Inputs driven from logic on the stepped supply follow every step and raise the deviation: at ss_cold on the blocks joined by ideal wires, with each input from a sky130_fd_sc_hd__buf_2 on the stepped vdd (`signoff sim` of a scratch copy of the deck, commit 977c0e4), the largest 1 ns deviation from an unstepped run of the same deck was 12.7 MHz/V, against 10.5 MHz/V for the bench's steady inputs read the same way (the bench's own reading, against the mean before the first step, gave 8.6 and 9.9 MHz/V).
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -254,6 +254,8 @@ The behavioural model in `model/` takes its parameters from block simulations th
 | amplitude at code 15, model / transistors (V) | 1.065 / 1.075 | 1.205 / 1.179 | 0.863 / 0.849 | 1.154 / 1.190 |
 | C_tank at codes 0, 8 and 15 (fF) | 485.5, 668.0, 830.9 | 491.0, 704.5, 895.2 | 497.4, 713.9, 908.3 | 475.3, 629.4, 765.7 |
 | Rp at code 8 (Ohm) | 522 | 564 | 413 | 619 |
+
+The transistor figures above join the blocks' extractions by ideal wires, as every bench of the main configuration does, so model_frequency is met against them. Against the drawn IP's extraction it fails at code 0 at ff_cold: the model bench's code-0 transient (vtune 0.7 V, 40 cycles from 70 ns), run by `signoff sim` from a scratch configuration on the macro's extraction with the tank tracks and the coil's network, on commit 977c0e4, gave 2.6900 GHz, so the model's 2.7340 GHz in the table is 1.63 % high, against 1.5 %. The same transient on the blocks joined by ideal wires gave 2.7306 GHz, the table's figure, so the difference is the macro's own tank wiring, which the model leaves out (section 6.1). No other code or corner was run on the drawn IP.
 
 The records that CI cannot afford come from the model and are listed below. Each file names its run in its first line. All were made on commits 24fa0b0 and 485f639, before the core and tail were redesigned for headroom (doc/headroom.md), and have not been made again since; their figures are those of the earlier circuits, and the table above is the comparison on the present ones.
 
@@ -464,7 +466,7 @@ The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and t
 
 ### 6.1 The drawn IP
 
-`layout/macro.py` places the blocks in one cell, `sullcvco_macro`, and joins them with straight hand-placed wires, horizontal legs on m2 and vertical legs on m3, the bias lines from the tail over its top on m5. It holds every block but the coil and passes DRC and LVS as a whole. Its outline is 494.9 by 446.8 um (0.221 mm2, as the LEF gives it), and `make lef` writes its LEF abstract into build/lef with Magic, which the sign-off checks against the layout. The core sits under the coil's two pins at the upper edge, tankp at x = -10.0 to -2.0 um and tankn at x = 19.0 to 27.0 um, 8 um wide on m5 and mirror images about the core's centre line. The bank lies below the core to its left, the buffer and the detector to its right on narrow feeds, and the tail, the restart block (turned so that its pins face the tail's), the divider and the test mux form the lower row. The other pins leave at the left edge (vdd, vss, iref, en, pd, code0 to code3, vtune) and at the right edge (clk, div16, tclk, ana, tm, tsel).
+`layout/macro.py` places the blocks in one cell, `sullcvco_macro`, and joins them with straight hand-placed wires, horizontal legs on m2 and vertical legs on m3, the bias lines from the tail over its top on m5. It holds every block but the coil and passes DRC and LVS as a whole. Its outline is 494.9 by 446.8 um (0.221 mm2, as the LEF gives it), and `make lef` writes its LEF abstract into build/lef with Magic, whose size, pin metal and obstructions the sign-off checks against the layout. Each pin carries the direction of section 2, vdd USE POWER and vss USE GROUND, iref, vtune, ana, tankp and tankn USE ANALOG and the other pins USE SIGNAL. The core sits under the coil's two pins at the upper edge, tankp at x = -10.0 to -2.0 um and tankn at x = 19.0 to 27.0 um, 8 um wide on m5 and mirror images about the core's centre line. The bank lies below the core to its left, the buffer and the detector to its right on narrow feeds, and the tail, the restart block (turned so that its pins face the tail's), the divider and the test mux form the lower row. The other pins leave at the left edge (vdd, vss, iref, en, pd, code0 to code3, vtune) and at the right edge (clk, div16, tclk, ana, tm, tsel).
 
 The coil is not drawn: it stays the coil tool's network outside the cell. A single-layer square spiral of three turns on m5 with an outer side of about 300 um gives 5 nH by the modified Wheeler formula, so the integrator places a footprint of about 300 by 300 um above the upper edge, centred on x = 8.5 um, with its ends on the two pins.
 
