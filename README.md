@@ -82,7 +82,7 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make layout_plots` | the layout pictures of the core, the bank, the tail and the macro |
 | `make lef` | the macro's LEF abstract, by Magic, into build/lef |
 
-`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the machine's CPUs and the simulations it runs at once, the CPU seconds of both, every child process counted, and each bench's seconds, and fails above 12,000 CPU seconds, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once and never more than the machine has cores (`JOBS`), and every deck asks ngspice for the KLU solver. The CI run of commit ee876a6, with the drawn IP and power-down, spent 13,143 CPU seconds and failed; the clean-clone run of commit 7c0926b, with KLU and the power-down bench at the trapezoidal rule, spent 11,646 CPU seconds here and passed, but the CI run of commit 4b2a1a3 with the same decks spent 13,171 s on its slower machine and failed; with the amplitude decks and the order bench at the trapezoidal rule and the loaded start from one kick, the clean-clone run of commit 0797635 spent 8,349 CPU seconds in 3234 s on 8 cores and passed, and a later one of commit 84cdb01, with the same decks on a busier host, 10,248 s (datasheet section 8, doc/failures.md sections 11.13 and 11.15).
+`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the machine's CPUs and the simulations it runs at once, the CPU seconds of both, every child process counted, and each bench's seconds, and fails above 12,000 CPU seconds, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once and never more than the machine has cores (`JOBS`), and every deck asks ngspice for the KLU solver. The CI run of commit ee876a6, with the drawn IP and power-down, spent 13,143 CPU seconds and failed; the clean-clone run of commit 7c0926b, with KLU and the power-down bench at the trapezoidal rule, spent 11,646 CPU seconds here and passed, but the CI run of commit 4b2a1a3 with the same decks spent 13,171 s on its slower machine and failed; with the amplitude decks and the order bench at the trapezoidal rule and the loaded start from one kick, the clean-clone run of commit 0797635 spent 8,349 CPU seconds in 3234 s on 8 cores and passed, a later one of commit 84cdb01, with the same decks on a busier host, 10,248 s, and one of commit 48718bc, with the same decks on a host where each bench took 1.7 to 3 times as long, 17,076 s, above the budget (datasheet section 8, doc/failures.md sections 11.13 and 11.15).
 
 ## 4 Ports
 

@@ -529,7 +529,7 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought a clean-clone run of commit 7c0926b here to 11,646 CPU seconds (doc/failures.md section 11.13). The CI run of commit 4b2a1a3, with the same decks, spent 13,171 s on its machine, each bench about 13 % longer than here, and failed. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, startup_margin's loaded start) and the order bench then left gear for the trapezoidal rule at a loosened truncation limit, which keeps their step at its ceiling, the startup bench loosened its limit too, and the loaded start begins from one kick instead of a running noise source (doc/failures.md section 11.15). The run of section 4 then took 8,349 CPU seconds; at 13 % more that is about 9,450 s, 21 % under the budget. A later clean-clone run of commit 84cdb01, whose decks differ from those of 0797635 only in comments, took 10,248 CPU seconds in 4023 s here: every bench ran 25 to 35 % slower than in the run of section 4 (top 1586 against 1192 s), so this machine's host alone moves the sum by that much. At 13 % more that run would be about 11,600 s, only 3 % under the budget.
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought a clean-clone run of commit 7c0926b here to 11,646 CPU seconds (doc/failures.md section 11.13). The CI run of commit 4b2a1a3, with the same decks, spent 13,171 s on its machine, each bench about 13 % longer than here, and failed. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, startup_margin's loaded start) and the order bench then left gear for the trapezoidal rule at a loosened truncation limit, which keeps their step at its ceiling, the startup bench loosened its limit too, and the loaded start begins from one kick instead of a running noise source (doc/failures.md section 11.15). The run of section 4 then took 8,349 CPU seconds; at 13 % more that is about 9,450 s, 21 % under the budget. A later clean-clone run of commit 84cdb01, whose decks differ from those of 0797635 only in comments, took 10,248 CPU seconds in 4023 s here: every bench ran 25 to 35 % slower than in the run of section 4 (top 1586 against 1192 s), so this machine's host alone moves the sum by that much. At 13 % more that run would be about 11,600 s, only 3 % under the budget. A clean-clone run of commit 48718bc, with the same decks, spent 17,076 CPU seconds in 6671 s here on 2026-12-27 and failed the budget with every verdict as before: each bench took 1.7 to 3 times its time in the run of section 4, and the top deck at tt alone took 140 s against 78 to 95 s (doc/failures.md section 11.15).
 
 The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments lie about 15 % above each bench's time here, for a CI machine about 13 % slower, and with 700 s for the rest, which took 606 s of the run, they take 9,670 of the 12,000 s; the rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
 

@@ -277,5 +277,5 @@ The CI run of commit ee876a6 spent 13,143 CPU seconds against 12,000 and failed.
 `make crossings` on commit cfbfaa8, the first run of the crossings with every block drawn and power-down, missed tail_settling at xc_ff_hot (10.0 %) and xc_ff_hot_low_rc (8.7 %), and bias_tail at xc_ff_hot stood at 1.402 mA against its 1.4 mA floor. The filtered gate sat 8.7 mV above the reference node: the gate's power-down pull-up, a pfet_01v8 of 2/0.15, leaked 16 nA there, and the 500 kOhm filter turned that into the offset, which the tail's gm turned into 10 % of its current. At the locked corners the leak is too small to show (ss_hot is slow, ff_cold cold). At 0.5 um the pull-up leaks 0.05 pA at that crossing in an operating point of the same deck, and the gate sits within 10 uV of the reference node; it is now drawn 0.5 um long, in a wider n-well. The weaker pull-up takes the 40 pF gate up more slowly after pd rises, so the order bench's off-state supply current, read 0.3 to 0.4 us after pd rises with en falling, rose from 1.20 to 1.92 uA with every block extracted (at most 5 uA); on the schematic at tt the bench read 1.35 uA with the 0.5 um pull-up and 0.82 uA with the 0.15 um one (`signoff sim` on commit 737cfe9 and on a copy of it).
 
 ### 11.15 CI above its CPU budget on a slower machine
-The CI run of commit 4b2a1a3, whose decks were those of commit 7c0926b but for the tail's pull-up, spent 13,171 CPU seconds and failed: each bench took about 13 % longer than in the clean-clone run of 7c0926b here (detector 1962 against 1641 s, top 1396 against 1185 s). Single decks timed at tt showed where steps were wasted. The loaded start of startup_margin left the harness's noise source running, whose samples break the step every 10 ps: 117,000 time points in 250 ns. It now starts from one 1 fC kick at en, as the startup bench does. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, the loaded start) ran gear under a 10 ps ceiling, and gear's truncation limit held the step near 6 ps (39,700 points in the detector's 240 ns). The trapezoidal rule at trtol=20 keeps the ceiling: against the trapezoidal rule at 5 ps it read the detector's amplitudes within 0.05 % and det minus ref within 0.1 mV, where gear at 10 ps read the amplitudes 0.3 to 0.45 % low, and the detector's run took 55 against 102 s. The startup bench at trtol=20 took 45 against 56 s, its amplitude at 200 ns within 0.05 %. detector_levels was tried too and left at gear: its det minus ref moved by 2.7 mV (5 % at 0.5 V) for 19 % less time, and no reference run was made to tell which reading is nearer. The order bench spends most of its steps in its two restarts with en high: until the tail is up the tank is still, clk rests near mid-rail (0.93 V at tt) and the divider runs free at about 100 MHz at div16, about 3,000 time points per 100 ns against 380 while pd is high. This happens only in the sign-off's HSPICE compatibility mode (ngbehavior=hsa): without it the clock path rests and the first 3 us of the same deck ran in 18 against 101 s, which is why the softer kicks of section 11.13 seemed to save time. At the trapezoidal rule and trtol=20 the order bench took 356 against 488 s at tt. The clean-clone CI run of commit 0797635 here then spent 8,349 CPU seconds against 11,646 on commit 7c0926b (detector 937 against 1641 s, startup_margin 201 against 829 s, amplitude_steady 308 against 838 s, the detector fault 399 against 876 s, power_order 364 against 607 s), every row met as before but the pending amplitude_steady. A later clean-clone run of commit 84cdb01, with the same decks, spent 10,248 s here, every bench 25 to 35 % slower: the margin against the budget depends on the host's load, and at the CI machine's 13 % more that run would stand only 3 % under it.
+The CI run of commit 4b2a1a3, whose decks were those of commit 7c0926b but for the tail's pull-up, spent 13,171 CPU seconds and failed: each bench took about 13 % longer than in the clean-clone run of 7c0926b here (detector 1962 against 1641 s, top 1396 against 1185 s). Single decks timed at tt showed where steps were wasted. The loaded start of startup_margin left the harness's noise source running, whose samples break the step every 10 ps: 117,000 time points in 250 ns. It now starts from one 1 fC kick at en, as the startup bench does. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, the loaded start) ran gear under a 10 ps ceiling, and gear's truncation limit held the step near 6 ps (39,700 points in the detector's 240 ns). The trapezoidal rule at trtol=20 keeps the ceiling: against the trapezoidal rule at 5 ps it read the detector's amplitudes within 0.05 % and det minus ref within 0.1 mV, where gear at 10 ps read the amplitudes 0.3 to 0.45 % low, and the detector's run took 55 against 102 s. The startup bench at trtol=20 took 45 against 56 s, its amplitude at 200 ns within 0.05 %. detector_levels was tried too and left at gear: its det minus ref moved by 2.7 mV (5 % at 0.5 V) for 19 % less time, and no reference run was made to tell which reading is nearer. The order bench spends most of its steps in its two restarts with en high: until the tail is up the tank is still, clk rests near mid-rail (0.93 V at tt) and the divider runs free at about 100 MHz at div16, about 3,000 time points per 100 ns against 380 while pd is high. This happens only in the sign-off's HSPICE compatibility mode (ngbehavior=hsa): without it the clock path rests and the first 3 us of the same deck ran in 18 against 101 s, which is why the softer kicks of section 11.13 seemed to save time. At the trapezoidal rule and trtol=20 the order bench took 356 against 488 s at tt. The clean-clone CI run of commit 0797635 here then spent 8,349 CPU seconds against 11,646 on commit 7c0926b (detector 937 against 1641 s, startup_margin 201 against 829 s, amplitude_steady 308 against 838 s, the detector fault 399 against 876 s, power_order 364 against 607 s), every row met as before but the pending amplitude_steady. A later clean-clone run of commit 84cdb01, with the same decks, spent 10,248 s here, every bench 25 to 35 % slower: the margin against the budget depends on the host's load, and at the CI machine's 13 % more that run would stand only 3 % under it. A clean-clone run of commit 48718bc, whose decks are those of 0797635 but for comments, spent 17,076 CPU seconds in 6671 s on this machine on 2026-12-27 and failed the budget, with every verdict as before: each bench took 1.7 to 3 times its time in the run of 0797635 (top 2110 against 1192 s, amplitude_steady 943 against 308 s), and the top deck at tt, run alone afterwards, took 140 s against 78 to 95 s a run there, so the host, not the decks, set the sum.
 
