@@ -7,7 +7,11 @@ sullcvco power-down, restart and enable
 * pd high from the start, falling at 2 us with en low; en at 22 us
 .param pdstart=1 tpd=2u tkick=1 qkick=10f
 
-.options method=trap
+* reltol at 1e-4 in place of the configuration's 1e-3: the restart is read
+* against 2 % of the tail current at its operating point, and at 1e-3 the
+* tail still stood 2.1 % off it at 21.9 us at tt, so that restart_us read
+* as never settled, against 2.23 us at 1e-4.
+.options method=trap reltol=1e-4
 
 .control
 set num_threads=1

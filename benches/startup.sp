@@ -10,9 +10,9 @@ sullcvco start-up at code 15
 .param tkick=1 qkick=1f
 
 * Only amplitudes and currents are read, so the truncation limit is
-* loosened and the step stays near its 10 ps ceiling: at tt the amplitude
-* at 200 ns moved from 1.06487 to 1.06531 V and the tail error from 0.042
-* to 0.041 %, in 45 against 56 CPU seconds.
+* loosened and the step stays at its ceiling (below): at 10 ps and tt the
+* amplitude at 200 ns moved from 1.06487 to 1.06531 V and the tail error
+* from 0.042 to 0.041 %, in 45 against 56 CPU seconds.
 .options method=trap trtol=20
 
 .control
@@ -26,9 +26,12 @@ set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.gate) v(xdut.xmacro.xtail.irefi)
 save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[gm]
-* Only amplitudes and currents are read, so the step is 10 ps: at tt it
-* gave 1.0880 V at 200 ns against 1.0884 V at 5 ps, for a fifth less time.
-tran 10p 205n 0 10p
+* Only amplitudes and currents are read, so the step is 20 ps. At tt,
+* with reltol 1e-3, it read 1.06253 V at 200 ns against 1.06531 V at 10 ps
+* and reltol 1e-4 (peak-to-peak of samples, up to 1.1 % low at 20 ps),
+* and the tail error at 0.043 against 0.041 %, in 44 % fewer Newton
+* iterations.
+tran 20p 205n 0 20p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 let ta = -1
 let tb = -1

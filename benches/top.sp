@@ -7,11 +7,17 @@ sullcvco top level in test mode
 * single start-up kick
 .param tkick=1 qkick=1f
 
-* Gear at a 5 ps step reads the tank up to 0.2 % low in frequency, the
-* trapezoidal rule 0.05 %.
-.options method=trap
+* The trapezoidal rule reads the tank's frequency low by about (w h)^2/12,
+* 0.05 % at a 5 ps step and 0.19 % at 10 ps; gear at 5 ps reads it up to
+* 0.2 % low. This bench reads the division, the drift within its window,
+* the amplitude, currents and levels, and f0 at tt for the centre row, so
+* it takes 10 ps at a loosened truncation limit, which keeps the step at
+* its ceiling. Against 5 ps at tt (with reltol 1e-4), f0 read 2.40285
+* against 2.40611 GHz and f0_high 2.74443 against 2.74903 GHz, the
+* amplitude, current and det moved by under 0.05 %, in half the time.
+.options method=trap trtol=20
 .save v(xdut.tankp) v(xdut.tankn) v(tclk) v(ana) v(xdut.xmacro.det) v(xdut.xmacro.ref) i(vsupply)
-.tran 5p 125n 0 5p
+.tran 10p 125n 0 10p
 
 .control
 set num_threads=1
@@ -49,11 +55,13 @@ print f0_ghz ftclk_mhz div_ratio amp_v idd_test_ma det_v ref_v ana_v drift_mhz
 * ----------------------------------------------------------------------------
 * Top of range, code 0 at the varactor's low end
 * ----------------------------------------------------------------------------
-* The divider runs fastest here. Same window as the centre band.
+* The divider runs fastest here. Same window as the centre band; code 0
+* runs above 2.7 GHz at every corner, so the run stops at 115 ns, which
+* leaves a tclk period spare at 2.65 GHz.
 alterparam code=0
 alterparam vt=0.2
 reset
-run
+tran 10p 115n 0 10p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 meas tran ta when v(tclk)=0.9 rise=4 td=60n
 meas tran tb when v(tclk)=0.9 rise=8 td=60n

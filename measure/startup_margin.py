@@ -64,8 +64,11 @@ rload xdut.tankp xdut.tankn {load:g}
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn)
-* amplitudes only, so a 10 ps step (see the options above)
-tran 10p {stop:g} 0 10p
+* amplitudes only, so a 20 ps step (see the options above): the loaded
+* error is a ratio of two amplitudes read alike. At tt, with reltol 1e-3,
+* the two amplitudes read 0.17 and 0.23 % below 10 ps and reltol 1e-4
+* (half the peak-to-peak of samples), and the error 0.014 against 0.046 %.
+tran 20p {stop:g} 0 20p
 let vd = v(xdut.tankp) - v(xdut.tankn)
 set wr_singlescale
 set wr_vecnames

@@ -29,8 +29,11 @@ def probed_tail(text):
 # Peaks and means
 # ----------------------------------------------------------------------------
 def cycle_peaks(time, signal):
-    """Time and value of the highest sample of each whole cycle, a cycle
-    running from one rising zero crossing to the next."""
+    """Time and value of the peak of each whole cycle, a cycle running from
+    one rising zero crossing to the next: the vertex of the parabola through
+    the cycle's highest sample and its two neighbours. At 20 ps, 21 samples
+    of a 2.4 GHz cycle, the highest sample alone lies up to 1.1 % below a
+    sine's peak, and the vertex within 0.02 %."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size != signal.size or time.size < 3:
@@ -43,7 +46,22 @@ def cycle_peaks(time, signal):
     edges = np.searchsorted(time, crossings)
     index = np.array([first + np.argmax(signal[first:last])
                       for first, last in zip(edges[:-1], edges[1:])])
-    return time[index], signal[index]
+    # The highest sample of a cycle lies after its rising crossing and
+    # before the next, so both neighbours exist.
+    t0, t1, t2 = time[index - 1], time[index], time[index + 1]
+    y0, y1, y2 = signal[index - 1], signal[index], signal[index + 1]
+    # slopes of the two chords and the parabola's second divided difference
+    s01 = (y1 - y0) / (t1 - t0)
+    s12 = (y2 - y1) / (t2 - t1)
+    curve = (s12 - s01) / (t2 - t0)
+    # vertex of y = y1 + b (t - t1) + curve (t - t1)^2, b the slope at t1;
+    # a flat top (curve not below zero) keeps the sample itself
+    b = s01 + curve * (t1 - t0)
+    bent = curve < 0
+    shift = np.where(bent, -b / (2 * np.where(bent, curve, -1.0)), 0.0)
+    shift = np.clip(shift, t0 - t1, t2 - t1)
+    peaks = y1 + b * shift + curve * shift ** 2
+    return t1 + shift, np.maximum(peaks, y1)
 
 
 def peaks_within(times, peaks, start, stop):

@@ -133,8 +133,12 @@ ibench xdut.xmacro.tail 0 dc 0
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.det) v(xdut.xmacro.ref) {CORE_CURRENT}
 {stops}
-* levels and amplitudes only, so a 10 ps step (see the options above)
-tran 10p {ends[-1]:g} 0 10p
+* levels and amplitudes only, so a 20 ps step (see the options above),
+* and each cycle's peak is the vertex through its three highest samples:
+* at tt, with reltol 1e-3, against 10 ps, reltol 1e-4 and the highest
+* sample, the amplitudes moved by at most 0.26 %, det minus ref by at most
+* 0.35 mV and the largest error from 2.316 to 2.312 %
+tran 20p {ends[-1]:g} 0 20p
 let inom = -1
 meas tran inom avg {CORE_CURRENT} from={START - 10e-9:g} to={START:g}
 if inom <= 0

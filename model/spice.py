@@ -19,8 +19,9 @@ set ngbehavior=hsa
 """
 # As the sign-off configuration's: KLU solves the same equations as the
 # default Sparse 1.3, and at tt the top bench gave the same figures to every
-# printed digit in 13 % less time.
-OPTIONS = ".options reltol=1e-4 klu"
+# printed digit in 13 % less time; reltol is ngspice's own 1e-3 (see the
+# configuration's comment).
+OPTIONS = ".options reltol=1e-3 klu"
 # ngspice's .noise does not run with KLU.
 NOISE_OPTIONS = ".options reltol=1e-4 sparse"
 # Whole-IP transients that read only amplitudes and levels take the

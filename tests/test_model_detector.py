@@ -231,7 +231,7 @@ def test_deck_steps_the_tail_current_and_the_load():
     assert "let drawn = 0.5 * inom" in deck
     assert "alter rshunt = 300" in deck
     assert deck.count("alter rshunt = 1e+12") == 2
-    assert "tran 10p 1.45e-07 0 10p" in deck
+    assert "tran 20p 1.45e-07 0 20p" in deck
 
 
 def test_deck_without_a_load_has_no_resistor():

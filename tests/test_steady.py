@@ -32,6 +32,15 @@ def test_peaks_of_a_steady_sine():
     assert np.allclose(np.diff(times), 1 / F0, atol=STEP)
 
 
+@pytest.mark.parametrize("step", [10e-12, 15e-12, 20e-12])
+def test_peaks_between_samples(step):
+    # the highest sample alone lies up to 1.1 % low at 20 ps
+    time = np.arange(0, 20e-9, step) + 1.234e-12
+    times, peaks = cycle_peaks(time, 0.8 * np.sin(2 * np.pi * F0 * time + 0.3))
+    assert np.allclose(peaks, 0.8, rtol=2e-4)
+    assert np.allclose(np.sin(2 * np.pi * F0 * times + 0.3), 1, atol=1e-6)
+
+
 def test_peaks_follow_the_envelope():
     # each peak sits a quarter period after its rising crossing
     time = grid(20e-9)
