@@ -9,11 +9,10 @@ sullcvco band edges at every code
 
 * The trapezoidal rule reads the tank's frequency low by about (w h)^2/12,
 * 0.05 % at a 5 ps step and 0.19 % at 10 ps; gear at 5 ps reads it up to
-* 0.2 % low. An overlap is a difference of neighbouring band edges, whose
-* reading errors differ by under 0.01 % of f, so this bench takes 10 ps at
-* a loosened truncation limit, which keeps the step at its ceiling, and
-* each edge it prints reads 0.15 to 0.25 % low (the top bench gives the
-* comparison).
+* 0.2 % low. An overlap is a difference of neighbouring band edges, so
+* this bench takes 20 ps at a loosened truncation limit, which keeps the
+* step at its ceiling. Each edge it prints then reads 0.6 to 0.7 % below
+* its 10 ps figure, and the least overlap read 20.79 against 21.07 MHz.
 .options method=trap trtol=20
 
 .control
@@ -37,7 +36,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     alterparam vt=$volts
     reset
     save v(xdut.tankp) v(xdut.tankn)
-    tran 10p 62n 0 10p
+    tran 20p 62n 0 20p
     let vd = v(xdut.tankp) - v(xdut.tankn)
     let t1 = -1
     let t2 = -1

@@ -64,8 +64,9 @@ foreach point 1 2 3 4
   alterparam tselect = 0
   reset
   save v(tankp) v(tankn) v(det) v(ref) v(ana)
-  * levels only: a 10 ps step moved them by under 0.25 mV from 5 ps at tt
-  tran 10p 200n 0 10p
+  * levels only: a 10 ps step moved them by under 0.25 mV from 5 ps at tt,
+  * and 15 ps by up to 0.8 % (1.7 mV at 1.2 V) from 10 ps
+  tran 15p 200n 0 15p
   let vd = v(tankp) - v(tankn)
   let vpp = -1
   let ana_end = -1
@@ -90,7 +91,7 @@ foreach point 1 2 3 4
   alterparam tselect = 1
   reset
   save v(tankp) v(tankn) v(det) v(ref) v(ana)
-  tran 10p 200n 0 10p
+  tran 15p 200n 0 15p
   let ana_end = -1
   let ana_early = -1
   let det_open = -1

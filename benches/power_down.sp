@@ -10,8 +10,9 @@ sullcvco power-down, restart and enable
 * reltol at 1e-4 in place of the configuration's 1e-3: the restart is read
 * against 2 % of the tail current at its operating point, and at 1e-3 the
 * tail still stood 2.1 % off it at 21.9 us at tt, so that restart_us read
-* as never settled, against 2.23 us at 1e-4.
-.options method=trap reltol=1e-4
+* as never settled, against 2.23 us at 1e-4. vntol and abstol stay at
+* their defaults too, for the microampere currents in power-down.
+.options method=trap reltol=1e-4 vntol=1e-6 abstol=1e-12
 
 .control
 set num_threads=1

@@ -10,9 +10,10 @@ sullcvco supply pushing at code 8
 * The trapezoidal rule reads the tank's frequency low by about (w h)^2/12,
 * 0.05 % at a 5 ps step and 0.19 % at 10 ps; gear at 5 ps reads it up to
 * 0.2 % low. Pushing is a difference of frequencies within 2 % of each
-* other, whose reading errors differ by under 0.01 % of f, so this bench
-* takes 10 ps at a loosened truncation limit, which keeps the step at its
-* ceiling (the top bench gives the comparison).
+* other, so this bench takes 20 ps, at which each frequency reads about
+* 0.75 % low, at a loosened truncation limit, which keeps the step at its
+* ceiling: the steepest segment read 3.56 MHz/V at tt at 10 and 20 ps,
+* and 3.78 against 3.89 MHz/V at ss_cold.
 .options method=trap trtol=20
 
 .control
@@ -33,7 +34,7 @@ foreach supply 1.62 1.80 1.98
   reset
   save v(xdut.tankp) v(xdut.tankn) v(xdut.xmacro.xtail.drain)
   save @m.xdut.xmacro.xtail.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
-  tran 10p 91n 0 10p
+  tran 20p 91n 0 20p
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1

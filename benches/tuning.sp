@@ -11,11 +11,12 @@ sullcvco tuning range and fine-tuning gain
 * 0.05 % at a 5 ps step and 0.19 % at 10 ps; gear at 5 ps reads it up to
 * 0.2 % low. Code 15's range end has an upper limit, on which side a low
 * reading passes, so its run keeps 5 ps. Code 0's has a lower limit, on
-* which side a low reading fails, and the gain is a difference of
-* frequencies 0.1 V apart, whose reading errors differ by under 0.01 % of
-* f, so these runs take 10 ps: at ss_cold code 0 read 2.73573 against
-* 2.74020 GHz at 5 ps. The truncation limit is loosened, which keeps the
-* step at its ceiling.
+* which side a low reading fails, so its run takes 10 ps: at ss_cold it
+* read 2.73573 against 2.74020 GHz at 5 ps. The gain is a difference of
+* frequencies 0.1 V apart, so its six runs take 20 ps, at which the
+* trapezoidal rule reads the tank 0.75 % low: at tt the gains read 1.3 to
+* 1.6 % below their 10 ps figures. The truncation limit is loosened, which
+* keeps the step at its ceiling.
 .options method=trap trtol=20
 
 .control
@@ -93,7 +94,7 @@ foreach volts 0.2 0.3 0.65 0.75 1.1 1.2
   alterparam vt=$volts
   reset
   save v(xdut.tankp) v(xdut.tankn)
-  tran 10p 91n 0 10p
+  tran 20p 91n 0 20p
   let vd = v(xdut.tankp) - v(xdut.tankn)
   let t1 = -1
   let t2 = -1

@@ -20,8 +20,11 @@ from . import spice
 # ----------------------------------------------------------------------------
 REFERENCE = 50e-6
 GATE_SWEEP = (0.0, 2.4, 0.005)
-SOURCE_SWEEP = (0.05, 1.5, 0.025)
-SCALE_SWEEP = (0.3, 1.8, 0.05)
+# The sink table's steps of 50 mV and 0.1 of the reference took a quarter
+# of the points of 25 mV and 0.05, and at tt moved the detector bench's
+# model amplitudes by at most 0.002 %.
+SOURCE_SWEEP = (0.05, 1.5, 0.05)
+SCALE_SWEEP = (0.3, 1.8, 0.1)
 FREQUENCY = 2.4e9
 COMMON_MODE = 0.8
 

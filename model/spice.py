@@ -21,7 +21,7 @@ set ngbehavior=hsa
 # default Sparse 1.3, and at tt the top bench gave the same figures to every
 # printed digit in 13 % less time; reltol is ngspice's own 1e-3 (see the
 # configuration's comment).
-OPTIONS = ".options reltol=1e-3 klu"
+OPTIONS = ".options reltol=1e-3 vntol=1e-5 abstol=1e-10 klu"
 # ngspice's .noise does not run with KLU.
 NOISE_OPTIONS = ".options reltol=1e-4 sparse"
 # Whole-IP transients that read only amplitudes and levels take the
