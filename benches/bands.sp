@@ -11,8 +11,9 @@ sullcvco band edges at every code
 * 0.05 % at a 5 ps step and 0.19 % at 10 ps; gear at 5 ps reads it up to
 * 0.2 % low. An overlap is a difference of neighbouring band edges, so
 * this bench takes 20 ps at a loosened truncation limit, which keeps the
-* step at its ceiling. Each edge it prints then reads 0.6 to 0.7 % below
-* its 10 ps figure, and the least overlap read 20.79 against 21.07 MHz.
+* step at its ceiling. Each edge it prints then reads 0.45 to 0.66 %
+* below its 10 ps figure, and the least overlap read 20.79 against
+* 21.07 MHz.
 .options method=trap trtol=20
 
 .control

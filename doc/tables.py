@@ -291,18 +291,18 @@ def bands_table(spec_folder):
 # Each run's time is from its folder: the command file is written as the run
 # starts and its log last as it ends. With three runs at once on 8 cores
 # this wall time is close to the run's CPU time. The allotments are about
-# 15 % above each bench's time in the clean-clone run of commit 0797635 here,
-# because the CI machine ran the same decks about 13 % slower. With 700 s for
-# the builds, the unit tests, the main command and the blocks' own runs they
-# take 9,670 of CI's 12,000 CPU seconds.
+# 12 % above each bench's time in the clean-clone run of commit 636e02e here,
+# on a host about twice as slow as that of the run of commit 0797635. With
+# 1,300 s for the builds, the unit tests, the main command and the blocks'
+# own runs they take 11,810 of CI's 12,000 CPU seconds.
 ALLOTMENT = {
-    "tuning": 1000, "bands": 700, "pushing": 370, "supply_step": 320,
-    "startup": 700, "top": 1370, "bank": 20, "detector_levels": 300,
-    "clock_path": 250, "bias_startup": 200, "model": 510, "detector": 1080,
-    "phase_noise": 95, "startup_margin": 240, "amplitude_steady": 360,
-    "counter": 40, "flow": 270, "power_down": 210, "power_order": 420,
-    "fault bank_msb_four_units": 20, "fault counter_order": 35,
-    "fault detector_replica_width": 460,
+    "amplitude_steady": 500, "bands": 430, "bank": 30, "bias_startup": 380,
+    "clock_path": 450, "counter": 80, "detector": 1000,
+    "detector_levels": 430, "flow": 520, "model": 850, "phase_noise": 130,
+    "power_down": 510, "power_order": 490, "pushing": 250, "startup": 750,
+    "startup_margin": 260, "supply_step": 500, "top": 1370, "tuning": 970,
+    "fault bank_msb_four_units": 40, "fault counter_order": 90,
+    "fault detector_replica_width": 480,
 }
 
 

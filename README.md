@@ -29,23 +29,23 @@ Each block is one hand-written SPICE subcircuit in `cells/`. `cells/sullcvco_mac
 
 ## 2 Results
 
-doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the clean-clone CI run of commit 0797635 (3234 s on 8 cores, 8,349 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the configurations of the nine drawn cells and of the drawn IP). Transistor rows have every block but the coil extracted and the blocks joined by ideal wires, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
+doc/datasheet.md gives every row of the specification and every own row with its limit, worst value, corner and source (model, schematic or extracted layout), the figures at each corner, the model's agreement with the transistors, the detector map, the phase-noise estimate, the band check and its flow, the main curves, the layout and the simulation time, all from the sign-off run that it names. The rows of the specification are summarised below from that run, the clean-clone CI run of commit 636e02e (3963 s on 8 cores, 10,555 CPU seconds; SIGNOFF OPEN for sullcvco, whose one failing item, the own row amplitude_steady, stands in `signoff/pending`, and SIGNOFF PASS for the configurations of the nine drawn cells and of the drawn IP). Transistor rows have every block but the coil extracted and the blocks joined by ideal wires, model rows compare the model with those transistors, and the band check's rows come from its RTL bench and its routed block.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | range_low | at most 2.28 GHz | 2.248 GHz | ff_cold | met |
-| range_high | at least 2.52 GHz | 2.729 GHz | ss_hot | met |
-| band_overlap | at least 0 MHz | 21.1 MHz | tt | met |
-| startup | at least 0.6 V | 0.837 V | ss_hot | met |
-| pushing | at most 40 MHz/V | 7.4 MHz/V | ff_cold | met |
-| pushing_stretch | at most 15 MHz/V | 7.4 MHz/V | ff_cold | met (stretch) |
+| range_high | at least 2.52 GHz | 2.724 GHz | ss_hot | met |
+| band_overlap | at least 0 MHz | 20.8 MHz | tt | met |
+| startup | at least 0.6 V | 0.831 V | ss_hot | met |
+| pushing | at most 40 MHz/V | 6.8 MHz/V | ff_cold | met |
+| pushing_stretch | at most 15 MHz/V | 6.8 MHz/V | ff_cold | met (stretch) |
 | supply_current | at most 6 mA | 3.60 mA | tt | met |
-| centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | met |
+| centre_typical | 2.364 to 2.436 GHz | 2.4027 GHz | tt | met |
 | function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | met |
-| function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 4 | met |
-| model_frequency | at most 1.5 % | 0.512 % | ss_cold | met on the blocks joined by ideal wires; fails on the drawn IP's extraction at code 0, ff_cold |
-| detector | at most 15 % | 4.52 % | ss_cold | met |
-| detector_mismatch | at most 15 % | 6.24 % | tt sample 6 | met |
+| function_mismatch | 15.99 to 16.01 | 15.9999 | tt sample 4 | met |
+| model_frequency | at most 1.5 % | 0.500 % | ss_cold | met on the blocks joined by ideal wires; fails on the drawn IP's extraction at code 0, ff_cold |
+| detector | at most 15 % | 4.61 % | ss_cold | met |
+| detector_mismatch | at most 15 % | 6.14 % | tt sample 6 | met |
 | phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | met |
 | phase_noise_stretch | at most -116 dBc/Hz | -112.8 dBc/Hz | tt | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | met |
@@ -82,7 +82,7 @@ The band check's testbench runs alone with `make counter`, and its stock flow wi
 | `make layout_plots` | the layout pictures of the core, the bank, the tail and the macro |
 | `make lef` | the macro's LEF abstract, by Magic, into build/lef |
 
-`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the machine's CPUs and the simulations it runs at once, the CPU seconds of both, every child process counted, and each bench's seconds, and fails above 12,000 CPU seconds, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once and never more than the machine has cores (`JOBS`), and every deck asks ngspice for the KLU solver. The CI run of commit ee876a6, with the drawn IP and power-down, spent 13,143 CPU seconds and failed; the clean-clone run of commit 7c0926b, with KLU and the power-down bench at the trapezoidal rule, spent 11,646 CPU seconds here and passed, but the CI run of commit 4b2a1a3 with the same decks spent 13,171 s on its slower machine and failed; with the amplitude decks and the order bench at the trapezoidal rule and the loaded start from one kick, the clean-clone run of commit 0797635 spent 8,349 CPU seconds in 3234 s on 8 cores and passed, a later one of commit 84cdb01, with the same decks on a busier host, 10,248 s, and one of commit 48718bc, with the same decks on a host where each bench took 1.7 to 3 times as long, 17,076 s, above the budget (datasheet section 8, doc/failures.md sections 11.13 and 11.15).
+`bash .ci/run` installs what is missing, then runs `make run` and `make test` on a clean clone. It prints the machine's CPUs and the simulations it runs at once, the CPU seconds of both, every child process counted, and each bench's seconds, and fails above 12,000 CPU seconds, which keeps CI within 120 minutes on 2 cores. The sign-off runs at most three simulations at once and never more than the machine has cores (`JOBS`), and every deck asks ngspice for the KLU solver. The clean-clone run of commit 0797635 spent 8,349 CPU seconds; on a host about twice as slow the same decks spent 17,076 s here and 16,568 s in CI, above the budget. With the tolerances and time steps of datasheet section 8 (doc/failures.md section 11.16), the clean-clone run of commit 636e02e spent 10,555 CPU seconds in 3963 s on that host.
 
 ## 4 Ports
 

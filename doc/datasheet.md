@@ -84,7 +84,7 @@ At 0.4 of the nominal core current the core squegs at ss_cold and, on the extrac
 
 ## 4 Results
 
-The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 0797635 on 2026-12-27, with an empty HOME. It took 3234 s on 8 cores with at most three simulations at once and 8,349 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Against the clean-clone run of commit 7c0926b, which these tables gave before, the run carries the tail's gate pull-up drawn 0.5 um long (commit 3b9bcd3, doc/failures.md section 11.14), the layout refactor of commit bbbffad, whose drawn cells XOR clean against those of 7c0926b, and the integration settings of section 8 (doc/failures.md section 11.15). Those settings read the amplitudes of the detector and amplitude_steady benches, of startup_margin's loaded start and of the order bench 0.3 to 4.3 % higher, because the trapezoidal rule does not damp them as gear did, and moved the startup bench's by under 0.1 %. The order bench's off-state supply current, read 0.3 to 0.4 us after pd rises with en falling, rose from 1.20 to 1.92 uA (at most 5 uA) with the longer pull-up, which takes the 40 pF gate up more slowly: `signoff sim` of the order bench on the schematic at tt, on commit 737cfe9 and on a copy of it with the pull-up 0.15 um long, read 1.35 and 0.82 uA.
+The figures of this section come from one run of `bash .ci/run` on a clean clone of commit 636e02e on 2026-12-28, with an empty HOME. It took 3963 s on 8 cores with at most three simulations at once and 10,555 CPU seconds over `make run` and `make test`. It ended SIGNOFF OPEN for sullcvco, whose one failing item, amplitude_steady, stands in signoff/pending, and SIGNOFF PASS for each of the ten configurations of the drawn cells (core, bank, tail, restart, detector, buffer, TSPC stage, divider, test mux and the drawn IP). In that run every block but the coil is simulated from its extracted netlist (Magic, capacitance only, fingers merged), the blocks joined by ideal wires at the level of the IP; the drawn IP's own wiring and tank tracks enter only its own configuration's row (section 6.1). The tables of sections 4.1 to 4.12, 6 and 8 are printed from it by `doc/tables.py` or read from its reports, and the plots of sections 4.3, 4.4, 4.6, 4.8 and 4.9 are drawn from it by `make plots`. Against the clean-clone run of commit 0797635, which these tables gave before, the circuits and drawings are the same and the decks carry the tolerances and time steps of section 8 (doc/failures.md section 11.16). The frequencies read at 10 ps (the top bench and tuning's code 0) lie 0.13 to 0.17 % below their 5 ps figures, and those read at 20 ps (the tuning gain, pushing and bands) about 0.6 to 0.8 % below, the sum of the differences measured at tt from 5 to 10 ps and from 10 to 20 ps; the differences that those benches judge carry it only as a scale error of under 2 %. Tuning's code 15, the model bench and supply_step keep 5 ps. The amplitudes of the startup bench, read as half the peak-to-peak of samples at 20 ps, lie up to 0.7 % below their 10 ps figures, and those of the detector and amplitude_steady benches, read at the vertex through each cycle's three highest samples, within 0.3 %. The order bench's off-state supply current, read 0.3 to 0.4 us after pd rises with en falling, rose from 1.20 to 1.92 uA (at most 5 uA) with the longer pull-up, which takes the 40 pF gate up more slowly: `signoff sim` of the order bench on the schematic at tt, on commit 737cfe9 and on a copy of it with the pull-up 0.15 um long, read 1.35 and 0.82 uA.
 
 ### 4.1 Rows of the specification
 
@@ -93,18 +93,18 @@ The table below gives every row of the specification, its limit, its worst value
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | range_low | at most 2.28 GHz | 2.248 GHz | ff_cold | transistors, every block extracted | met |
-| range_high | at least 2.52 GHz | 2.729 GHz | ss_hot | transistors, every block extracted | met |
-| band_overlap | at least 0 MHz | 21.1 MHz | tt | transistors, every block extracted | met |
-| startup | at least 0.6 V | 0.837 V | ss_hot | transistors, every block extracted | met |
-| pushing | at most 40 MHz/V | 7.4 MHz/V | ff_cold | transistors, every block extracted | met |
-| pushing_stretch | at most 15 MHz/V | 7.4 MHz/V | ff_cold | transistors, every block extracted | met (stretch) |
+| range_high | at least 2.52 GHz | 2.724 GHz | ss_hot | transistors, every block extracted | met |
+| band_overlap | at least 0 MHz | 20.8 MHz | tt | transistors, every block extracted | met |
+| startup | at least 0.6 V | 0.831 V | ss_hot | transistors, every block extracted | met |
+| pushing | at most 40 MHz/V | 6.8 MHz/V | ff_cold | transistors, every block extracted | met |
+| pushing_stretch | at most 15 MHz/V | 6.8 MHz/V | ff_cold | transistors, every block extracted | met (stretch) |
 | supply_current | at most 6 mA | 3.60 mA | tt | transistors, every block extracted | met |
-| centre_typical | 2.364 to 2.436 GHz | 2.4061 GHz | tt | transistors, every block extracted | met |
+| centre_typical | 2.364 to 2.436 GHz | 2.4027 GHz | tt | transistors, every block extracted | met |
 | function | 15.99 to 16.01 | 16.0002 | every corner, codes 8 and 0 | transistors, every block extracted | met |
-| function_mismatch | 15.99 to 16.01 | 16.0001 | tt sample 4 | transistors, every block extracted | met |
-| model_frequency | at most 1.5 % | 0.512 % | ss_cold | model against the transistors, blocks joined by ideal wires | met on the blocks joined by ideal wires; fails on the drawn IP's extraction at code 0, ff_cold (section 4.7) |
-| detector | at most 15 % | 4.52 % | ss_cold | model against the transistors | met |
-| detector_mismatch | at most 15 % | 6.24 % | tt sample 6 | model against the transistors | met |
+| function_mismatch | 15.99 to 16.01 | 15.9999 | tt sample 4 | transistors, every block extracted | met |
+| model_frequency | at most 1.5 % | 0.500 % | ss_cold | model against the transistors, blocks joined by ideal wires | met on the blocks joined by ideal wires; fails on the drawn IP's extraction at code 0, ff_cold (section 4.7) |
+| detector | at most 15 % | 4.61 % | ss_cold | model against the transistors | met |
+| detector_mismatch | at most 15 % | 6.14 % | tt sample 6 | model against the transistors | met |
 | phase_noise | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | met |
 | phase_noise_stretch | at most -116 dBc/Hz | -112.8 dBc/Hz | tt | model, an estimate | missed (stretch) |
 | counter_bench | at most 0 failures | 0 | one run | RTL in Icarus against the model | met |
@@ -114,7 +114,7 @@ The table below gives every row of the specification, its limit, its worst value
 | flow_setup_fast | at least 0 ns | 3.6395 ns | one run | routed block, fast Liberty | met |
 | flow_hold_fast | at least 0 ns | 0.0890 ns | one run | routed block, fast Liberty | met |
 
-Every binding row is met on the blocks joined by ideal wires, and so is the pushing stretch (7.4 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -113.8 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.37 to 1.45 V, which cover 0.5 to 1.2 V at every corner (section 4.8). Against the drawn IP's extraction, model_frequency fails at code 0 at ff_cold (section 4.7). The missed stretch, the open own row amplitude_steady, the miss at one crossing of section 7 and that failure, under main_configuration_wiring, stand in signoff/pending with their figures.
+Every binding row is met on the blocks joined by ideal wires, and so is the pushing stretch (6.8 MHz/V at ff_cold, against 17.2 MHz/V before the redesign). The phase-noise stretch is missed: Leeson's term alone is -113.8 dBc/Hz (section 4.9). The detector row is judged over amplitudes from 0.37 to 1.45 V, which cover 0.5 to 1.2 V at every corner (section 4.8). Against the drawn IP's extraction, model_frequency fails at code 0 at ff_cold (section 4.7). The missed stretch, the open own row amplitude_steady, the miss at one crossing of section 7 and that failure, under main_configuration_wiring, stand in signoff/pending with their figures.
 
 ### 4.2 Own rows
 
@@ -123,30 +123,30 @@ The design's own rows hold the design review's tests to a limit. They are listed
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
 | startup_margin | core's negative conductance over the tank's loss at the balance point, code 15, vtune 1.2 V | at least 2 | 2.26 | ss_hot | met |
-| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.046 % | tt | met |
-| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 91.70 % | ss_cold | missed |
-| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 10.2 MHz/V | ff_cold | met |
+| startup_loaded | tank's loss doubled: amplitude at 200 ns against settled | at most 10 % | 0.416 % | ff_cold | met |
+| amplitude_steady | spread of the cycle peaks, core current at 0.4, 0.55, 1 and 1.3 of nominal | at most 2 % | 92.61 % | ss_cold | missed |
+| supply_step | largest 1 ns mean frequency deviation after 100 mV steps with 200 ps edges, per volt | at most 20 MHz/V | 10.3 MHz/V | ff_cold | met |
 | tail_headroom | tail Vsd over Vdsat in the oscillation at 1.62 V | at least 50 mV | 65.3 mV | ff_cold | met |
 | tuning_drift | first against last ten cycles of each counting window | at most 0.5 MHz | 0.27 MHz | ss_cold | met |
-| bands_drift | the same in the bands bench | at most 0.5 MHz | 0.22 MHz | tt | met |
-| pushing_drift | the same in the pushing bench | at most 0.5 MHz | 0.25 MHz | ss_cold | met |
+| bands_drift | the same in the bands bench | at most 0.5 MHz | 0.23 MHz | tt | met |
+| pushing_drift | the same in the pushing bench | at most 0.5 MHz | 0.22 MHz | ss_cold | met |
 | top_drift | the same in the top bench | at most 0.5 MHz | 0.29 MHz | ss_cold | met |
 | bank_unit_q | Q of the admittance that the eight MSB units add at 2.4 GHz | at least 25 | 26.7 | ss_hot | met |
-| tail_settling | tail current at 200 ns against settled | at most 2 % | 0.63 % | ss_cold | met |
-| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.034 V | tt sample 8 | met |
+| tail_settling | tail current at 200 ns against settled | at most 2 % | 0.65 % | ss_cold | met |
+| startup_mismatch | startup row, 10 mismatch samples at tt | at least 0.6 V | 1.032 V | tt sample 8 | met |
 | bank_step_order | least capacitance step between codes, 10 samples | at least 0 fF | 23.9 fF | tt sample 7 | met |
 | bank_step_overlap | varactor range at code 8 less the largest step, 10 samples | at least 0 fF | 21.8 fF | tt sample 7 | met |
-| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.04 % | ff_cold | met |
+| bias_ramp | mirror currents after a 1 us supply ramp against the DC solution | at most 1 % | 0.01 % | ff_cold | met |
 | bias_tail | tail current after the ramp | 1.4 to 1.8 mA | 1.517 mA | ss_cold | met |
 | bias_standby | net tank resistance with en low, code 0 | at least 0 Ohm | 652 Ohm | ss_hot | met |
-| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.144 V | ss_hot | met |
-| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 48.6 mV | ss_hot | met |
+| bias_enable | amplitude 100 to 120 ns after enable from the ramped state | at least 0.6 V | 1.143 V | ss_hot | met |
+| detector_rise | least rise of det minus ref at ana, 0.5 to 1.2 V | at least 1 mV | 49.6 mV | ss_hot | met |
 | detector_span_low | lowest amplitude at which the detector row is judged | at most 0.5 V | 0.437 V | ff_cold | met |
-| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.246 V | ss_hot | met |
-| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.26 % | ss_hot | met |
+| detector_span_high | highest amplitude at which the detector row is judged | at least 1.2 V | 1.248 V | ss_hot | met |
+| detector_ana | det minus ref at ana against the same at the detector's outputs | at most 3 % | 1.17 % | ss_hot | met |
 | divider_top_range | f0 over tclk at 3.1 GHz, 0.5 V peak at the buffer's input | 15.99 to 16.01 | 15.9998 | ss_cold | met |
 
-amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (91.7 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (13.0 % about a mean peak of 0.54 V). It holds within 0.5 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
+amplitude_steady is missed at 0.4 of the nominal core current: the core squegs at ss_cold (92.6 % spread of the cycle peaks, where the bench reaches only 0.36 of nominal) and at tt (9.6 % about a mean peak of 0.55 V). It holds within 0.4 % at 0.55, 1 and 1.3 of nominal at every corner, and at 0.4 at ss_hot and ff_cold (doc/failures.md section 10.9, signoff/pending).
 
 ### 4.3 Figures at each corner
 
@@ -155,25 +155,25 @@ The main figures of every transistor bench on the extracted blocks are given bel
 | figure | bench | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | f at code 15, vtune 1.2 V | tuning | GHz | 2.177 | 2.115 | 2.091 | 2.248 |
-| f at code 0, vtune 0.2 V | tuning | GHz | 2.749 | 2.740 | 2.729 | 2.759 |
-| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -19.1 | -7.6 | -29.1 | -14.1 |
-| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -79.6 | -64.7 | -86.2 | -74.9 |
-| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -45.0 | -68.8 | -28.9 | -55.2 |
+| f at code 0, vtune 0.2 V | tuning | GHz | 2.745 | 2.736 | 2.724 | 2.755 |
+| fine-tuning gain at vtune 0.2 V | tuning | MHz/V | -18.8 | -7.4 | -28.4 | -13.7 |
+| fine-tuning gain at vtune 0.7 V | tuning | MHz/V | -78.1 | -63.2 | -84.7 | -73.4 |
+| fine-tuning gain at vtune 1.2 V | tuning | MHz/V | -44.2 | -67.8 | -28.4 | -54.4 |
 | start-up margin, code 15, vtune 1.2 V | startup_margin |  | 3.48 | 2.64 | 2.26 | 4.55 |
-| loaded amplitude at 200 ns and settled | startup_margin | V | 0.537, 0.537 | 0.551, 0.551 | 0.237, 0.237 | 0.719, 0.719 |
-| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.065 | 1.168 | 0.837 | 1.183 |
-| time to 0.6 V after en | startup | ns | 16.0 | 18.9 | 24.8 | 13.2 |
+| loaded amplitude at 200 ns and settled | startup_margin | V | 0.536, 0.535 | 0.552, 0.550 | 0.236, 0.237 | 0.719, 0.716 |
+| amplitude 200 ns after en, code 15, vtune 1.2 V | startup | V | 1.062 | 1.166 | 0.831 | 1.184 |
+| time to 0.6 V after en | startup | ns | 16.1 | 19.0 | 24.9 | 13.2 |
 | tail current at 200 ns | startup | mA | 1.573 | 1.570 | 1.576 | 1.564 |
-| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.4069, 2.4062, 2.4056 | 2.3647, 2.3642, 2.3635 | 2.3359, 2.3357, 2.3355 | 2.4617, 2.4603, 2.4592 |
-| pushing, steepest segment | pushing | MHz/V | 3.8 | 3.9 | 1.4 | 7.4 |
+| f at 1.62, 1.80, 1.98 V, code 8 | pushing | GHz | 2.3906, 2.3900, 2.3895 | 2.3494, 2.3489, 2.3483 | 2.3205, 2.3203, 2.3201 | 2.4450, 2.4438, 2.4427 |
+| pushing, steepest segment | pushing | MHz/V | 3.6 | 3.8 | 1.3 | 6.8 |
 | tail Vsd over Vdsat at 1.62 V | pushing | mV | 87 | 81 | 110 | 65 |
-| f0, code 8, vtune 0.7 V | top | GHz | 2.4061 | 2.3647 | 2.3359 | 2.4591 |
-| f0, code 0, vtune 0.2 V | top | GHz | 2.7490 | 2.7399 | 2.7285 | 2.7591 |
+| f0, code 8, vtune 0.7 V | top | GHz | 2.4027 | 2.3615 | 2.3328 | 2.4555 |
+| f0, code 0, vtune 0.2 V | top | GHz | 2.7444 | 2.7354 | 2.7237 | 2.7547 |
 | amplitude, code 8 | top | V | 1.159 | 1.275 | 0.972 | 1.242 |
 | supply current, test mode on | top | mA | 3.60 | 3.38 | 3.41 | 3.98 |
-| det, ref, code 8 | top | V | 0.525, 0.336 | 0.579, 0.353 | 0.509, 0.377 | 0.524, 0.303 |
-| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 13.00, 0.10, 0.10, 0.06 | 91.70, 0.39, 0.23, 0.17 | 0.17, 0.18, 0.24, 0.18 | 0.16, 0.16, 0.14, 0.01 |
-| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.397, 1.298 | 0.361, 1.263 | 0.391, 1.299 | 0.405, 1.296 |
+| det, ref, code 8 | top | V | 0.526, 0.336 | 0.580, 0.353 | 0.509, 0.377 | 0.525, 0.303 |
+| peak spread at 0.4, 0.55, 1 and 1.3 of the current | amplitude_steady | % | 9.57, 0.08, 0.20, 0.22 | 92.61, 0.30, 0.28, 0.22 | 0.03, 0.03, 0.25, 0.18 | 0.04, 0.13, 0.25, 0.29 |
+| core current reached at 0.4 and 1.3 | amplitude_steady | x nominal | 0.398, 1.297 | 0.358, 1.264 | 0.391, 1.299 | 0.404, 1.297 |
 | bank capacitance, code 0 and code 15, vtune 0.7 V | bank | fF | 241.1, 603.9 | 239.4, 665.8 | 259.8, 685.1 | 225.8, 532.2 |
 | step margin against the varactor at code 8 | bank | fF | 21.9 | 18.9 | 19.6 | 22.9 |
 
@@ -181,10 +181,10 @@ The detector's output at the ana pin (det minus ref, each read at ana through th
 
 | differential peak amplitude | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.50 V | 52.6 mV | 59.7 mV | 48.2 mV | 54.6 mV |
-| 0.75 V | 105.0 mV | 115.6 mV | 98.9 mV | 107.2 mV |
-| 1.00 V | 163.5 mV | 176.9 mV | 156.2 mV | 165.6 mV |
-| 1.20 V | 212.9 mV | 227.8 mV | 204.9 mV | 214.6 mV |
+| 0.50 V | 52.7 mV | 59.8 mV | 48.4 mV | 54.8 mV |
+| 0.75 V | 105.4 mV | 116.3 mV | 99.2 mV | 107.7 mV |
+| 1.00 V | 164.7 mV | 178.5 mV | 157.2 mV | 166.8 mV |
+| 1.20 V | 214.8 mV | 230.9 mV | 206.8 mV | 216.7 mV |
 
 The clock path divides by 16 at 2.1, 2.5, 2.9 and 3.1 GHz at every corner (`clock_path`). At each of those frequencies and with 1.3 V peak at 2.5 GHz the ratio lies between 15.9998 and 16.0000. The buffer, divider and test mux draw 1.79 mA at 2.5 GHz at tt (1.50 to 2.20 mA over the corners), and the duty cycle at clk is 50.4 % (49.6 to 51.5 % over the corners).
 
@@ -198,11 +198,11 @@ The supply_step bench runs the whole IP at code 8, vtune 0.7 V, test mode on. Fr
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest 1 ns deviation per volt | MHz/V | 7.7 | 9.9 | 7.2 | 10.2 |
-| mean of the stepped levels per volt | MHz/V | -2.2 | -4.2 | -1.3 | -4.8 |
-| static pushing, steepest segment | MHz/V | 3.8 | 3.9 | 1.4 | 7.4 |
+| largest 1 ns deviation per volt | MHz/V | 7.7 | 9.8 | 7.2 | 10.3 |
+| mean of the stepped levels per volt | MHz/V | -2.2 | -4.2 | -1.3 | -4.9 |
+| static pushing, steepest segment | MHz/V | 3.6 | 3.8 | 1.3 | 6.8 |
 
-The largest deviation is 10.2 MHz/V at ff_cold and 9.9 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
+The largest deviation is 10.3 MHz/V at ff_cold and 9.8 MHz/V at ss_cold, against the own row's 20 MHz/V, where the design before the redesign gave 27.9 and 27.5 MHz/V (run of commit 43788a8). doc/headroom.md section 4 lists the changes. The plot below shows the 1 ns mean frequency through the steps at every corner of the same run, drawn by `make plots`.
 
 ![1 ns mean frequency through the supply steps](supply_step.png)
 
@@ -212,28 +212,28 @@ The bias_startup bench ramps the supply from 0 to vdd in 1 us with en low and le
 
 | figure | unit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| largest mirror error after the ramp | % | 0.00 | 0.00 | 0.01 | 0.04 |
+| largest mirror error after the ramp | % | 0.00 | 0.00 | 0.00 | 0.01 |
 | tail current after the ramp | mA | 1.570 | 1.517 | 1.563 | 1.566 |
 | vbh, vbn | V | 1.278, 0.783 | 1.345, 0.814 | 1.324, 0.779 | 1.234, 0.781 |
-| net tank resistance with en low, code 0 | Ohm | 812 | 950 | 652 | 945 |
-| amplitude 100 to 120 ns after en, code 0 | V | 1.262 | 1.391 | 1.144 | 1.300 |
+| net tank resistance with en low, code 0 | Ohm | 812 | 950 | 652 | 947 |
+| amplitude 100 to 120 ns after en, code 0 | V | 1.262 | 1.391 | 1.143 | 1.300 |
 
 The reference cascode conducts only once the filter has pulled the mirror gate a threshold below vdd, so the bias lines and the tail reach their values tens of microseconds after power-up: the filter's 500 kOhm and 40 pF alone make a time constant of 20 us. The bench reads them 199 us after the ramp.
 
 ### 4.6 Bands at tt
 
-The table below gives each band's edges at tt on the extracted blocks, with the varactor at 0.2 V (top) and 1.2 V (bottom). Each band is counted over 25 cycles from 45 ns.
+The table below gives each band's edges at tt on the extracted blocks, with the varactor at 0.2 V (top) and 1.2 V (bottom). Each band is counted over 25 cycles from 45 ns at a 20 ps step, at which each edge reads 0.45 to 0.66 % below its 10 ps figure (section 8).
 
 | code | top (GHz) | bottom (GHz) | code | top (GHz) | bottom (GHz) |
 |---|---|---|---|---|---|
-| 0 | 2.7498 | 2.6674 | 8 | 2.4297 | 2.3709 |
-| 1 | 2.7031 | 2.6245 | 9 | 2.3968 | 2.3401 |
-| 2 | 2.6587 | 2.5836 | 10 | 2.3651 | 2.3105 |
-| 3 | 2.6161 | 2.5442 | 11 | 2.3345 | 2.2818 |
-| 4 | 2.5756 | 2.5068 | 12 | 2.3049 | 2.2540 |
-| 5 | 2.5369 | 2.4708 | 13 | 2.2766 | 2.2273 |
-| 6 | 2.4996 | 2.4361 | 14 | 2.2491 | 2.2013 |
-| 7 | 2.4638 | 2.4028 | 15 | 2.2225 | 2.1762 |
+| 0 | 2.7271 | 2.6464 | 8 | 2.4130 | 2.3553 |
+| 1 | 2.6813 | 2.6043 | 9 | 2.3807 | 2.3251 |
+| 2 | 2.6377 | 2.5641 | 10 | 2.3496 | 2.2959 |
+| 3 | 2.5959 | 2.5255 | 11 | 2.3195 | 2.2677 |
+| 4 | 2.5563 | 2.4888 | 12 | 2.2904 | 2.2403 |
+| 5 | 2.5182 | 2.4534 | 13 | 2.2626 | 2.2141 |
+| 6 | 2.4816 | 2.4194 | 14 | 2.2355 | 2.1886 |
+| 7 | 2.4465 | 2.3866 | 15 | 2.2094 | 2.1639 |
 
 The plot below shows the bands of the same run (markers) against the model's records at tt (lines), which were made on the circuits before the redesign of the core and tail (section 4.7). The grey band is 2.28 to 2.52 GHz.
 
@@ -245,17 +245,17 @@ The behavioural model in `model/` takes its parameters from block simulations th
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f at code 0, model / transistors (GHz) | 2.7092 / 2.7154 | 2.7023 / 2.7162 | 2.6775 / 2.6865 | 2.7340 / 2.7306 |
-| f at code 8, model / transistors (GHz) | 2.4018 / 2.4062 | 2.3566 / 2.3647 | 2.3301 / 2.3359 | 2.4628 / 2.4592 |
+| f at code 0, model / transistors (GHz) | 2.7092 / 2.7152 | 2.7023 / 2.7158 | 2.6775 / 2.6865 | 2.7340 / 2.7303 |
+| f at code 8, model / transistors (GHz) | 2.4018 / 2.4061 | 2.3566 / 2.3647 | 2.3301 / 2.3359 | 2.4628 / 2.4592 |
 | f at code 15, model / transistors (GHz) | 2.2001 / 2.2045 | 2.1382 / 2.1448 | 2.1096 / 2.1143 | 2.2795 / 2.2773 |
-| largest frequency error (%) | 0.226 | 0.512 | 0.337 | 0.145 |
-| amplitude at code 0, model / transistors (V) | 1.261 / 1.259 | 1.419 / 1.391 | 1.159 / 1.135 | 1.272 / 1.300 |
+| largest frequency error (%) | 0.220 | 0.500 | 0.335 | 0.148 |
+| amplitude at code 0, model / transistors (V) | 1.262 / 1.259 | 1.419 / 1.391 | 1.159 / 1.135 | 1.272 / 1.300 |
 | amplitude at code 8, model / transistors (V) | 1.155 / 1.159 | 1.303 / 1.276 | 0.989 / 0.973 | 1.210 / 1.242 |
-| amplitude at code 15, model / transistors (V) | 1.065 / 1.075 | 1.205 / 1.179 | 0.863 / 0.849 | 1.154 / 1.190 |
-| C_tank at codes 0, 8 and 15 (fF) | 485.5, 668.0, 830.9 | 491.0, 704.5, 895.2 | 497.4, 713.9, 908.3 | 475.3, 629.4, 765.7 |
+| amplitude at code 15, model / transistors (V) | 1.066 / 1.075 | 1.205 / 1.179 | 0.863 / 0.849 | 1.154 / 1.190 |
+| C_tank at codes 0, 8 and 15 (fF) | 485.5, 668.1, 830.9 | 491.0, 704.5, 895.2 | 497.4, 713.9, 908.3 | 475.3, 629.4, 765.7 |
 | Rp at code 8 (Ohm) | 522 | 564 | 413 | 619 |
 
-The transistor figures above join the blocks' extractions by ideal wires, as every bench of the main configuration does, so model_frequency is met against them. Against the drawn IP's extraction it fails at code 0 at ff_cold: the model bench's code-0 transient (vtune 0.7 V, 40 cycles from 70 ns), run by `signoff sim` from a scratch configuration on the macro's extraction with the tank tracks and the coil's network, on commit 977c0e4, gave 2.6900 GHz, so the model's 2.7340 GHz in the table is 1.63 % high, against 1.5 %. The same transient on the blocks joined by ideal wires gave 2.7306 GHz, the table's figure, so the difference is the macro's own tank wiring, which the model leaves out (section 6.1). No other code or corner was run on the drawn IP.
+The transistor figures above join the blocks' extractions by ideal wires, as every bench of the main configuration does, so model_frequency is met against them. Against the drawn IP's extraction it fails at code 0 at ff_cold: the model bench's code-0 transient (vtune 0.7 V, 40 cycles from 70 ns), run by `signoff sim` from a scratch configuration on the macro's extraction with the tank tracks and the coil's network, on commit 977c0e4, gave 2.6900 GHz, so the model's 2.7340 GHz in the table is 1.63 % high, against 1.5 %. The same transient on the blocks joined by ideal wires gave 2.7306 GHz on that commit (2.7303 GHz in the table, at the tolerances of section 8), so the difference is the macro's own tank wiring, which the model leaves out (section 6.1). No other code or corner was run on the drawn IP.
 
 The records that CI cannot afford come from the model and are listed below. Each file names its run in its first line. All were made on commits 24fa0b0 and 485f639, before the core and tail were redesigned for headroom (doc/headroom.md), and have not been made again since; their figures are those of the earlier circuits, and the table above is the comparison on the present ones.
 
@@ -278,7 +278,7 @@ The model's records give every band at every corner, where the transistor bands 
 
 At code 8, vtune 0.7 V, typical process and 1.8 V, the model's frequency falls from 2.4067 GHz at -20 C to 2.3763 GHz at 105 C, about -0.24 MHz/C, as C_tank rises from 669 to 682 fF (the bank's part from 443 to 464 fF). The amplitude falls from 1.31 to 1.06 V over the same range as the coil's Rs rises and Rp falls from 612 to 450 Ohm.
 
-Against the supply at tt and code 8, the model's frequency falls from 2.3991 GHz at 1.62 V to 2.3964 GHz at 1.98 V, 7.5 MHz/V over the range and 9.3 MHz/V on its steepest segment, against 7.9 MHz/V from the pushing bench on the transistors of those commits; the pushing bench gives 4.0 MHz/V at tt on the present circuits (section 4.3).
+Against the supply at tt and code 8, the model's frequency falls from 2.3991 GHz at 1.62 V to 2.3964 GHz at 1.98 V, 7.5 MHz/V over the range and 9.3 MHz/V on its steepest segment, against 7.9 MHz/V from the pushing bench on the transistors of those commits; the pushing bench gives 3.6 MHz/V at tt on the present circuits (section 4.3).
 
 ### 4.8 Detector
 
@@ -288,22 +288,22 @@ The `detector` bench runs one transient of the whole IP a corner at code 8, vtun
 
 | corner | core current (x nominal) | load across the tank | amplitude (V) | peak spread (%) | det - ref (mV) | model amplitude (V) | error (%) | drift over 5 ns (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.978 | 310 Ohm | 0.433 | 0.18 | 41.6 | 0.443 | 2.32 | -0.96 |
-| tt | 1.290 | none | 1.325 | 0.12 | 247.3 | 1.309 | 1.21 | 4.88 |
-| tt | 0.686 | none | 0.937 | 0.25 | 146.4 | 0.915 | 2.26 | 0.99 |
-| tt | 0.484 | none | 0.700 | 0.07 | 93.4 | 0.692 | 1.12 | 0.18 |
-| ss_cold | 1.230 | none | 1.447 | 0.36 | 309.4 | 1.458 | 0.79 | 1.90 |
-| ss_cold | 0.756 | 330 Ohm | 0.385 | 0.27 | 37.9 | 0.391 | 1.59 | -1.81 |
-| ss_cold | 0.956 | 500 Ohm | 0.712 | 0.19 | 103.6 | 0.689 | 3.21 | 0.90 |
-| ss_cold | 0.593 | none | 0.956 | 0.61 | 160.3 | 0.913 | 4.52 | 0.75 |
-| ss_hot | 1.455 | none | 1.246 | 0.29 | 227.4 | 1.264 | 1.42 | 0.74 |
-| ss_hot | 0.875 | none | 0.906 | 0.28 | 130.5 | 0.881 | 2.71 | 0.78 |
-| ss_hot | 0.579 | none | 0.619 | 0.20 | 71.6 | 0.622 | 0.39 | -0.73 |
-| ss_hot | 0.398 | none | 0.370 | 0.18 | 28.0 | 0.383 | 3.52 | -0.46 |
-| ff_cold | 0.994 | 450 Ohm | 0.674 | 0.14 | 88.6 | 0.658 | 2.26 | 0.65 |
-| ff_cold | 0.990 | 280 Ohm | 0.437 | 0.05 | 43.2 | 0.439 | 0.53 | -0.56 |
-| ff_cold | 1.287 | none | 1.392 | 0.02 | 277.8 | 1.422 | 2.17 | 4.71 |
-| ff_cold | 0.700 | none | 1.048 | 0.33 | 177.6 | 1.032 | 1.51 | 1.08 |
+| tt | 0.984 | 310 Ohm | 0.433 | 0.18 | 41.6 | 0.443 | 2.27 | -0.96 |
+| tt | 1.284 | none | 1.326 | 0.26 | 247.1 | 1.308 | 1.39 | 4.88 |
+| tt | 0.689 | none | 0.938 | 0.20 | 146.6 | 0.916 | 2.31 | 0.99 |
+| tt | 0.492 | none | 0.702 | 0.03 | 93.7 | 0.694 | 1.15 | 0.19 |
+| ss_cold | 1.230 | none | 1.450 | 0.34 | 309.1 | 1.457 | 0.53 | 1.88 |
+| ss_cold | 0.756 | 330 Ohm | 0.385 | 0.22 | 37.9 | 0.391 | 1.56 | -1.80 |
+| ss_cold | 0.963 | 500 Ohm | 0.713 | 0.05 | 103.7 | 0.689 | 3.25 | 0.90 |
+| ss_cold | 0.595 | none | 0.958 | 0.56 | 160.4 | 0.914 | 4.61 | 0.74 |
+| ss_hot | 1.454 | none | 1.248 | 0.34 | 227.3 | 1.264 | 1.29 | 0.74 |
+| ss_hot | 0.885 | none | 0.907 | 0.20 | 130.6 | 0.882 | 2.80 | 0.78 |
+| ss_hot | 0.579 | none | 0.621 | 0.12 | 71.7 | 0.623 | 0.30 | -0.74 |
+| ss_hot | 0.398 | none | 0.372 | 0.02 | 28.2 | 0.385 | 3.40 | -0.46 |
+| ff_cold | 0.994 | 450 Ohm | 0.675 | 0.04 | 88.6 | 0.658 | 2.38 | 0.65 |
+| ff_cold | 0.988 | 280 Ohm | 0.437 | 0.05 | 43.3 | 0.439 | 0.52 | -0.56 |
+| ff_cold | 1.289 | none | 1.393 | 0.27 | 277.4 | 1.420 | 1.96 | 4.70 |
+| ff_cold | 0.696 | none | 1.050 | 0.37 | 177.4 | 1.032 | 1.71 | 1.09 |
 
 The plot below shows det minus ref against the transistor amplitude and the error of the amplitude that the model infers from it, at every corner of the same run.
 
@@ -313,20 +313,20 @@ The model's detector parameters of every run are given below. They are taken fro
 
 | run | coupling | gate bias (V) | ref (V) | sink (uA) | det - ref at 1 V (mV) | largest error (%) |
 |---|---|---|---|---|---|---|
-| ff cold | 0.7216 | 1.1224 | 0.30006 | 96.8713 | 169.55 | 2.26 |
-| ss cold | 0.76906 | 1.22402 | 0.35078 | 97.242 | 183.174 | 4.52 |
-| ss hot | 0.77369 | 1.20455 | 0.37245 | 98.3498 | 159.629 | 3.52 |
-| tt | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.32 |
-| tt sample 1 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 3.68 |
-| tt sample 10 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.38 |
-| tt sample 2 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.42 |
-| tt sample 3 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 1.96 |
-| tt sample 4 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 3.49 |
-| tt sample 5 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 3.66 |
-| tt sample 6 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 6.24 |
-| tt sample 7 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 4.23 |
-| tt sample 8 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 4.45 |
-| tt sample 9 | 0.74904 | 1.16294 | 0.33287 | 97.5434 | 167.461 | 2.45 |
+| ff cold | 0.7216 | 1.1224 | 0.30006 | 96.8713 | 169.553 | 2.38 |
+| ss cold | 0.76906 | 1.22402 | 0.35078 | 97.242 | 183.177 | 4.61 |
+| ss hot | 0.77369 | 1.20455 | 0.37245 | 98.3501 | 159.632 | 3.40 |
+| tt | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 2.31 |
+| tt sample 1 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 3.63 |
+| tt sample 10 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 2.44 |
+| tt sample 2 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 2.39 |
+| tt sample 3 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 1.99 |
+| tt sample 4 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 3.53 |
+| tt sample 5 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 3.69 |
+| tt sample 6 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 6.14 |
+| tt sample 7 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 4.18 |
+| tt sample 8 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 4.41 |
+| tt sample 9 | 0.74904 | 1.16294 | 0.33287 | 97.5441 | 167.458 | 2.48 |
 
 `make detector_mismatch_record` extends the mismatch run to 100 draws of the tail and detector at tt from operating points, each mapped through the nominal law at the four tt amplitudes. On commits 24fa0b0 and 485f639, before the redesign of the core and tail, the follower-to-replica offset had a mean of 0.15 mV and a sigma of 2.53 mV, and the largest error was 5.98 % at 0.5 V (mean 1.89 %), with no draw above 15 %. It shows the offset's effect alone, not the law's own error. It has not been run again on the present circuits.
 
@@ -344,9 +344,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | flicker corner fc | 426 kHz |
 | tank Q, coil with bank (coil alone) | 5.30 (5.72) |
 | Rp | 526 Ohm |
-| amplitude and Ps | 1.161 V, 1.28 mW |
-| f0 | 2.4026 GHz |
-| current-to-frequency gain | -48.3 MHz/mA |
+| amplitude and Ps | 1.162 V, 1.28 mW |
+| f0 | 2.4024 GHz |
+| current-to-frequency gain | -48.4 MHz/mA |
 | tail current noise at 1 MHz | 29.9 pA/rtHz |
 | filter resistor's noise against 4kTR | 0.99 |
 
@@ -406,10 +406,10 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | caught: least step -72.8 fF, every one of the 10 samples below 0 |
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
 | detector_replica_via | the replica follower's source stripes drawn without their vias | the detector's LVS | caught (configuration sullcvco_detector) |
-| detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | caught: model error 65.7 to 100 % at the four corners |
+| detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | caught: model error 65.2 to 100 % at the four corners |
 | counter_order | the band check's order comparison inverted | counter_bench | caught: 14 failing cases |
 
-The layout faults run in the configurations of their blocks, whose sign-off passed with them caught in the same run. The three faults of the main configuration took 948 CPU seconds of the run (section 8), most of it the detector bench at the four corners on the patched netlist.
+The layout faults run in the configurations of their blocks, whose sign-off passed with them caught in the same run. The three faults of the main configuration took 531 CPU seconds of the run (section 8), most of it the detector bench at the four corners on the patched netlist.
 
 ### 4.12 Power-down
 
@@ -426,7 +426,7 @@ With pd high the reference mirror, the cascode and its sink, vbh and vbn are off
 | highest tail current in the restart | power_down | % | 100.2 | 100.2 | 100.1 | 100.3 |
 | amplitude 200 ns after en, after the restart | power_down | V | 1.065 | 1.170 | 0.837 | 1.182 |
 
-The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. The core starts some 1.9 us after pd falls, when the restart brings the tail up, and each state is read over the 40 to 100 ns before the next change. In the run of section 4 the core ran at 1.025 V after pd fell with en high and at 1.157 V after both changed together, and whenever pd was high the tank held at most 1.4 mV, the supply drew at most 1.92 uA and clk, div16 and tclk stayed below 0.4 uV. The supply current averaged over 10 ns never exceeded 3.71 mA, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
+The power_order bench changes pd and en in every order at tt with the core running: en rises with pd high, pd falls with en high, pd rises with en high, en falls with pd high, and pd and en change together both ways. The core starts some 1.9 us after pd falls, when the restart brings the tail up, and each state is read over the 40 to 100 ns before the next change. In the run of section 4 the core ran at 1.041 V after pd fell with en high and at 1.212 V after both changed together, and whenever pd was high the tank held at most 1.2 mV, the supply drew at most 1.92 uA and clk, div16 and tclk stayed below 0.4 uV. The supply current averaged over 10 ns never exceeded 3.68 mA, against the larger of the enabled current and 6 mA. The restart time from pd is therefore the restart figure above plus the start-up time of the startup row when en is already high.
 
 While the tail comes up with en already high, the tank is still and nothing holds the clock path: the buffer's output stages, NANDs with en, sit at their threshold, so clk rests near mid-rail (0.93 V at tt) and the divider runs free at about 100 MHz at div16 until the core starts, seen in the order bench at tt (doc/failures.md section 11.15). No row judges the outputs in that state. A PLL that lowers pd with en high should ignore clk and div16 for the restart time; raising en only after the restart, as the restart rows do, avoids the state.
 
@@ -460,7 +460,7 @@ Every block but the coil is drawn by `layout/draw.py` into build/gds, with one m
 | sullcvco_tspc | 49 | tspc_ratio: input over output frequency at 3.1 GHz | 1.99 to 2.01 | 2.000 | ss_cold |
 | sullcvco_divider | 250 | divider_ratio: input over div16 frequency at 3.1 GHz | 15.99 to 16.01 | 16.000 | tt |
 | sullcvco_test | 2,244 | ron_det: ana to det resistance, det from 0.2 to 1.6 V | at most 1.2 kOhm | 0.80 kOhm | ss_cold |
-| sullcvco_macro | 221,074 | macro_centre: f0 of the drawn IP with the coil and tank tracks, code 8, vtune 0.7 V, at tt only | 2.364 to 2.436 GHz | 2.3779 GHz | tt |
+| sullcvco_macro | 221,074 | macro_centre: f0 of the drawn IP with the coil and tank tracks, code 8, vtune 0.7 V, at tt only | 2.364 to 2.436 GHz | 2.3747 GHz | tt |
 
 The core's NMOS and PMOS pairs are common-centroid with dummies, and tankp and tankn run as mirror images on wide metal. The bank's fifteen units form one array with the LSB at its centre and each binary group placed symmetrically about it, inside a ring of dummy units, with every MIM in the same orientation. The tail's 288 mirror fingers form one array of two rows, the second the first reversed, with the reference's fingers among the tail units, and its power-down switches sit beside the nodes they hold: the bypass, the pin's series switch and its clamp above the filter's serpentine, the gate's pull-up between the filter and casc MIMs, and casc's pull-down and the replica's header under the bias devices. In the detector the two followers and the replica share one row of equal fingers in three diffusions, the replica in the middle, and so do their sinks; their coupling MIMs and gate resistors are alike and oriented the same way. In the buffer the CML pair is common-centroid with a dummy at each end and its loads side by side, and the two CMOS chains are mirror images. The test mux's det and ref gates are copies of one another. The restart block holds its three RC delays side by side.
 
@@ -495,7 +495,7 @@ The layout pictures are drawn by `make layout_plots` from the GDS of commit 3b9b
 
 ## 7 Crossings
 
-`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on a clean clone of commit 0797635, the commit of the run of section 4, with every block drawn and extracted, on 2026-12-27, and took 8 minutes on 8 cores (57 CPU minutes). The crossings are listed below.
+`make crossings` runs the short benches of every block once at six crossings of the ranges, outside CI. It was last run on a clean clone of commit 0797635, before the tolerances and time steps of section 8, with every block drawn and extracted, on 2026-12-27, and took 8 minutes on 8 cores (57 CPU minutes). The crossings are listed below.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -529,36 +529,49 @@ The figures at each crossing are given below, printed by `doc/tables.py` with `-
 
 ## 8 Simulation time
 
-CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; KLU (the top bench at tt 13 % faster and the order bench 18 %, each run side by side with Sparse) and the power-down bench at the trapezoidal rule brought a clean-clone run of commit 7c0926b here to 11,646 CPU seconds (doc/failures.md section 11.13). The CI run of commit 4b2a1a3, with the same decks, spent 13,171 s on its machine, each bench about 13 % longer than here, and failed. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, startup_margin's loaded start) and the order bench then left gear for the trapezoidal rule at a loosened truncation limit, which keeps their step at its ceiling, the startup bench loosened its limit too, and the loaded start begins from one kick instead of a running noise source (doc/failures.md section 11.15). The run of section 4 then took 8,349 CPU seconds; at 13 % more that is about 9,450 s, 21 % under the budget. A later clean-clone run of commit 84cdb01, whose decks differ from those of 0797635 only in comments, took 10,248 CPU seconds in 4023 s here: every bench ran 25 to 35 % slower than in the run of section 4 (top 1586 against 1192 s), so this machine's host alone moves the sum by that much. At 13 % more that run would be about 11,600 s, only 3 % under the budget. A clean-clone run of commit 48718bc, with the same decks, spent 17,076 CPU seconds in 6671 s here on 2026-12-27 and failed the budget with every verdict as before: each bench took 1.7 to 3 times its time in the run of section 4, and the top deck at tt alone took 140 s against 78 to 95 s (doc/failures.md section 11.15).
+CI runs on machines of 2 cores as well as 8, so the CPU seconds of every simulation in a CI run are held to at most 12,000: `.ci/run` prints their sum over `make run` and `make test`, every child process counted, and fails above it; it also prints the machine's CPUs, the simulations it runs at once and each bench's seconds. Every ngspice run has one thread, the sign-off runs at most three at once and never more than the machine's cores, counted without hardware threads (`JOBS` in the Makefile), and every deck asks for the KLU solver (.noise runs only with Sparse 1.3, so the phase-noise decks ask for that). On an 8-core machine each copy of the top bench at tt took 76, 81, 87 and 104 CPU seconds with two, three, four and eight copies side by side, because the runs share the caches and memory, and the same run takes more seconds when the machine's host is busier or slower. The CI run of commit ee876a6, the first with the drawn IP and power-down, spent 13,143 CPU seconds and failed; KLU and the power-down bench at the trapezoidal rule brought a clean-clone run of commit 7c0926b to 11,646 CPU seconds (doc/failures.md section 11.13). The decks that read amplitudes and levels of the whole IP and the order bench then left gear for the trapezoidal rule at a loosened truncation limit, and the loaded start began from one kick instead of a running noise source, which brought the clean-clone run of commit 0797635 to 8,349 CPU seconds (doc/failures.md section 11.15). With the same decks, a clean-clone run of commit 48718bc here spent 17,076 CPU seconds and the CI run after it 16,568, on hosts where each bench took 1.7 to 3 times as long. The decks were then made cheaper without losing a corner or a sample (doc/failures.md section 11.16): every deck but the power-down bench runs at reltol 1e-3, vntol 10 uV and abstol 100 pA; the steps are those of the table below; and the detector model's sink table takes half the points in each direction. The clean-clone run of commit 1fb3ea9, with part of those changes, spent 13,581 CPU seconds, and the run of section 4, with all of them, 10,555 CPU seconds in 3963 s, 12 % under the budget on this host.
 
-The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments lie about 15 % above each bench's time here, for a CI machine about 13 % slower, and with 700 s for the rest, which took 606 s of the run, they take 9,670 of the 12,000 s; the rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
+Each deck's time step is chosen by what it reads. The trapezoidal rule reads the tank's frequency low by about (w h)^2/12, 0.05 % at 5 ps, 0.19 % at 10 ps and 0.75 % at 20 ps at 2.4 GHz, and a cycle's peak taken as the highest sample lies up to 0.28 % low at 10 ps and 1.1 % at 20 ps, where the vertex of the parabola through the three highest samples lies within 0.02 %. The table below gives each deck's step and what it reads.
+
+| deck | step | what it reads |
+|---|---|---|
+| model, tuning's code 15 | 5 ps | frequencies against the model, and an upper range limit, which a low reading would pass |
+| supply_step | 5 ps | 1 ns means of the frequency, whose largest deviation read 13 to 32 % higher at 10 ps |
+| top, tuning's code 0 | 10 ps | f0 at tt (0.135 % below 5 ps), the division, amplitude, current and levels |
+| tuning's gain, pushing, bands | 20 ps | differences of frequencies within a few per cent of each other |
+| detector_levels, clock_path, bias_startup | 15, 5 and 5 ps | block levels, edges at up to 3.1 GHz, and the enable from the ramped state |
+| startup | 20 ps | amplitude at 200 ns (half the peak-to-peak of samples) and the tail current |
+| detector, amplitude_steady, startup_margin | 20 ps | cycle peaks at their vertex, det and ref, and a ratio of amplitudes |
+| power_down, power_order | up to 50 ns | states, currents and restarts, the step left to the truncation error |
+
+The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments lie about 12 % above each bench's time here, on a host about twice as slow as that of the run of commit 0797635, and with 1,300 s for the rest, which took 1,259 s of the run, they take 11,810 of the 12,000 s; the rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the flow's CPU time above its own time, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
 
 | bench | runs | seconds a run | seconds in all | allotment |
 |---|---|---|---|---|
-| amplitude_steady | 4 | 71 to 91 | 308 | 360 |
-| bands | 1 | 592 to 592 | 592 | 700 |
-| bank | 14 | 1 to 1 | 15 | 20 |
-| bias_startup | 4 | 42 to 48 | 174 | 200 |
-| clock_path | 4 | 44 to 74 | 215 | 250 |
-| counter | 1 | 35 to 35 | 35 | 40 |
-| detector | 14 | 56 to 78 | 937 | 1080 |
-| detector_levels | 4 | 56 to 71 | 259 | 300 |
-| flow | 1 | 232 to 232 | 232 | 270 |
-| model | 4 | 97 to 127 | 440 | 510 |
-| phase_noise | 1 | 81 to 81 | 81 | 95 |
-| power_down | 4 | 35 to 61 | 177 | 210 |
-| power_order | 1 | 364 to 364 | 364 | 420 |
-| pushing | 4 | 71 to 85 | 319 | 370 |
-| startup | 14 | 34 to 50 | 611 | 700 |
-| startup_margin | 4 | 42 to 64 | 201 | 240 |
-| supply_step | 4 | 64 to 74 | 278 | 320 |
-| top | 14 | 78 to 95 | 1192 | 1370 |
-| tuning | 4 | 207 to 230 | 868 | 1000 |
-| fault bank_msb_four_units | 10 | 1 to 2 | 17 | 20 |
-| fault counter_order | 1 | 30 to 30 | 30 | 35 |
-| fault detector_replica_width | 4 | 54 to 117 | 399 | 460 |
-| all simulations |  |  | 7743 | 8970 |
+| amplitude_steady | 4 | 100 to 128 | 439 | 500 |
+| bands | 1 | 378 to 378 | 378 | 430 |
+| bank | 14 | 1 to 2 | 26 | 30 |
+| bias_startup | 4 | 77 to 101 | 334 | 380 |
+| clock_path | 4 | 75 to 143 | 401 | 450 |
+| counter | 1 | 70 to 70 | 70 | 80 |
+| detector | 14 | 55 to 67 | 886 | 1000 |
+| detector_levels | 4 | 87 to 102 | 380 | 430 |
+| flow | 1 | 464 to 464 | 464 | 520 |
+| model | 4 | 181 to 200 | 753 | 850 |
+| phase_noise | 1 | 115 to 115 | 115 | 130 |
+| power_down | 4 | 92 to 139 | 448 | 510 |
+| power_order | 1 | 430 to 430 | 430 | 490 |
+| pushing | 4 | 51 to 59 | 223 | 250 |
+| startup | 14 | 42 to 56 | 665 | 750 |
+| startup_margin | 4 | 51 to 66 | 226 | 260 |
+| supply_step | 4 | 107 to 120 | 443 | 500 |
+| top | 14 | 75 to 96 | 1217 | 1370 |
+| tuning | 4 | 208 to 232 | 866 | 970 |
+| fault bank_msb_four_units | 10 | 1 to 4 | 29 | 40 |
+| fault counter_order | 1 | 75 to 75 | 75 | 90 |
+| fault detector_replica_width | 4 | 67 to 133 | 427 | 480 |
+| all simulations |  |  | 9296 | 10510 |
 
-Against the run of commit 43788a8 (about 20,000 CPU seconds), the benches that read only the running oscillation start from one kick instead of a noise source, whose samples forced a time step every 10 ps; the detector bench sets its four amplitudes in one transient a corner at the tail node; the bank fault is aimed at the bank bench; and the benches that read only amplitudes and levels (startup, startup_margin, amplitude_steady, detector, detector_levels) take a 10 ps step, which moved their figures at tt by under 0.3 % of a value or 0.2 points of an error (each deck's comment gives its comparison). The frequency benches keep 5 ps, at which the trapezoidal rule reads the tank 0.05 % low. The counting windows of tuning, pushing, bands and the model bench start later than before (doc/failures.md section 10.10), which costs about 600 s.
+Against the run of commit 43788a8 (about 20,000 CPU seconds), the benches that read only the running oscillation start from one kick instead of a noise source, whose samples forced a time step every 10 ps; the detector bench sets its four amplitudes in one transient a corner at the tail node; and the bank fault is aimed at the bank bench. The counting windows of tuning, pushing, bands and the model bench start later than before (doc/failures.md section 10.10), which costs about 600 s.
 
 The core_noise bench, which gave the start-up kick's noise density, has no row and is not run by the sign-off.

@@ -279,3 +279,13 @@ The CI run of commit ee876a6 spent 13,143 CPU seconds against 12,000 and failed.
 ### 11.15 CI above its CPU budget on a slower machine
 The CI run of commit 4b2a1a3, whose decks were those of commit 7c0926b but for the tail's pull-up, spent 13,171 CPU seconds and failed: each bench took about 13 % longer than in the clean-clone run of 7c0926b here (detector 1962 against 1641 s, top 1396 against 1185 s). Single decks timed at tt showed where steps were wasted. The loaded start of startup_margin left the harness's noise source running, whose samples break the step every 10 ps: 117,000 time points in 250 ns. It now starts from one 1 fC kick at en, as the startup bench does. The decks that read amplitudes and levels of the whole IP (detector, amplitude_steady, the loaded start) ran gear under a 10 ps ceiling, and gear's truncation limit held the step near 6 ps (39,700 points in the detector's 240 ns). The trapezoidal rule at trtol=20 keeps the ceiling: against the trapezoidal rule at 5 ps it read the detector's amplitudes within 0.05 % and det minus ref within 0.1 mV, where gear at 10 ps read the amplitudes 0.3 to 0.45 % low, and the detector's run took 55 against 102 s. The startup bench at trtol=20 took 45 against 56 s, its amplitude at 200 ns within 0.05 %. detector_levels was tried too and left at gear: its det minus ref moved by 2.7 mV (5 % at 0.5 V) for 19 % less time, and no reference run was made to tell which reading is nearer. The order bench spends most of its steps in its two restarts with en high: until the tail is up the tank is still, clk rests near mid-rail (0.93 V at tt) and the divider runs free at about 100 MHz at div16, about 3,000 time points per 100 ns against 380 while pd is high. This happens only in the sign-off's HSPICE compatibility mode (ngbehavior=hsa): without it the clock path rests and the first 3 us of the same deck ran in 18 against 101 s, which is why the softer kicks of section 11.13 seemed to save time. At the trapezoidal rule and trtol=20 the order bench took 356 against 488 s at tt. The clean-clone CI run of commit 0797635 here then spent 8,349 CPU seconds against 11,646 on commit 7c0926b (detector 937 against 1641 s, startup_margin 201 against 829 s, amplitude_steady 308 against 838 s, the detector fault 399 against 876 s, power_order 364 against 607 s), every row met as before but the pending amplitude_steady. A later clean-clone run of commit 84cdb01, with the same decks, spent 10,248 s here, every bench 25 to 35 % slower: the margin against the budget depends on the host's load, and at the CI machine's 13 % more that run would stand only 3 % under it. A clean-clone run of commit 48718bc, whose decks are those of 0797635 but for comments, spent 17,076 CPU seconds in 6671 s on this machine on 2026-12-27 and failed the budget, with every verdict as before: each bench took 1.7 to 3 times its time in the run of 0797635 (top 2110 against 1192 s, amplitude_steady 943 against 308 s), and the top deck at tt, run alone afterwards, took 140 s against 78 to 95 s a run there, so the host, not the decks, set the sum.
 
+
+### 11.16 CI above its CPU budget on a host twice as slow
+The clean-clone run of commit 48718bc here and the CI run after it spent 17,076 and 16,568 CPU seconds with the decks of commit 0797635, whose own run had spent 8,349: on hosts about twice as slow, those decks stood 40 % over the 12,000 s budget. Runs side by side on this host moved each other's seconds by up to 40 %, so the attempts below compare ngspice's counts of Newton iterations and time points, each at tt against the decks of 0797635 unless named.
+1. reltol at ngspice's own 1e-3, as the drawn IP's configuration already ran, in place of 1e-4. The top bench took 10 % fewer iterations at the same 25,020 time points a run and its f0 moved by 0.0014 %; the startup bench took 8 % fewer, its amplitude at 200 ns within 0.03 %. The power-down bench read its restart as never settled (the tail 2.1 % off its operating point at 21.9 us, against the row's 2 %), so that deck keeps 1e-4 and reads 2.23 us as before.
+2. A 10 ps step at trtol=20 for the frequency decks. The top bench took 46 % fewer iterations (48,537 against 90,322 in its code-0 run), read f0 0.135 % and f0_high 0.167 % lower, the trapezoidal rule's (w h)^2/12, and moved the amplitude, current and det by under 0.05 %. It is kept where a low reading can neither pass a limit nor flatter a comparison: top, bands, pushing, the tuning gain and tuning's code 0. At 10 ps the model bench's errors moved 0.16 to 0.17 points toward zero at tt, ss_cold and ss_hot (and 0.14 away at ff_cold), and a low reading would pass code 15's upper range limit, so both keep 5 ps. supply_step's largest 1 ns deviation rose 13 to 32 % at 10 ps (13.44 against 10.18 MHz/V at ff_cold), so it keeps 5 ps.
+3. Larger steps for the amplitude decks. The startup bench at 20 ps took 44 % fewer iterations than at 10 ps (47,653 against 84,467) and read its amplitude 0.26 % lower at tt and 0.72 % at ss_hot, because it takes half the peak-to-peak of the samples. The detector, amplitude_steady and startup_margin's loaded start moved to 20 ps with each cycle's peak taken as the vertex of the parabola through its three highest samples (measure/steady.py), within 0.02 % of a sine's peak at 20 ps where the highest sample lies up to 1.1 % low: the detector's amplitudes moved by at most 0.26 %, det minus ref by at most 0.35 mV and its largest error from 2.316 to 2.312 %. The detector's transient took 12,041 time points against 24,244. detector_levels at 15 ps moved the least rise of det minus ref by 0.7 mV, above the 0.25 mV that its 10 ps step had moved it from 5 ps, and keeps 10 ps.
+4. A 300 fC kick in place of 1 fC, to start the counting windows 10 ns earlier. At ss_cold the top bench's drift over 60 cycles from 70 ns came to that of the 1 fC kick from 80 ns (0.32 against 0.31 MHz), but at ss_hot tuning's code 0 drifted 0.549 MHz (at most 0.5) and the top bench's code 0 0.364 against 0.119 MHz, and det read 0.7 to 0.9 % low in the earlier window at every corner. Reverted.
+The top bench's code-0 run also stops at 115 ns, which leaves a tclk period spare at 2.65 GHz. With attempts 1 to 3, the clean-clone run of commit 1fb3ea9 here spent 13,581 CPU seconds in 5134 s and failed the budget, every verdict as before: the changed benches ran 18 to 44 % shorter than in the run of 48718bc (top 1564 against 2110 s, tuning 1207 against 1859 s, startup 731 against 1254 s), while detector_levels and the model bench, whose decks changed only in their tolerance, ran 27 and 40 % longer, so the host was slower still.
+5. The tuning gain, pushing and bands at 20 ps, where the trapezoidal rule reads each frequency about 0.75 % low. They are differences of frequencies within a few per cent of each other: at tt the gains read 1.3 to 1.6 % below their 10 ps figures, pushing 3.56 MHz/V at both steps, the least band overlap 20.79 against 21.07 MHz, and every band edge 0.45 to 0.66 % below its 10 ps figure. detector_levels went to 15 ps after all, its det minus ref up to 0.8 % (1.7 mV at 1.2 V) above 10 ps. The detector model's sink table halves both of its steps (a quarter of the 1,829 points of its nested DC sweep), which moved the model amplitudes by at most 0.002 %. vntol at 10 uV and abstol at 100 pA, in place of 1 uV and 1 pA, took 6 % fewer iterations over the top bench's first 40 ns and moved its f0 by 0.005 %; the power-down bench keeps every tolerance it had, and read the same figures to every printed digit.
+With attempt 5 as well, the clean-clone run of commit 636e02e here spent 10,555 CPU seconds in 3963 s and passed the budget, every verdict as before (datasheet section 8).
