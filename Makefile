@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell n=$$(lscpu -p=socket,core 2>/dev/null | grep -v '^\#' | sort -u | wc -l); \
 	[ "$$n" -gt 0 ] || n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
-.PHONY: all venv coil layout layout_plots extract lef crossings run plots test pytest signoff clean jobs
+.PHONY: all venv coil layout layout_plots kit_rules extract lef crossings run plots test pytest signoff clean jobs
 
 # Simulations at once, for CI's record of the machine
 jobs:
@@ -60,6 +60,13 @@ layout:
 
 $(GDS) &: $(LAYOUT_SOURCES)
 	$(PYTHON_EXE) -m layout.draw build/gds $(DRAWN)
+
+# Periphery rules of the kit that the sign-off's drc does not report here
+# (licon.15, psd.5a and nsd.5a), on every drawn block; RULE_CELLS picks some.
+RULE_CELLS ?= $(DRAWN)
+
+kit_rules: $(GDS)
+	$(PYTHON_EXE) -m checks.kit_rules build/gds $(RULE_CELLS)
 
 layout_plots: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
@@ -118,7 +125,7 @@ signoff: coil extract lef
 	    signoff run $$config $(JOBS:%=-j %) || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest kit_rules signoff
 
 # ----------------------------------------------------------------------------
 # Short benches at the crossings of the ranges, outside CI

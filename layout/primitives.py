@@ -31,6 +31,7 @@ SD        = 0.34   # source/drain stripe between gates
 ENDCAP    = 0.15   # poly past the diffusion where no contact is made
 TAP       = 0.41   # tap stripe with one licon column
 IMPLANT   = 0.125  # select implant around diffusion and tap
+NPC       = 0.1    # nitride cut past a poly licon (licon.15)
 RING_GAP  = 1.0    # diffusion to the inner edge of its tap ring, in x
 RING_HEAD = 1.3    # the same in y, past the gate strips
 
@@ -90,10 +91,18 @@ class Sheet:
 # ----------------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------------
+def implant_round(sheet, x1, y1, x2, y2, implant):
+    """Implant IMPLANT round a box, from the box as put on the grid: a box
+    given off the grid and the implant snapped apart could leave the implant
+    a grid step short on one side (psd.5a)."""
+    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
+    sheet.box(implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+
+
 def tap_bar(sheet, x1, y1, x2, y2, kind):
     """Tap stripe with licons, li and m1; kind "n" in an n-well, "p" on the substrate."""
     sheet.box("tap", x1, y1, x2, y2)
-    sheet.box("nsdm" if kind == "n" else "psdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    implant_round(sheet, x1, y1, x2, y2, "nsdm" if kind == "n" else "psdm")
     sheet.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, LICON, 0.17)
     sheet.box("li", x1, y1, x2, y2)
     sheet.cuts("mcon", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.17, 0.19)
@@ -187,14 +196,17 @@ class Row:
             self.gate_contact(right, right + self.length + 0.33, right + self.length + 0.165, False, metal=False)
             s.box("li", self.sd_centre(self.fingers) - 0.085, y0 - 0.58, self.sd_centre(self.fingers) + 0.085, y0 + 0.1)
 
-        # gate strips on m1 and the nitride cut over the poly contacts
+        # Gate strips on m1 and the nitride cut over the poly contacts. The
+        # end dummies' licons lie 0.09 um inside the diffusion's ends, so the
+        # cut runs past those ends to keep NPC round them.
+        reach = NPC - 0.09
         for upper in (True, False):
             centres = self.contacts(upper)
             if centres:
                 s.box("m1", centres[0] - 0.145, self.strip(upper)[0], centres[-1] + 0.145, self.strip(upper)[1])
             if centres or self.dummies:
                 edge = y1 + 0.23 if upper else y0 - 0.6
-                s.box("npc", x0, edge, x1, edge + 0.37)
+                s.box("npc", x0 - reach, edge, x1 + reach, edge + 0.37)
 
     def strip(self, upper):
         """Extent in y of the m1 gate strip."""
@@ -452,7 +464,7 @@ def tap_join(sheet, x1, y1, x2, y2, kind="p"):
     """Tap, li and m1 with no contacts, to join two tap stripes whose own
     contacts would clash."""
     sheet.box("tap", x1, y1, x2, y2)
-    sheet.box("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    implant_round(sheet, x1, y1, x2, y2, "psdm" if kind == "p" else "nsdm")
     sheet.box("li", x1, y1, x2, y2)
     sheet.box("m1", x1, y1, x2, y2)
 
