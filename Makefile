@@ -61,8 +61,9 @@ layout:
 $(GDS) &: $(LAYOUT_SOURCES)
 	$(PYTHON_EXE) -m layout.draw build/gds $(DRAWN)
 
-# Periphery rules of the kit that the sign-off's drc does not report here
-# (licon.15, psd.5a and nsd.5a), on every drawn block; RULE_CELLS picks some.
+# Periphery rules of the kit (licon.15, psd.5a and nsd.5a) on every drawn
+# block; a break of the first two does not fail the sign-off's drc here.
+# RULE_CELLS picks some blocks.
 RULE_CELLS ?= $(DRAWN)
 
 kit_rules: $(GDS)

@@ -6,9 +6,9 @@
 #   licon.15  npc enclosing every licon on poly by 0.1 um,
 #   psd.5a    psdm enclosing diffusion and tap by 0.125 um,
 #   nsd.5a    nsdm enclosing diffusion and tap by 0.125 um (the same rule).
-# The sign-off's drc does not report these three on the drawn blocks, so this
-# script checks them on each block's flattened GDS. Any error, and any file
-# or cell it cannot read, fails the run.
+# A break of licon.15 or psd.5a in these blocks does not fail the sign-off's
+# drc, so this script checks the three on each block's flattened GDS. Any error, and
+# any file or cell it cannot read, fails the run.
 #
 #   python -m checks.kit_rules build/gds sullcvco_core sullcvco_bank ...
 import sys

@@ -293,8 +293,9 @@ def bands_table(spec_folder):
 # this wall time is close to the run's CPU time. The allotments are about
 # 12 % above each bench's time in the clean-clone run of commit 636e02e here,
 # on a host about twice as slow as that of the run of commit 0797635. With
-# 1,300 s for the builds, the unit tests, the main command and the blocks'
-# own runs they take 11,810 of CI's 12,000 CPU seconds.
+# 1,330 s for the builds, the unit tests, the kit rules check with its two
+# faults, the main command and the blocks' own runs they take 11,840 of CI's
+# 12,000 CPU seconds.
 ALLOTMENT = {
     "amplitude_steady": 500, "bands": 430, "bank": 30, "bias_startup": 380,
     "clock_path": 450, "counter": 80, "detector": 1000,

@@ -4,7 +4,7 @@ sullcvco is a 2.4 GHz complementary LC VCO for the core PLL of a processor, on S
 
 The core logic moves the shared supply in 100 mV steps with sub-nanosecond edges, so every node that sets the tail current or biases a tank capacitance follows supply edges at once. The tail mirror, vbn, vbh and the cascode sink all hang on the mirror gate behind the 500 kOhm filter, which has 40 pF to vdd, and the cascode gate has 30 pF to vdd. The tail node has 2 pF to vss directly and 16 pF behind 500 Ohm, which damps the slow exchange of charge between the tail node and the envelope (squegging). The off dump switch's gate is driven from the tail node, so a supply edge reaches the tail node only through the cascode. The PMOS pair's n-well sits at 0.71 of the tail node, and its forward body bias gives the core a start-up margin of 2.75 at slow, cold and 1.62 V and at least 2.37 at every corner. The iref pin's node follows a supply edge only through the reference gm into the pin's capacitance, nanoseconds late, so nothing but the reference and the filter hangs on it. While en is low, 50 uA stays in the core, too little to oscillate, so the tank sits near its running common mode and the AC-coupled varactor and detector gates see almost no step at enable. clk then rests low and each divider stage's output is held low, so div16 is still.
 
-Every block but the coil is drawn by one klayout.db script, `layout/draw.py`, with one module a block over the shared primitives of `layout/primitives.py`. Each block is checked by DRC (KLayout and Magic) and LVS (Magic and netgen) in a configuration of its own and simulated from its capacitance-only extraction. The extracted fingers are merged back into multi-finger devices by `layout/fingers.py`, which keeps every extracted capacitor and gives each merged device its schematic name. `layout/macro.py` places the blocks in one top cell, `sullcvco_macro`, joins them with straight hand-placed wires and brings out the coil's two pins, tankp and tankn, at its upper edge. The macro passes DRC and LVS as a whole, Magic writes its LEF abstract into build/lef, and its extraction runs the top bench with the coil's network and the tank tracks' resistance added.
+Every block but the coil is drawn by one klayout.db script, `layout/draw.py`, with one module a block over the shared primitives of `layout/primitives.py`. Each block is checked by DRC (KLayout and Magic) and LVS (Magic and netgen) in a configuration of its own, and by `checks/kit_rules.py` for three periphery rules of the kit, a break of two of which does not fail that DRC, and simulated from its capacitance-only extraction. The extracted fingers are merged back into multi-finger devices by `layout/fingers.py`, which keeps every extracted capacitor and gives each merged device its schematic name. `layout/macro.py` places the blocks in one top cell, `sullcvco_macro`, joins them with straight hand-placed wires and brings out the coil's two pins, tankp and tankn, at its upper edge. The macro passes DRC and LVS as a whole, Magic writes its LEF abstract into build/lef, and its extraction runs the top bench with the coil's network and the tank tracks' resistance added.
 
 A power-down input, pd, turns off the reference mirror and every bias line, clamps the iref pin to vss, holds clk, div16 and tclk low and leaves ana open. On pd falling, `sullcvco_restart` sequences the bias back up from three RC delays, with the cascode bias valid first and the filter resistor bypassed while the gate settles, so the tail is back within 2 % of its current in a few microseconds.
 
@@ -65,7 +65,7 @@ The main job builds the venv and the coil, draws and extracts every block and th
 
     make run
 
-The tests run the unit tests (coil tool, frequency measurements, finger merge, model, detector map, phase-noise terms and band tables), then draw and extract the blocks and the macro (`make extract`, which draws them again whenever a module under `layout/` has changed), write the macro's LEF (`make lef`), then `signoff run` on every configuration in `signoff/`:
+The tests run the unit tests (coil tool, frequency measurements, finger merge, model, detector map, phase-noise terms and band tables), then check three periphery rules of the kit, licon.15, psd.5a and nsd.5a, on every drawn block and the macro (`make kit_rules`), draw and extract the blocks and the macro (`make extract`, which draws them again whenever a module under `layout/` has changed), write the macro's LEF (`make lef`), then `signoff run` on every configuration in `signoff/`:
 
     make test
 

@@ -406,6 +406,8 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | bank_msb_four_units | the bank's MSB drawn and written with four units instead of eight | bank_step_order | caught: least step -72.8 fF, every one of the 10 samples below 0 |
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
 | detector_replica_via | the replica follower's source stripes drawn without their vias | the detector's LVS | caught (configuration sullcvco_detector) |
+| row_npc_short | every row's nitride cut stopped at the diffusion's ends | licon.15 in `make kit_rules` | caught on commit dc8316f, not in the run of section 4: 4 places in the core (configuration sullcvco_core) |
+| tap_implant_off_grid | a tap's implant snapped apart from the tap | psd.5a in `make kit_rules` | caught on commit dc8316f, not in the run of section 4: 1 place on the core's substrate ring (configuration sullcvco_core) |
 | detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | caught: model error 65.2 to 100 % at the four corners |
 | counter_order | the band check's order comparison inverted | counter_bench | caught: 14 failing cases |
 
@@ -447,7 +449,7 @@ The coil tool (`make coil`) writes `cells/sullcvco_coil.spice`, runs ngspice `.a
 
 ## 6 Layout
 
-Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
+Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. `make kit_rules` (checks/kit_rules.py, run by `make test`) checks three of the kit's periphery rules on every drawn block and the macro: licon.15, npc round a licon on poly by 0.1 um, and psd.5a and nsd.5a, psdm or nsdm round diffusion and tap by 0.125 um. A break of licon.15 or psd.5a in these blocks does not fail the sign-off's drc (doc/failures.md section 11.17). Each row of transistors runs its nitride cut 0.01 um past the diffusion's ends, where its end dummies' licons lie 0.09 um in, and a tap's implant is drawn from the tap as put on the 5 nm grid. All ten cells passed it on commit dc8316f, whose layers differ from those of the run of section 4 in npc and psdm only and whose extracted netlists are the same to the byte. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
 
 | block | area (um2) | its row | limit | worst in the run | where |
 |---|---|---|---|---|---|
@@ -544,7 +546,7 @@ Each deck's time step is chosen by what it reads. The trapezoidal rule reads the
 | detector, amplitude_steady, startup_margin | 20 ps | cycle peaks at their vertex, det and ref, and a ratio of amplitudes |
 | power_down, power_order | up to 50 ns | states, currents and restarts, the step left to the truncation error |
 
-The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments lie about 12 % above each bench's time here, on a host about twice as slow as that of the run of commit 0797635, and with 1,300 s for the rest, which took 1,259 s of the run, they take 11,810 of the 12,000 s; the rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the flow's CPU time above its own time, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP.
+The table below gives each bench's runs in the run of section 4. Each time is from the run's folder: the command file is written as a run starts and its log last as it ends, and with three runs at once on 8 cores this time is close to the run's CPU time. The model bench runs its three transients side by side, so its CPU time is somewhat above its time here. The allotments lie about 12 % above each bench's time here, on a host about twice as slow as that of the run of commit 0797635, and with 1,330 s for the rest they take 11,840 of the 12,000 s. The rest is the venv, the coil tool, the layout, DRC, LVS and extraction of the nine drawn cells and the drawn IP, its LEF, the unit tests, the flow's CPU time above its own time, the main command's run of the top bench at tt on the drawn IP, and the sign-off runs of the drawn cells and the drawn IP, which took 1,259 s of the run of section 4; and the kit rules check of section 6 with its two planted faults, which that run did not hold and which took 27 CPU s in `make kit_rules` and `signoff run signoff/sullcvco_core.toml --only faults` on commit dc8316f here.
 
 | bench | runs | seconds a run | seconds in all | allotment |
 |---|---|---|---|---|

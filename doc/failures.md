@@ -289,3 +289,6 @@ The clean-clone run of commit 48718bc here and the CI run after it spent 17,076 
 The top bench's code-0 run also stops at 115 ns, which leaves a tclk period spare at 2.65 GHz. With attempts 1 to 3, the clean-clone run of commit 1fb3ea9 here spent 13,581 CPU seconds in 5134 s and failed the budget, every verdict as before: the changed benches ran 18 to 44 % shorter than in the run of 48718bc (top 1564 against 2110 s, tuning 1207 against 1859 s, startup 731 against 1254 s), while detector_levels and the model bench, whose decks changed only in their tolerance, ran 27 and 40 % longer, so the host was slower still.
 5. The tuning gain, pushing and bands at 20 ps, where the trapezoidal rule reads each frequency about 0.75 % low. They are differences of frequencies within a few per cent of each other: at tt the gains read 1.3 to 1.6 % below their 10 ps figures, pushing 3.56 MHz/V at both steps, the least band overlap 20.79 against 21.07 MHz, and every band edge 0.45 to 0.66 % below its 10 ps figure. detector_levels went to 15 ps after all, its det minus ref up to 0.8 % (1.7 mV at 1.2 V) above 10 ps. The detector model's sink table halves both of its steps (a quarter of the 1,829 points of its nested DC sweep), which moved the model amplitudes by at most 0.002 %. vntol at 10 uV and abstol at 100 pA, in place of 1 uV and 1 pA, took 6 % fewer iterations over the top bench's first 40 ns and moved its f0 by 0.005 %; the power-down bench keeps every tolerance it had, and read the same figures to every printed digit.
 With attempt 5 as well, the clean-clone run of commit 636e02e here spent 10,555 CPU seconds in 3963 s and passed the budget, every verdict as before (datasheet section 8).
+
+### 11.17 Kit rules licon.15 and psd.5a broken while the sign-off's drc passed
+A person's run of commit bd54f48 found licon.15 (npc round a poly licon by 0.1 um) broken 36 times in the blocks, the same 36 in the macro (core 4, bank 4, tail 14, detector 12, buffer 2), and psd.5a (psdm round diffusion and tap by 0.125 um) once on the core's substrate ring and in the macro; the sign-off's drc passed all of them. Cause: each row's nitride cut ended at the diffusion's ends while the end dummies' gate licons lie 0.09 um inside them; and the ring's top side lies off the 5 nm grid (the 2.5375 um legs of xrwt), where the tap and its implant, snapped apart with round-half-to-even, came 0.12 um apart. Fix (commit dc8316f): the cut runs 0.01 um past the ends, and the implant is drawn from the tap as snapped. Only npc and psdm moved and the extracted netlists are the same to the byte. checks/kit_rules.py checks the three rules on every drawn block in `make test`, with two planted faults that put each slip back.
