@@ -7,8 +7,8 @@
 #   psd.5a    psdm enclosing diffusion and tap by 0.125 um,
 #   nsd.5a    nsdm enclosing diffusion and tap by 0.125 um (the same rule).
 # A break of licon.15 or psd.5a in these blocks does not fail the sign-off's
-# drc, so this script checks the three on each block's flattened GDS. Any error, and
-# any file or cell it cannot read, fails the run.
+# drc, so this script checks the three on each block's flattened GDS. Any
+# error, and any file or cell it cannot read, fails the run.
 #
 #   python -m checks.kit_rules build/gds sullcvco_core sullcvco_bank ...
 import sys
@@ -16,9 +16,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-# (GDS layer, datatype)
-DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
-NPC, PSDM, NSDM = (95, 20), (94, 20), (93, 44)
+from layout.primitives import LAYERS
+
+DIFF, TAP, POLY, LICON, NPC, PSDM, NSDM = (
+    LAYERS[name] for name in ("diff", "tap", "poly", "licon", "npc", "psdm", "nsdm"))
 
 # rule: (outer layer, what it must enclose, distance in um, what the rule asks)
 RULES = {

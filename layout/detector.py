@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # detector.py  -  drawn amplitude detector
 # ----------------------------------------------------------------------------
-from layout.primitives import (ENDCAP, IMPLANT, LICON, NPC, RING_GAP, RING_HEAD, SD, Sheet,
-                               TAP, mim, resistor, span, strap, tap_ring)
+from layout.primitives import (ENDCAP, IMPLANT, LICON, NPC_REACH, RING_GAP, RING_HEAD, SD,
+                               Sheet, TAP, mim, resistor, span, strap, tap_ring)
 
 # ----------------------------------------------------------------------------
 # Detector: floorplan
@@ -125,8 +125,8 @@ class Island:
                 self.tie(finger + 1)
             else:
                 self.contact(left, right, left + self.length / 2, metal=True)
-        # the nitride cut past the ends, where a dummy's licon lies 0.09 um in
-        s.box("npc", x0 - (NPC - 0.09), low - 0.02, x1 + (NPC - 0.09), high + 0.02)
+        # the nitride cut past the ends, round the dummies' licons there
+        s.box("npc", x0 - NPC_REACH, low - 0.02, x1 + NPC_REACH, high + 0.02)
 
     def contact(self, x1, x2, centre, metal):
         s = self.sheet

@@ -32,6 +32,7 @@ ENDCAP    = 0.15   # poly past the diffusion where no contact is made
 TAP       = 0.41   # tap stripe with one licon column
 IMPLANT   = 0.125  # select implant around diffusion and tap
 NPC       = 0.1    # nitride cut past a poly licon (licon.15)
+NPC_REACH = NPC - 0.09  # cut past a row's ends: the end dummies' licons lie 0.09 um in
 RING_GAP  = 1.0    # diffusion to the inner edge of its tap ring, in x
 RING_HEAD = 1.3    # the same in y, past the gate strips
 
@@ -159,8 +160,7 @@ class Row:
     def draw_devices(self, lvt):
         s, x0, y0, x1, y1 = self.sheet, self.x0, self.y0, self.x1, self.y1
         s.box("diff", x0, y0, x1, y1)
-        implant = "nsdm" if self.kind == "n" else "psdm"
-        s.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        implant_round(s, x0, y0, x1, y1, "nsdm" if self.kind == "n" else "psdm")
         if lvt:
             s.box("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
@@ -196,17 +196,15 @@ class Row:
             self.gate_contact(right, right + self.length + 0.33, right + self.length + 0.165, False, metal=False)
             s.box("li", self.sd_centre(self.fingers) - 0.085, y0 - 0.58, self.sd_centre(self.fingers) + 0.085, y0 + 0.1)
 
-        # Gate strips on m1 and the nitride cut over the poly contacts. The
-        # end dummies' licons lie 0.09 um inside the diffusion's ends, so the
-        # cut runs past those ends to keep NPC round them.
-        reach = NPC - 0.09
+        # gate strips on m1 and the nitride cut over the poly contacts, past
+        # the row's ends to keep NPC round the end dummies' licons
         for upper in (True, False):
             centres = self.contacts(upper)
             if centres:
                 s.box("m1", centres[0] - 0.145, self.strip(upper)[0], centres[-1] + 0.145, self.strip(upper)[1])
             if centres or self.dummies:
                 edge = y1 + 0.23 if upper else y0 - 0.6
-                s.box("npc", x0 - reach, edge, x1 + reach, edge + 0.37)
+                s.box("npc", x0 - NPC_REACH, edge, x1 + NPC_REACH, edge + 0.37)
 
     def strip(self, upper):
         """Extent in y of the m1 gate strip."""
@@ -351,7 +349,7 @@ def inverter(sheet, x, y, tied=True):
     for bottom, width, kind in ((y + 0.75, 1.0, "n"), (y + 2.7, 2.0, "p")):
         sheet.box("diff", x, bottom, x + 2 * SD + 0.15, bottom + width)
         implant = "nsdm" if kind == "n" else "psdm"
-        sheet.box(implant, x - IMPLANT, bottom - IMPLANT, x + 2 * SD + 0.15 + IMPLANT, bottom + width + IMPLANT)
+        implant_round(sheet, x, bottom, x + 2 * SD + 0.15, bottom + width, implant)
         for centre in (x + SD / 2, x + 1.5 * SD + 0.15):
             sheet.cuts("licon", centre - 0.085, bottom + 0.1, centre + 0.085, bottom + width - 0.1, LICON, 0.17)
             sheet.box("li", centre - 0.085, bottom, centre + 0.085, bottom + width)
@@ -387,7 +385,7 @@ def single(sheet, x, y, width, length, kind, flip=False, diode=False):
     gate."""
     x1, y1 = x + 2 * SD + length, y + width
     sheet.box("diff", x, y, x1, y1)
-    sheet.box("nsdm" if kind == "n" else "psdm", x - IMPLANT, y - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    implant_round(sheet, x, y, x1, y1, "nsdm" if kind == "n" else "psdm")
     left, right = x + SD / 2, x1 - SD / 2
     for centre in (left, right):
         sheet.cuts("licon", centre - 0.085, y + 0.1, centre + 0.085, y1 - 0.1, LICON, 0.17)

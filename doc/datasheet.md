@@ -407,7 +407,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | core_drain_contact | a drain's via column left out of the drawn core | the core's LVS | caught (configuration sullcvco_core) |
 | detector_replica_via | the replica follower's source stripes drawn without their vias | the detector's LVS | caught (configuration sullcvco_detector) |
 | row_npc_short | every row's nitride cut stopped at the diffusion's ends | licon.15 in `make kit_rules` | caught on commit dc8316f, not in the run of section 4: 4 places in the core (configuration sullcvco_core) |
-| tap_implant_off_grid | a tap's implant snapped apart from the tap | psd.5a in `make kit_rules` | caught on commit dc8316f, not in the run of section 4: 1 place on the core's substrate ring (configuration sullcvco_core) |
+| tap_implant_off_grid | each implant of the shared primitives snapped apart from the box it surrounds | psd.5a in `make kit_rules` | caught on commit dc8316f, not in the run of section 4: 1 place on the core's substrate ring (configuration sullcvco_core) |
 | detector_replica_width | the replica follower drawn and written as two 4 um fingers, twice one follower finger | detector | caught: model error 65.2 to 100 % at the four corners |
 | counter_order | the band check's order comparison inverted | counter_bench | caught: 14 failing cases |
 
@@ -449,7 +449,7 @@ The coil tool (`make coil`) writes `cells/sullcvco_coil.spice`, runs ngspice `.a
 
 ## 6 Layout
 
-Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. `make kit_rules` (checks/kit_rules.py, run by `make test`) checks three of the kit's periphery rules on every drawn block and the macro: licon.15, npc round a licon on poly by 0.1 um, and psd.5a and nsd.5a, psdm or nsdm round diffusion and tap by 0.125 um. A break of licon.15 or psd.5a in these blocks does not fail the sign-off's drc (doc/failures.md section 11.17). Each row of transistors runs its nitride cut 0.01 um past the diffusion's ends, where its end dummies' licons lie 0.09 um in, and a tap's implant is drawn from the tap as put on the 5 nm grid. All ten cells passed it on commit dc8316f, whose layers differ from those of the run of section 4 in npc and psdm only and whose extracted netlists are the same to the byte. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
+Every block but the coil is drawn by `layout/draw.py` into build/gds, with one module a block over the shared primitives of `layout/primitives.py`. Each block has a configuration of kind analog in `signoff/` with one row on the block alone, and each passed KLayout's and Magic's DRC and LVS in the run of section 4. `make kit_rules` (checks/kit_rules.py, run by `make test`) checks three of the kit's periphery rules on every drawn block and the macro: licon.15, npc round a licon on poly by 0.1 um, and psd.5a and nsd.5a, psdm or nsdm round diffusion and tap by 0.125 um. A break of licon.15 or psd.5a in these blocks does not fail the sign-off's drc (doc/failures.md section 11.17). Each row of transistors runs its nitride cut 0.01 um past the diffusion's ends, where its end dummies' licons lie 0.09 um in, and the shared primitives draw each tap's or device's implant from its box as put on the 5 nm grid. All ten cells passed it on commit dc8316f, whose layers differ from those of the run of section 4 in npc and psdm only and whose extracted netlists are the same to the byte. The table below gives each block's area and its row; the divider places the TSPC stage four times and holds no other copy of its shapes.
 
 | block | area (um2) | its row | limit | worst in the run | where |
 |---|---|---|---|---|---|
